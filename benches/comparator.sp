@@ -1,6 +1,6 @@
 * strongarm and sr_latch decision time with 1 mV overdrive
 .param period=39.0625n edge=100p tfirst=10n
-.param vcm=0.45 vod=1m vth=0.5 ramp=0.3
+.param vcm=0.45 vod=1m
 .param rsource=3k csource=100f
 
 * SUPPLIES, THE COMPARATOR AND LATCH ON THEIR OWN SOURCE
@@ -8,51 +8,28 @@ vsupply vdd 0 {vdd}
 vcore vdd_core 0 {vdd}
 vground vss 0 0
 
-* CLOCK THROUGH A KIT BUFFER, GATED COPIES FROM KIT AND GATES
+* CLOCK THROUGH A KIT BUFFER
 vclk clk_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {period/2-edge} {period})
 rclk clk_src clk_in 50
 xclkbuf clk clk_in vdd vss sg13g2_buf_4
-vmode mode_src 0 pwl(0 0 {tfirst+4.5*period} 0 {tfirst+4.5*period+edge} {vdd})
-rmode mode_src mode 50
-xtrimsel sel_trim mode vdd vss sg13g2_buf_1
-xsigsel sel_sig mode vdd vss sg13g2_inv_1
-xandsig clk_sig clk sel_sig vdd vss sg13g2_and2_1
-xandtrim clk_trim clk sel_trim vdd vss sg13g2_and2_1
 xclkinv clk_n clk vdd vss sg13g2_inv_1
 
 * INPUTS FROM AN OTA OUTPUT MODEL
-* The sign alternates every period after a 10 mV start, on the signal pair in
-* periods 1 to 5 and on the trim pairs in periods 6 to 8.
+* The sign alternates every period after a 10 mV start.
 vdiff diff 0 pwl(0 10m
 + {tfirst+0.75*period} 10m {tfirst+0.75*period+1n} {-vod}
 + {tfirst+1.75*period} {-vod} {tfirst+1.75*period+1n} {vod}
 + {tfirst+2.75*period} {vod} {tfirst+2.75*period+1n} {-vod}
 + {tfirst+3.75*period} {-vod} {tfirst+3.75*period+1n} {vod})
-vtrimdiff trimdiff 0 pwl(0 0
-+ {tfirst+4.75*period} 0 {tfirst+4.75*period+1n} -10m
-+ {tfirst+5.75*period} -10m {tfirst+5.75*period+1n} {vod}
-+ {tfirst+6.75*period} {vod} {tfirst+6.75*period+1n} {-vod})
 binp inp_src 0 v={vcm} + v(diff)/2
 binn inn_src 0 v={vcm} - v(diff)/2
 rinp inp_src inp {rsource}
 rinn inn_src inn {rsource}
 cinp inp 0 {csource}
 cinn inn 0 {csource}
-btrp trp_src 0 v={vcm} + {ramp/2} + v(trimdiff)/2
-btrn trn_src 0 v={vcm} - {ramp/2} - v(trimdiff)/2
-rtrp trp_src trp {rsource}
-rtrn trn_src trn {rsource}
-ctrp trp 0 {csource}
-ctrn trn 0 {csource}
-vthp thp_src 0 {vth+ramp/2}
-vthn thn_src 0 {vth-ramp/2}
-rthp thp_src thp 20k
-cthp thp 0 2p
-rthn thn_src thn 20k
-cthn thn 0 2p
 
 * COMPARATOR, LATCH AND THE SHIFT REGISTER'S FIRST FLIP-FLOP AS LOAD
-xcomp vdd_core vss clk clk_sig clk_trim inp inn trp trn thp thn outp outn strongarm
+xcomp vdd_core vss clk inp inn outp outn strongarm
 xlatch vdd_core vss outn outp q qb sr_latch
 xreset reset_n vdd vss sg13g2_tiehi
 xflop q0 q0_n clk_n q reset_n vdd vss sg13g2_dfrbp_1
@@ -60,7 +37,7 @@ xflopb qb0 qb0_n clk_n qb reset_n vdd vss sg13g2_dfrbp_1
 
 .control
 save v(vdd) v(clk) v(q) v(qb) v(outp) v(outn) i(vcore)
-tran 10p 310n
+tran 10p 200n
 let half = v(vdd)[0] / 2
 
 * core current over periods 3 and 4, and late in the low phase before period 5
@@ -88,24 +65,10 @@ foreach cycle 3 4
   end
 end
 
-* trim pairs: sign of each decision, -10 mV, +1 mV, -1 mV
-let trim_wrong = 0
-foreach cycle 6 7 8
-  meas tran clk_edge when v(clk)=$&half rise=$cycle
-  let settled = clk_edge + 15n
-  meas tran q_settled find v(q) at=$&settled
-  if $cycle = 7
-    let trim_wrong = trim_wrong + (q_settled lt half)
-  else
-    let trim_wrong = trim_wrong + (q_settled gt half)
-  end
-end
-
 echo "decision_pos_ns = $&delay_3"
 echo "decision_neg_ns = $&delay_4"
 let decision = max(delay_3, delay_4)
 echo "decision_ns = $&decision"
-echo "trim_wrong_decisions = $&trim_wrong"
 echo "core_supply_ua = $&core_avg_ua"
 echo "core_idle_na = $&core_idle_na"
 .endc

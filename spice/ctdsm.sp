@@ -11,16 +11,9 @@ XINT1 vdd vss inp inn vg1p vg1n o1p o1n b0 b1 b2 b3 b4 int1_rst ib1 vcm integrat
 XINT2 vdd vss o1p o1n vg2p vg2n o2p o2n b0 b1 b2 b3 b4 int2_rst ib2 vcm integrator2
 
 * QUANTIZER
-* The signal pair sees integrator 2 with no switch in between; the trim pairs
-* see integrator 1 and the threshold. Latch-based clock gates keep a control
-* that changes after the rising edge from clipping a comparator clock. The
-* threshold divider draws current for the whole search, so busy enables it and
-* sel_trim gates exactly one decision a trial.
-XCKS clk_sig clk run vdd vss sg13g2_lgcp_1
-XCKT clk_trim clk sel_trim vdd vss sg13g2_lgcp_1
-XCMP vdd vss clk clk_sig clk_trim o2p o2n o1p o1n thp thn cmpp cmpn strongarm
+* Integrator 2 drives the comparator directly, with no switch in between.
+XCMP vdd vss clk o2p o2n cmpp cmpn strongarm
 XLAT vdd vss cmpn cmpp bit bitb sr_latch
-XTHR vdd vss busy vrefp vrefn thp thn trim_mux
 
 * SHIFT REGISTER AND FIR DAC
 XSR vdd vss clk bit en hold f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 q5 q6 q7

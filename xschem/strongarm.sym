@@ -7,18 +7,12 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 190 {}
+B 4 -60 -10 60 70 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
 B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
-B 5 -82.5 17.5 -77.5 22.5 {name=clk_sig dir=in}
-B 5 -82.5 37.5 -77.5 42.5 {name=clk_trim dir=in}
-B 5 -82.5 57.5 -77.5 62.5 {name=inp dir=in}
-B 5 -82.5 77.5 -77.5 82.5 {name=inn dir=in}
-B 5 -82.5 97.5 -77.5 102.5 {name=trp dir=in}
-B 5 -82.5 117.5 -77.5 122.5 {name=trn dir=in}
-B 5 -82.5 137.5 -77.5 142.5 {name=thp dir=in}
-B 5 -82.5 157.5 -77.5 162.5 {name=thn dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=inp dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=inn dir=in}
 B 5 77.5 37.5 82.5 42.5 {name=outp dir=out}
 B 5 77.5 57.5 82.5 62.5 {name=outn dir=out}
 L 4 60 0 80 0 {}
@@ -28,21 +22,9 @@ T {vss} 55 15 0 1 0.15 0.15 {}
 L 4 -80 0 -60 0 {}
 T {clk} -55 -5 0 0 0.15 0.15 {}
 L 4 -80 20 -60 20 {}
-T {clk_sig} -55 15 0 0 0.15 0.15 {}
+T {inp} -55 15 0 0 0.15 0.15 {}
 L 4 -80 40 -60 40 {}
-T {clk_trim} -55 35 0 0 0.15 0.15 {}
-L 4 -80 60 -60 60 {}
-T {inp} -55 55 0 0 0.15 0.15 {}
-L 4 -80 80 -60 80 {}
-T {inn} -55 75 0 0 0.15 0.15 {}
-L 4 -80 100 -60 100 {}
-T {trp} -55 95 0 0 0.15 0.15 {}
-L 4 -80 120 -60 120 {}
-T {trn} -55 115 0 0 0.15 0.15 {}
-L 4 -80 140 -60 140 {}
-T {thp} -55 135 0 0 0.15 0.15 {}
-L 4 -80 160 -60 160 {}
-T {thn} -55 155 0 0 0.15 0.15 {}
+T {inn} -55 35 0 0 0.15 0.15 {}
 L 4 60 40 80 40 {}
 T {outp} 55 35 0 1 0.15 0.15 {}
 L 4 60 60 80 60 {}
