@@ -1,4 +1,4 @@
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -26,6 +26,7 @@ test: setup
 	python3 -m pytest -q tests
 
 signoff: setup all
+	signoff run signoff/core.toml
 	signoff run signoff/ctdsm.toml
 
 loop-study:
