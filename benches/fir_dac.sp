@@ -1,7 +1,9 @@
-* fir_dac tap currents driven by the shift register
+* fir_dac tap currents driven by the shift register, and the trim threshold pair
 .param period=39.0625n edge=100p tfirst=10n vg=0.35
 .include $ROOT/spice/shift_register.sp
 .include $ROOT/spice/fir_dac.sp
+.include $ROOT/spice/integrator2.sp
+.csparam fir_rtap={fir_rtap} fir_rc={fir_rc} int2_rth={int2_rth}
 
 * SUPPLIES AND REFERENCES
 vsupply vdd 0 {vdd}
@@ -51,13 +53,28 @@ vsumn sumn 0 {vg}
 vnrzp nrzp 0 {vg}
 vnrzn nrzn 0 {vg}
 
+* THRESHOLD PAIR OF INTEGRATOR 2
+* Its virtual grounds and inputs are held at the same level, so only Rth
+* moves their currents. It sits in reset, and trim_th rises at 300 ns.
+vth_src th_src 0 pwl(0 0 300n 0 {300n+edge} {vdd})
+rth_src th_src th_in 50
+xthbuf trim_th th_in vdd vss sg13g2_buf_1
+vg2p vg2p 0 {vg}
+vg2n vg2n 0 {vg}
+vi2p i2p 0 {vg}
+vi2n i2n 0 {vg}
+iib2 vdd ib2 10u
+vcm2 vcm2 0 0.45
+xint2 vdd vss i2p i2n vg2p vg2n o2p o2n vss vss vss vss vdd vdd ib2 vcm2 vrefp vrefn trim_th integrator2
+
 .control
-save v(vdd) v(clk) v(q0) v(q1) v(q7) v(qb0) i(vsump) i(vsumn) i(vnrzp) i(vnrzn)
+save v(vdd) v(clk) v(q0) v(q1) v(q7) v(qb0) i(vsump) i(vsumn) i(vnrzp) i(vnrzn) i(vg2p) i(vg2n)
 tran 0.2n 830n
 
 * current pulled out of sump and pushed into sumn, uA, positive for a 1
 let taps = (i(vsumn) - i(vsump)) / 2 * 1e6
 let nrz = (i(vnrzn) - i(vnrzp)) / 2 * 1e6
+let threshold = (i(vg2n) - i(vg2p)) / 2 * 1e6
 
 * register mode: the 1 enters q0 at the falling edge in period 1 and leaves q7 eight periods later
 let half = v(vdd)[0] / 2
@@ -86,5 +103,28 @@ echo "taps_single_one_ua = $&taps_one"
 echo "taps_all_zeros_ua = $&taps_zero"
 echo "nrz_one_ua = $&nrz_one"
 echo "nrz_zero_ua = $&nrz_zero"
+
+* threshold pair, on minus off, positive into vg2p
+meas tran th_off avg threshold from=250n to=290n
+meas tran th_on avg threshold from=700n to=800n
+let rth_ua = th_off - th_on
+echo "rth_ua = $&rth_ua"
+
+* ERRORS AGAINST THE DESIGN VALUES
+* Each side's current is half the differential one, 0.4 V over the resistor
+* for the 0.8 V reference.
+let tap_design = 0.4 / fir_rtap * 1e6
+let nrz_design = 0.4 / fir_rc * 1e6
+let rth_design = 0.4 / int2_rth * 1e6
+let tap_error = 100 * (one_tap / tap_design - 1)
+let balanced_error = 100 * taps_4 / one_tap
+let five_three_error = 100 * ((taps_5 - taps_4) / (2 * tap_design) - 1)
+let nrz_error = 100 * (nrz_one / nrz_design - 1)
+let rth_error = 100 * (rth_ua / rth_design - 1)
+echo "tap_error_pct = $&tap_error"
+echo "balanced_of_tap_pct = $&balanced_error"
+echo "five_three_error_pct = $&five_three_error"
+echo "nrz_error_pct = $&nrz_error"
+echo "rth_error_pct = $&rth_error"
 .endc
 .end

@@ -1,5 +1,6 @@
 integrator2 stability: OTA2 loops in integrator 2 at code 31
 .include $ROOT/spice/integrator2.sp
+.include $ROOT/spice/fir_dac.sp
 
 * SUPPLY, BIAS AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -21,15 +22,16 @@ Vinn inn_src 0 0.455
 Rinn inn_src inn 100
 
 * DUT, BANK AT CODE 31, RESET OFF
-X1 vdd 0 inp inn vgp vgn outp outn vdd vdd vdd vdd vdd 0 ibias vcm integrator2
+X1 vdd 0 inp inn vgp vgn outp outn vdd vdd vdd vdd vdd 0 ibias vcm vrefp vrefn 0 integrator2
 
 * NRZ TAP LOAD
-* Rc = 114.7 kohm per side, split into two 229.4 kohm rppd to the references so
-* that no net DC current enters either virtual ground.
-XRCPP vgp vrefp 0 rppd w=1u l=887.3u m=1 b=0
-XRCPN vgp vrefn 0 rppd w=1u l=887.3u m=1 b=0
-XRCNP vgn vrefp 0 rppd w=1u l=887.3u m=1 b=0
-XRCNN vgn vrefn 0 rppd w=1u l=887.3u m=1 b=0
+* Rc of the FIR DAC split into two 2 Rc rppd to the references per side, so
+* that no net DC current enters either virtual ground. Same width and bend
+* as in the FIR DAC.
+XRCPP vgp vrefp 0 rppd w=0.5u l={(2 * fir_rc - 250) / 509.5 * 1u / 2} m=1 b=1
+XRCPN vgp vrefn 0 rppd w=0.5u l={(2 * fir_rc - 250) / 509.5 * 1u / 2} m=1 b=1
+XRCNP vgn vrefp 0 rppd w=0.5u l={(2 * fir_rc - 250) / 509.5 * 1u / 2} m=1 b=1
+XRCNN vgn vrefn 0 rppd w=0.5u l={(2 * fir_rc - 250) / 509.5 * 1u / 2} m=1 b=1
 
 * NEXT STAGE
 * The comparator's signal pair, about 20 fF of gate per side

@@ -47,10 +47,10 @@ ain [clk en zero dout one zero zero zero zero one]
 + [d_clk d_rst_n d_start d_cmp d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_load] to_digital
 aengine [d_clk d_rst_n d_start d_cmp d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_load]
 + [d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_hold d_int1_rst d_int2_rst d_sel d_ovf d_busy d_done d_run] engine
++ d_hold d_int1_rst d_int2_rst d_th d_run d_ovf d_busy d_done] engine
 aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_hold d_int1_rst d_int2_rst d_sel d_ovf d_run d_busy]
-+ [c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 hold_a rst1_a rst2_a sel_a ovf_a run_a busy_a] to_analog
++ d_hold d_int1_rst d_int2_rst d_th d_ovf d_run]
++ [c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 hold_a rst1_a rst2_a th_a ovf_a run_a] to_analog
 
 * Kit buffers stand between the bridges and the macro
 xbc0 b0 c0 vdd 0 sg13g2_buf_1
@@ -69,14 +69,13 @@ xbt7 f7 t7 vdd 0 sg13g2_buf_1
 xbhold hold hold_a vdd 0 sg13g2_buf_1
 xbrst1 rst1 rst1_a vdd 0 sg13g2_buf_2
 xbrst2 rst2 rst2_a vdd 0 sg13g2_buf_2
-xbsel sel sel_a vdd 0 sg13g2_buf_1
+xbth trim_th th_a vdd 0 sg13g2_buf_1
 xbrun run run_a vdd 0 sg13g2_buf_1
 xbovf ovf ovf_a vdd 0 sg13g2_buf_1
-xbbusy busy busy_a vdd 0 sg13g2_buf_1
 
 * MACRO
 xdut vdd 0 inp inn vrefp vrefn ibias clk en b0 b1 b2 b3 b4
-+ hold f0 f1 f2 f3 f4 f5 f6 f7 rst1 rst2 sel run busy dout doutb ctdsm
++ hold f0 f1 f2 f3 f4 f5 f6 f7 rst1 rst2 trim_th dout doutb ctdsm
 cdout dout 0 10f
 cdoutb doutb 0 10f
 

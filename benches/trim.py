@@ -7,18 +7,20 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from measure.trim import code_from_levels, error_pct, parse_figures, rc_from_ramp  # noqa: E402
+from measure.trim import (code_from_levels, engine_parameters, error_pct, nominal_rc,  # noqa: E402
+                          parse_figures, rc_from_step, read_coefficients)
 
 PERIOD = 39.0625e-9
-RAMP_CLOCKS = 16
-RESET_CLOCKS = 2
-TRIAL_CLOCKS = RESET_CLOCKS + 1 + RAMP_CLOCKS + 2
 START_EDGE = 4               # rising edge that sees start
 FIRST_EDGE = 5e-9
-RC_NOMINAL = 40e3 * 6.0e-12  # R1 C1 of the loop study
-RELEASE = 50e-9
 UNTRIMMED_CODE = 16
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+# input step of the R1 C1 measurement
+RELEASE = 100e-9
+STEP_ON = 150e-9
+STEP_CLOCKS = 16
+SETTLE = 40e-9
 
 
 def log(message):
@@ -40,8 +42,9 @@ def fill(template, values):
 
 
 def run_deck(work, name, text):
+    (work / "trim_common.sp").write_text(fill("trim_common.sp", {"ROOT": ROOT}))
     deck = work / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(text.replace(f"{ROOT}/benches/trim_common.sp", "trim_common.sp"))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -67,20 +70,27 @@ def common_values():
 
 
 # SEARCH
-def search(work, vdd):
+def search(work, vdd, engine):
+    trial_clocks = (engine["RESET_CLOCKS"] + 1 + engine["RAMP_CLOCKS"] + 1
+                    + engine["COMPARE_CLOCKS"] + 1)
     trials = []
     for trial in range(5):
-        # reset, one clock released, the ramp, one clock of hold, then the decision
-        decision = edge(START_EDGE + trial * TRIAL_CLOCKS + RESET_CLOCKS + 1 + RAMP_CLOCKS + 1)
+        # the decision edge enters Decide, after reset, release, ramp, settle and compare
+        decision = edge(START_EDGE + trial * trial_clocks + trial_clocks - 1)
         trials.append(f"meas tran trial{trial}_v find held at={decision - 1e-9:.6e}")
-        trials.append(f"meas tran trial{trial}_q find v(q) at={decision + PERIOD / 2:.6e}")
-    finish = edge(START_EDGE + 5 * TRIAL_CLOCKS + RESET_CLOCKS)
+        trials.append(f"meas tran trial{trial}_second find second at={decision - 1e-9:.6e}")
+        trials.append(f"meas tran trial{trial}_q find v(dout) at={decision + PERIOD / 2:.6e}")
+        trials.append(f'echo "trial{trial}_v = $&trial{trial}_v"')
+        trials.append(f'echo "trial{trial}_second = $&trial{trial}_second"')
+        trials.append(f'echo "trial{trial}_q = $&trial{trial}_q"')
+    finish = edge(START_EDGE + 5 * trial_clocks + engine["RESET_CLOCKS"])
     values = common_values()
     values.update({
         "VDD": vdd,
         "VHALF": vdd / 2,
-        "STOP": f"{finish + 2 * PERIOD:.6e}",
-        "READ": f"{finish + 1.5 * PERIOD:.6e}",
+        "START_EDGE": START_EDGE,
+        "STOP": f"{finish + 1 * PERIOD:.6e}",
+        "READ": f"{finish + 0.5 * PERIOD:.6e}",
         "TRIALS": "\n".join(trials),
         "WAVES": "search_waves.txt",
     })
@@ -90,32 +100,32 @@ def search(work, vdd):
     if figures["done_v"] < 0.75 * vdd:
         raise RuntimeError("the engine did not finish the search")
     for trial in range(5):
-        trial_figures = parse_figures(output, [f"trial{trial}_v", f"trial{trial}_q"])
-        log(f"trial {trial}: held {trial_figures[f'trial{trial}_v']:.4f} V, "
-            f"decision {trial_figures[f'trial{trial}_q']:.2f} V")
+        found = parse_figures(output, [f"trial{trial}_v", f"trial{trial}_second", f"trial{trial}_q"])
+        log(f"trial {trial}: integrator 1 {found[f'trial{trial}_v']:.4f} V, "
+            f"integrator 2 {found[f'trial{trial}_second'] * 1e3:.2f} mV, "
+            f"decision {found[f'trial{trial}_q']:.2f} V")
     return code_from_levels([figures[f"b{index}_v"] for index in range(5)], vdd)
 
 
-# RAMP AT A HELD CODE
+# R1 C1 AT A HELD CODE
 def ramp(work, name, code, temp):
-    ramp_on = RELEASE + PERIOD
-    ramp_off = ramp_on + RAMP_CLOCKS * PERIOD
+    step_off = STEP_ON + STEP_CLOCKS * PERIOD
     values = common_values()
     values.update({f"B{index}": "hi" if code >> index & 1 else "lo" for index in range(5)})
     values.update({
         "TEMP": temp,
         "RELEASE": f"{RELEASE:.6e}",
-        "ON": f"{ramp_on:.6e}",
-        "OFF": f"{ramp_off:.6e}",
-        "BEFORE": f"{ramp_on - 2e-9:.6e}",
-        "AFTER": f"{ramp_off + PERIOD:.6e}",
-        "STOP": f"{ramp_off + 1.5 * PERIOD:.6e}",
+        "ON": f"{STEP_ON:.6e}",
+        "OFF": f"{step_off:.6e}",
+        "BEFORE": f"{STEP_ON - 2e-9:.6e}",
+        "AFTER": f"{step_off + SETTLE:.6e}",
+        "STOP": f"{step_off + SETTLE + 5e-9:.6e}",
     })
     output = run_deck(work, name, fill("trim_ramp.sp", values))
-    figures = parse_figures(output, ["before_v", "after_v", "reference_v"])
+    figures = parse_figures(output, ["before_v", "after_v", "drive_vs"])
     held = figures["after_v"] - figures["before_v"]
-    rc = rc_from_ramp(held, figures["reference_v"], RAMP_CLOCKS, PERIOD)
-    log(f"{name}: code {code}, {temp} C, held {held:.4f} V, R1 C {rc * 1e9:.2f} ns")
+    rc = rc_from_step(figures["drive_vs"], held)
+    log(f"{name}: code {code}, {temp} C, output step {held:.4f} V, R1 C1 {rc * 1e9:.2f} ns")
     return rc
 
 
@@ -123,9 +133,12 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
+    rc_nominal = nominal_rc(read_coefficients((ROOT / "model" / "coefficients.txt").read_text()))
+    engine = engine_parameters((ROOT / "rtl" / "trim_engine.sv").read_text(),
+                               ["RESET_CLOCKS", "RAMP_CLOCKS", "COMPARE_CLOCKS"])
     setup(work)
 
-    code = search(work, vdd)
+    code = search(work, vdd, engine)
     log(f"code found: {code}")
 
     runs = {
@@ -140,8 +153,8 @@ def main():
 
     print(f"code = {code}")
     print(f"rc_ns = {rc['trimmed'] * 1e9:.4f}")
-    print(f"rc_error_pct = {error_pct(rc['trimmed'], RC_NOMINAL):.4f}")
-    print(f"untrimmed_error_pct = {error_pct(rc['untrimmed'], RC_NOMINAL):.4f}")
+    print(f"rc_error_pct = {error_pct(rc['trimmed'], rc_nominal):.4f}")
+    print(f"untrimmed_error_pct = {error_pct(rc['untrimmed'], rc_nominal):.4f}")
     print(f"drift_cold_pct = {error_pct(rc['cold'], rc['trimmed']):.4f}")
     print(f"drift_hot_pct = {error_pct(rc['hot'], rc['trimmed']):.4f}")
 

@@ -1,66 +1,56 @@
-ramp of integrator 1 at a held code, for its RC product
+R1 C1 of integrator 1 at a held code, from a differential input step through R1
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/integrator1.sp
-.include @ROOT@/spice/fir_dac.sp
 .include @ROOT@/benches/trim_common.sp
 .temp @TEMP@
-.param release=@RELEASE@
-.param ramp_on=@ON@
-.param ramp_off=@OFF@
+.param t_release=@RELEASE@ t_on=@ON@ t_off=@OFF@
+.param vd=0.125
 
-* CODE AND RESET
-vcode_hi hi_s 0 {vdd}
-rcode_hi hi_s hi 1k
-vcode_lo lo_s 0 0
-rcode_lo lo_s lo 1k
-xbb0 b0 @B0@ vdd 0 sg13g2_buf_1
-xbb1 b1 @B1@ vdd 0 sg13g2_buf_1
-xbb2 b2 @B2@ vdd 0 sg13g2_buf_1
-xbb3 b3 @B3@ vdd 0 sg13g2_buf_1
-xbb4 b4 @B4@ vdd 0 sg13g2_buf_1
-vrst rst_s 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
-rrst rst_s rst_r 1k
-xbrst rst1 rst_r vdd 0 sg13g2_buf_1
+* CLOCK STOPPED, ENABLE HIGH
+vclk clk_s 0 0
+rclk clk_s clk_r 50
+xclkbuf clk clk_r vdd 0 sg13g2_buf_4
+xenbuf en hi vdd 0 sg13g2_buf_1
 
-* TAPS
-* The shift register's outputs, driven by kit cells: taps 1 to 7 hold the balanced
-* pattern, and tap 0 flips for the ramp length, giving the 5:3 pattern.
-vtap0 tap0_s 0 pwl(0 {vdd} {ramp_on} {vdd} {ramp_on+100p} 0 {ramp_off} 0 {ramp_off+100p} {vdd})
-rtap0 tap0_s tap0 1k
-xq0 q0 tap0 vdd 0 sg13g2_buf_1
-xqb0 qb0 tap0 vdd 0 sg13g2_inv_1
-xq1 q1 lo vdd 0 sg13g2_buf_1
-xqb1 qb1 lo vdd 0 sg13g2_inv_1
-xq2 q2 hi vdd 0 sg13g2_buf_1
-xqb2 qb2 hi vdd 0 sg13g2_inv_1
-xq3 q3 lo vdd 0 sg13g2_buf_1
-xqb3 qb3 lo vdd 0 sg13g2_inv_1
-xq4 q4 hi vdd 0 sg13g2_buf_1
-xqb4 qb4 hi vdd 0 sg13g2_inv_1
-xq5 q5 lo vdd 0 sg13g2_buf_1
-xqb5 qb5 lo vdd 0 sg13g2_inv_1
-xq6 q6 hi vdd 0 sg13g2_buf_1
-xqb6 qb6 hi vdd 0 sg13g2_inv_1
-xq7 q7 lo vdd 0 sg13g2_buf_1
-xqb7 qb7 lo vdd 0 sg13g2_inv_1
+* INPUT STEP
+* A differential step of vd about the 0.25 V common mode, near the trim's
+* ramp in height and length.
+vinp inp_s 0 pwl(0 0.25 {t_on} 0.25 {t_on+edge} {0.25+vd/2} {t_off} {0.25+vd/2} {t_off+edge} 0.25)
+vinn inn_s 0 pwl(0 0.25 {t_on} 0.25 {t_on+edge} {0.25-vd/2} {t_off} {0.25-vd/2} {t_off+edge} 0.25)
 
-* COMPARATOR IDLE
-* Its clocks stay low, so the trim pairs only load integrator 1.
-vclk_lo clk_cmp 0 0
-vclk_trim_lo clk_trim 0 0
-vsel_lo sel 0 0
+* CODE, TAPS AND RESETS THROUGH KIT CELLS
+* Balanced taps, integrator 2 held in reset and the threshold pair off, as
+* while integrator 1 ramps in a trial.
+xbc0 b0 @B0@ vdd 0 sg13g2_buf_1
+xbc1 b1 @B1@ vdd 0 sg13g2_buf_1
+xbc2 b2 @B2@ vdd 0 sg13g2_buf_1
+xbc3 b3 @B3@ vdd 0 sg13g2_buf_1
+xbc4 b4 @B4@ vdd 0 sg13g2_buf_1
+xbt0 f0 hi vdd 0 sg13g2_buf_1
+xbt1 f1 lo vdd 0 sg13g2_buf_1
+xbt2 f2 hi vdd 0 sg13g2_buf_1
+xbt3 f3 lo vdd 0 sg13g2_buf_1
+xbt4 f4 hi vdd 0 sg13g2_buf_1
+xbt5 f5 lo vdd 0 sg13g2_buf_1
+xbt6 f6 hi vdd 0 sg13g2_buf_1
+xbt7 f7 lo vdd 0 sg13g2_buf_1
+xbhold hold hi vdd 0 sg13g2_buf_1
+vrst1 rst1_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release+edge} 0)
+rrst1 rst1_s rst1_r 1k
+xbrst1 rst1 rst1_r vdd 0 sg13g2_buf_2
+xbrst2 rst2 hi vdd 0 sg13g2_buf_2
+xbth trim_th lo vdd 0 sg13g2_buf_1
 
 .control
-save v(outp) v(outn) v(vrefp) v(vrefn)
-tran 2n @STOP@
-let held = v(outp) - v(outn)
-let reference_drop = v(vrefp) - v(vrefn)
-meas tran before find held at=@BEFORE@
-meas tran after find held at=@AFTER@
-meas tran reference avg reference_drop from=@ON@ to=@OFF@
-echo "before_v = $&before"
-echo "after_v = $&after"
-echo "reference_v = $&reference"
+save v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(xdut.vg1p) v(xdut.vg1n)
+tran 1n @STOP@
+let held = v(xdut.o1p) - v(xdut.o1n)
+let drive = v(inp) - v(inn) - v(xdut.vg1p) + v(xdut.vg1n)
+meas tran before_v find held at=@BEFORE@
+meas tran after_v find held at=@AFTER@
+meas tran drive_vs integ drive from=@BEFORE@ to=@AFTER@
+echo "before_v = $&before_v"
+echo "after_v = $&after_v"
+echo "drive_vs = $&drive_vs"
 .endc
 .end

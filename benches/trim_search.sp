@@ -1,63 +1,72 @@
-trim search with the engine in Icarus through d_cosim
+trim search on the whole modulator with the engine in Icarus through d_cosim
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/integrator1.sp
-.include @ROOT@/spice/fir_dac.sp
-.include @ROOT@/spice/shift_register.sp
 .include @ROOT@/benches/trim_common.sp
-.param period=39.0625n
+.param tfirst=5n
 
-* CLOCK
-vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
+* INPUT AT ZERO DIFFERENTIAL
+vin in_s 0 0.25
+rins in_s inp_s 0
+rinns in_s inn_s 0
+
+* CLOCK, ENABLE AND START
+* Enable rises between two clock edges, and start covers rising edge @START_EDGE@.
+vclk clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {period/2-edge} {period})
 rclk clk_s clk_r 50
 xclkbuf clk clk_r vdd 0 sg13g2_buf_4
-xcmpclk clk_cmp clk vdd 0 sg13g2_buf_1
-
-* ENGINE
-* Enable rises on a falling edge, and start covers the fifth rising edge.
-vrst rst_s 0 pwl(0 0 {5n+2.5*period} 0 {5n+2.5*period+100p} {vdd})
-rrst rst_s rst_r 1k
-xrstbuf rst_n rst_r vdd 0 sg13g2_buf_1
-vstart start_s 0 pwl(0 0 {5n+3.5*period} 0 {5n+3.5*period+100p} {vdd} {5n+4.5*period} {vdd} {5n+4.5*period+100p} 0)
+ven en_s 0 pwl(0 0 {tfirst+2.5*period} 0 {tfirst+2.5*period+edge} {vdd})
+ren en_s en_r 1k
+xenbuf en en_r vdd 0 sg13g2_buf_1
+vstart start_s 0 pwl(0 0 {tfirst+(@START_EDGE@-0.5)*period} 0 {tfirst+(@START_EDGE@-0.5)*period+edge} {vdd}
++ {tfirst+(@START_EDGE@+0.5)*period} {vdd} {tfirst+(@START_EDGE@+0.5)*period+edge} 0)
 rstart start_s start_r 1k
 xstartbuf start start_r vdd 0 sg13g2_buf_1
+xtielo zero vdd 0 sg13g2_tielo
 
+* ENGINE
 * One threshold: a band between in_low and in_high would give the engine an
 * unknown clock level, and Icarus counts 0-x-1 as two rising edges.
 .model to_digital adc_bridge in_low=@VHALF@ in_high=@VHALF@ rise_delay=20p fall_delay=20p
 .model to_analog dac_bridge out_low=0 out_high=@VDD@ out_undef=@VHALF@ t_rise=100p t_fall=100p input_load=1f
 .model engine d_cosim simulation="ivlng" sim_args=["trim_engine.vvp"] delay=200p
 
-ain [clk rst_n start q 0 0 0 0 0 0]
+ain [clk en start dout zero zero zero zero zero zero]
 + [d_clk d_rst_n d_start d_cmp d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_load] to_digital
 aengine [d_clk d_rst_n d_start d_cmp d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_load]
 + [d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_hold d_int1_rst d_int2_rst d_sel d_ovf d_busy d_done d_run] engine
-aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_hold d_int1_rst d_sel d_busy d_done]
-+ [c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 hold int1_a sel_trim busy_a done]
++ d_hold d_int1_rst d_int2_rst d_th d_run d_ovf d_busy d_done] engine
+aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_hold d_int1_rst d_int2_rst d_th d_done]
++ [c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 hold_a rst1_a rst2_a th_a done]
 + to_analog
 
-* Kit buffers between the bridges and the analog blocks; the shift register is kit cells
-xbb0 b0 c0 vdd 0 sg13g2_buf_1
-xbb1 b1 c1 vdd 0 sg13g2_buf_1
-xbb2 b2 c2 vdd 0 sg13g2_buf_1
-xbb3 b3 c3 vdd 0 sg13g2_buf_1
-xbb4 b4 c4 vdd 0 sg13g2_buf_1
-xbrst rst1 int1_a vdd 0 sg13g2_buf_1
-xbsel sel busy_a vdd 0 sg13g2_buf_1
-
-* The divider is on for the whole search; sel_trim opens the comparator's trim
-* clock for the one edge that decides each trial.
-xgate clk_trim clk sel_trim vdd 0 sg13g2_lgcp_1
-
-* SHIFT REGISTER
-xsr vdd 0 clk q rst_n hold f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7
-+ shift_register
+* Kit buffers stand between the bridges and the macro
+xbc0 b0 c0 vdd 0 sg13g2_buf_1
+xbc1 b1 c1 vdd 0 sg13g2_buf_1
+xbc2 b2 c2 vdd 0 sg13g2_buf_1
+xbc3 b3 c3 vdd 0 sg13g2_buf_1
+xbc4 b4 c4 vdd 0 sg13g2_buf_1
+xbt0 f0 t0 vdd 0 sg13g2_buf_1
+xbt1 f1 t1 vdd 0 sg13g2_buf_1
+xbt2 f2 t2 vdd 0 sg13g2_buf_1
+xbt3 f3 t3 vdd 0 sg13g2_buf_1
+xbt4 f4 t4 vdd 0 sg13g2_buf_1
+xbt5 f5 t5 vdd 0 sg13g2_buf_1
+xbt6 f6 t6 vdd 0 sg13g2_buf_1
+xbt7 f7 t7 vdd 0 sg13g2_buf_1
+xbhold hold hold_a vdd 0 sg13g2_buf_1
+xbrst1 rst1 rst1_a vdd 0 sg13g2_buf_2
+xbrst2 rst2 rst2_a vdd 0 sg13g2_buf_2
+xbth trim_th th_a vdd 0 sg13g2_buf_1
 
 .control
-save v(outp) v(outn) v(b0) v(b1) v(b2) v(b3) v(b4) v(done) v(q) v(clk) v(thp) v(thn) v(rst1) v(q0)
+save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(b0) v(b1) v(b2) v(b3) v(b4) v(done) v(dout)
++ v(rst1) v(rst2) v(trim_th) v(xdut.q0) v(clk)
+* reltol 1e-3 and a 2 ns step keep the search within its CPU budget; the
+* R1 C1 figures come from the ramp decks at the default reltol.
+option reltol=1e-3
 tran 2n @STOP@
-let held = v(outp) - v(outn)
+let held = v(xdut.o1p) - v(xdut.o1n)
+let second = v(xdut.o2p) - v(xdut.o2n)
 meas tran b0_v find v(b0) at=@READ@
 meas tran b1_v find v(b1) at=@READ@
 meas tran b2_v find v(b2) at=@READ@
@@ -71,6 +80,6 @@ echo "b2_v = $&b2_v"
 echo "b3_v = $&b3_v"
 echo "b4_v = $&b4_v"
 echo "done_v = $&done_v"
-wrdata @WAVES@ v(outp) v(outn) v(thp) v(thn) v(q) v(rst1) v(q0)
+wrdata @WAVES@ held second v(dout) v(rst1) v(rst2) v(trim_th) v(xdut.q0)
 .endc
 .end

@@ -1,11 +1,9 @@
 import math
 import re
 
-TAPS_PER_SIDE = 8
-TAP_TO_R1 = 12.8     # Rtap = 8 Rdac = 12.8 R1
-TAP_DIFFERENCE = 2   # 5:3 against 4:4 flips one tap on each side
-
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+_COEFFICIENT = re.compile(r"^([A-Za-z][A-Za-z0-9_]*)\s+(\S+)$")
+_PARAMETER = re.compile(r"parameter\s+int\s+([A-Z_]+)\s*=\s*(\d+)")
 
 
 def parse_figures(text, names):
@@ -33,6 +31,47 @@ def parse_figures(text, names):
     return values
 
 
+def read_coefficients(text):
+    """Component values of model/coefficients.txt as a dict of floats.
+
+    Comment lines start with '#'. Any other line that is not 'NAME VALUE'
+    with a positive finite value raises ValueError.
+    """
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = _COEFFICIENT.match(line)
+        if not match:
+            raise ValueError(f"line {number} is not 'NAME VALUE': {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"line {number}: {match.group(2)!r} is not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"line {number}: {match.group(1)} must be positive, got {value}")
+        values[match.group(1)] = value
+    return values
+
+
+def nominal_rc(coefficients):
+    """R1 C1 of the loop study, in seconds."""
+    for name in ("R1", "C1"):
+        if name not in coefficients:
+            raise ValueError(f"no {name} among the coefficients")
+    return coefficients["R1"] * coefficients["C1"]
+
+
+def engine_parameters(text, names):
+    """Integer parameters of the trim engine's RTL, for every name asked for."""
+    found = dict((name, int(value)) for name, value in _PARAMETER.findall(text))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"no parameter {', '.join(missing)} in the engine")
+    return {name: found[name] for name in names}
+
+
 def code_from_levels(levels, vdd):
     """Capacitor code from the bank inputs' voltages, b0 first.
 
@@ -53,21 +92,18 @@ def code_from_levels(levels, vdd):
     return code
 
 
-def rc_from_ramp(held_volts, reference_volts, clocks, period):
-    """R1 C of integrator 1 from its held output after a 5:3 tap ramp.
+def rc_from_step(drive_volt_seconds, held_volts):
+    """R1 C1 of integrator 1 from a differential input step through R1.
 
-    The ramp current on each side is (VREFP - VREFN) / Rtap for `clocks` periods,
-    so the differential output is 2 (VREFP - VREFN) clocks period / (Rtap C),
-    and Rtap = 12.8 R1.
+    The current through each R1 is half the differential drive (input minus
+    virtual ground) over R1, and the differential output moves by twice that
+    charge over C1, so R1 C1 is the drive's time integral over the output step.
     """
+    if not drive_volt_seconds > 0:
+        raise ValueError(f"the drive must be positive, got {drive_volt_seconds} Vs")
     if not held_volts > 0:
-        raise ValueError(f"the ramp must rise, held output {held_volts} V")
-    if not reference_volts > 0:
-        raise ValueError(f"reference must be positive, got {reference_volts} V")
-    if clocks <= 0 or period <= 0:
-        raise ValueError("ramp length must be positive")
-    rtap_c = TAP_DIFFERENCE * reference_volts * clocks * period / held_volts
-    return rtap_c / TAP_TO_R1
+        raise ValueError(f"the output must rise, got {held_volts} V")
+    return drive_volt_seconds / held_volts
 
 
 def error_pct(value, nominal):

@@ -2,14 +2,15 @@
 `timescale 1ns / 1ps
 
 module trim_engine #(
-    parameter int RAMP_CLOCKS  = 16,  // N: ramp length of one trial
-    parameter int RESET_CLOCKS = 2,
-    parameter int RUN_LIMIT    = 16   // equal bits that count as overload
+    parameter int RAMP_CLOCKS    = 16,  // N: ramp length of one trial
+    parameter int COMPARE_CLOCKS = 4,   // M: integrator 2 free before the decision edge
+    parameter int RESET_CLOCKS   = 2,
+    parameter int RUN_LIMIT      = 16   // equal bits that count as overload
 ) (
     input  logic       clk,
     input  logic       rst_n,          // enable, active low reset
     input  logic       start,
-    input  logic       cmp,            // SR latch output, 1 when the positive side was higher
+    input  logic       cmp,            // SR latch output, 1 when integrator 2 sits positive
     input  logic [4:0] code_in,
     input  logic       load,
     output logic [4:0] code,
@@ -17,16 +18,17 @@ module trim_engine #(
     output logic       tap_hold,
     output logic       int1_rst,
     output logic       int2_rst,
-    output logic       sel_trim,       // gates the comparator's trim clock for one decision
+    output logic       trim_th,        // turns on the threshold pair Rth into integrator 2
+    output logic       run,
     output logic       ovf,
-    output logic       busy,           // search running, enables the threshold divider
-    output logic       done,
-    output logic       run             // gates the comparator's signal clock
+    output logic       busy,
+    output logic       done
 );
 
   // TAP PATTERNS
   // A tap at 0 drives VREFP into vgp and VREFN into vgn, so five zeros ramp
-  // integrator 1 positive with a quarter of the full DAC current.
+  // integrator 1 positive with a quarter of the full DAC current. Q0 is 1 in
+  // the balanced pattern, so the NRZ tap then opposes a positive Vo1.
   localparam logic [7:0] TapsBalanced = 8'b0101_0101;
   localparam logic [7:0] TapsRamp     = 8'b0101_0100;
 
@@ -39,8 +41,9 @@ module trim_engine #(
     TrialReset,
     Release,    // integrator 1 free one clock before its ramp
     Ramp,
-    Hold,
-    Decide,
+    Settle,     // taps back to balanced, Q0 settles before integrator 2 is freed
+    Compare,    // integrator 2 integrates Vo1 against the threshold
+    Decide,     // entered on the decision edge, integrator 2 still free
     Finish
   } state_t;
 
@@ -53,8 +56,8 @@ module trim_engine #(
   logic [4:0] run_length, run_length_next;
 
   function automatic logic searching(state_t s);
-    searching = s == TrialReset || s == Release || s == Ramp || s == Hold ||
-                s == Decide || s == Finish;
+    searching = s == TrialReset || s == Release || s == Ramp || s == Settle ||
+                s == Compare || s == Decide || s == Finish;
   endfunction
 
   // NEXT STATE
@@ -105,11 +108,17 @@ module trim_engine #(
         end
 
         Ramp:
-          if (count == RAMP_CLOCKS - 1) state_next = Hold;
+          if (count == RAMP_CLOCKS - 1) state_next = Settle;
 
-        Hold: state_next = Decide;
+        Settle: begin
+          state_next = Compare;
+          count_next = 5'd0;
+        end
 
-        // cmp now holds the decision taken on the clock edge that ended Hold
+        Compare:
+          if (count == COMPARE_CLOCKS - 1) state_next = Decide;
+
+        // cmp now holds the decision taken on the edge that entered Decide
         Decide: begin
           count_next = 5'd0;
           if (!cmp) code_next[bit_index] = 1'b0;
@@ -142,7 +151,7 @@ module trim_engine #(
     logic       tap_hold;
     logic       int1_rst;
     logic       int2_rst;
-    logic       sel_trim;
+    logic       trim_th;
     logic       ovf;
     logic       run;
   } controls_t;
@@ -153,7 +162,7 @@ module trim_engine #(
     c.tap_hold  = 1'b1;
     c.int1_rst  = 1'b1;
     c.int2_rst  = 1'b1;
-    c.sel_trim  = 1'b0;
+    c.trim_th   = 1'b0;
     c.ovf       = 1'b0;
     c.run       = 1'b0;
     case (s)
@@ -171,12 +180,13 @@ module trim_engine #(
         c.tap_force = TapsRamp;
         c.int1_rst  = 1'b0;
       end
-      Release, Decide: c.int1_rst = 1'b0;
-      // The comparator's trim clock is gated by a latch that opens while clk is
-      // low, so sel_trim high through Hold fires exactly the edge that starts Decide.
-      Hold: begin
+      Release, Settle: c.int1_rst = 1'b0;
+      // Integrator 2 stays free through Decide, so the comparator's decision
+      // edge falls a whole clock before integrator 2 is reset again.
+      Compare, Decide: begin
         c.int1_rst = 1'b0;
-        c.sel_trim = 1'b1;
+        c.int2_rst = 1'b0;
+        c.trim_th  = 1'b1;
       end
       default: ;
     endcase
@@ -214,7 +224,7 @@ module trim_engine #(
   assign tap_hold  = controls.tap_hold;
   assign int1_rst  = controls.int1_rst;
   assign int2_rst  = controls.int2_rst;
-  assign sel_trim  = controls.sel_trim;
+  assign trim_th   = controls.trim_th;
   assign ovf       = controls.ovf;
   assign run       = controls.run;
 

@@ -1,14 +1,15 @@
 * Second-order CT delta-sigma modulator with the semi-digital FIR feedback DAC
 
 .subckt ctdsm vdd vss inp inn vrefp vrefn ibias clk en b0 b1 b2 b3 b4
-+ hold f0 f1 f2 f3 f4 f5 f6 f7 int1_rst int2_rst sel_trim run busy dout doutb
++ hold f0 f1 f2 f3 f4 f5 f6 f7 int1_rst int2_rst trim_th dout doutb
 
 * BIAS AND COMMON MODE
 XBIAS vdd vss ibias en vrefp vrefn ib1 ib2 vcm bias
 
 * LOOP FILTER
 XINT1 vdd vss inp inn vg1p vg1n o1p o1n b0 b1 b2 b3 b4 int1_rst ib1 vcm integrator1
-XINT2 vdd vss o1p o1n vg2p vg2n o2p o2n b0 b1 b2 b3 b4 int2_rst ib2 vcm integrator2
+XINT2 vdd vss o1p o1n vg2p vg2n o2p o2n b0 b1 b2 b3 b4 int2_rst ib2 vcm vrefp vrefn trim_th
++ integrator2
 
 * QUANTIZER
 * Integrator 2 drives the comparator directly, with no switch in between.

@@ -4,7 +4,14 @@
 .param int2_rpd = 96k         ; pull-down from each virtual ground to vss
 .param int2_c2 = 1.0p        ; C2 per side at mid code; cap_bank2 holds it in its unit sizes
 
+* TRIM THRESHOLD
+* Rth is 0.5 um wide like Rc, so the threshold Vth = 0.8 V R2 (1/Rc - 1/Rth)
+* rests on the ratio Rc/Rth. Trip point at Vo1 = 1.6 V N Ts / (Rtap C1) with
+* N = 16 and C1 half an LSB above nominal.
+.param int2_rth = 300k
+
 .subckt integrator2 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
++ vrefp vrefn trim_th
 
 * INPUT RESISTORS
 * No dummy switch here: the NRZ tap switch is about 1% of Rc and only moves
@@ -19,11 +26,19 @@ XRPP vgp vss vss rppd w=1u l={(int2_rpd - 70) * 1.006u / 260} m=1 b=0
 XRPN vgn vss vss rppd w=1u l={(int2_rpd - 70) * 1.006u / 260} m=1 b=0
 
 * OTA, ZERO RESISTORS AND FEEDBACK BANKS
-XOTA vdd vss vgp vgn outp outn ibias vcm ota2
+XOTA vdd vss vgp vgn outp outn ibias vcm rst ota2
 XRZP vgp zp vss rppd w=1u l={(int2_rz - 70) * 1.006u / 260} m=1 b=0
 XRZN vgn zn vss rppd w=1u l={(int2_rz - 70) * 1.006u / 260} m=1 b=0
 XBP outn zp b0 b1 b2 b3 b4 vdd vss cap_bank2
 XBN outp zn b0 b1 b2 b3 b4 vdd vss cap_bank2
+
+* TRIM THRESHOLD PAIR
+* On only while trim_th is high. It adds 0.8 V / Rth to the differential
+* current in the sense of integrator 1's held output, against the NRZ tap.
+XTSP vdd vss trim_th vss vrefp vrefn thp trim_switch
+XTSN vdd vss trim_th vdd vrefp vrefn thn trim_switch
+XRTHP thp vgp vss rppd w=0.5u l={(int2_rth - 250) / 509.5 * 1u / 4} m=1 b=3
+XRTHN thn vgn vss rppd w=0.5u l={(int2_rth - 250) / 509.5 * 1u / 4} m=1 b=3
 
 * DIFFERENTIAL RESET
 XMRG vgp rst vgn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1

@@ -11,13 +11,13 @@ module trim_engine_reset_tb;
   logic       load;
   logic [4:0] code;
   logic [7:0] tap_force;
-  logic       tap_hold, int1_rst, int2_rst, sel_trim, ovf, busy, done, run;
+  logic       tap_hold, int1_rst, int2_rst, trim_th, run, ovf, busy, done;
 
   trim_engine dut (.*);
 
   always #19.53125 clk = ~clk;
 
-  wire [23:0] outputs = {code, tap_force, tap_hold, int1_rst, int2_rst, sel_trim, ovf, busy, done, run};
+  wire [23:0] outputs = {code, tap_force, tap_hold, int1_rst, int2_rst, trim_th, run, ovf, busy, done};
 
   int unknown = 0;
   int passed = 0;

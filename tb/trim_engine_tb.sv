@@ -4,10 +4,14 @@
 module trim_engine_tb;
 
   localparam real Period = 39.0625;
-  localparam real RcNominal = 240.0;            // R1 C1 in ns
-  localparam real RampVolts = 0.25 * 0.5;       // 5:3 taps, a quarter of full scale
-  localparam real Threshold = 0.8 * 27.0 / 67.0; // trim_mux divider
+  localparam real RcNominal = 229.8;             // R1 C1 in ns
+  localparam real HalfLsb = 0.6 / 31.0 / 2.0;    // of nominal C1
+  localparam real RampVolts = 0.25 * 0.5;        // 5:3 taps, a quarter of full scale
   localparam int  RampClocks = 16;
+  localparam int  CompareClocks = 4;
+  // integrator 1's held output at the trip point, and what the NRZ tap alone would give
+  localparam real Threshold = RampVolts * RampClocks * Period / (RcNominal * (1.0 + HalfLsb));
+  localparam real NrzOnly = 1.33 * Threshold;
   localparam logic [7:0] TapsBalanced = 8'b0101_0101;
   localparam logic [7:0] TapsRamp     = 8'b0101_0100;
 
@@ -19,7 +23,7 @@ module trim_engine_tb;
   logic       load = 1'b0;
   logic [4:0] code;
   logic [7:0] tap_force;
-  logic       tap_hold, int1_rst, int2_rst, sel_trim, ovf, busy, done, run;
+  logic       tap_hold, int1_rst, int2_rst, trim_th, run, ovf, busy, done;
 
   trim_engine dut (.*);
 
@@ -36,20 +40,23 @@ module trim_engine_tb;
     end
   endtask
 
-  // BEHAVIOURAL INTEGRATOR AND COMPARATOR
-  // Test model only: integrator 1 as an ideal RC integrator of the tap current,
-  // the shift register as flops on the falling edge with the force mux after
-  // them, and the comparator's trim pairs clocked through a latch-based gate
-  // of sel_trim.
+  // BEHAVIOURAL INTEGRATORS AND COMPARATOR
+  // Test model only. Integrator 1 is an ideal RC integrator of the tap
+  // current, the shift register is flops on the falling edge with the force
+  // mux after them. Integrator 2 integrates Vo1 against the NRZ tap (its sign
+  // set by Q0) and, with trim_th on, the threshold pair. The comparator
+  // decides on every rising edge and its latch holds until the next one.
   real        rc_process = 1.0;
   real        v1 = 0.0;
+  real        v2 = 0.0;
   logic [7:0] stages = TapsBalanced;
-  logic       trim_gate = 1'b0;
   logic       model_drives_cmp = 1'b1;
   logic       bit_stimulus = 1'b0;
   real        last_time = 0.0;
   logic [7:0] taps_held = TapsBalanced;
-  logic       reset_held = 1'b1;
+  logic       reset1_held = 1'b1;
+  logic       reset2_held = 1'b1;
+  logic       threshold_held = 1'b0;
   logic [4:0] code_held = 5'd16;
 
   wire [7:0] taps = tap_hold ? tap_force : stages;
@@ -65,29 +72,55 @@ module trim_engine_tb;
   endfunction
 
   // integrates over the interval since the last change with the values then in force
-  always @(taps, int1_rst, code, posedge clk) begin
-    real dt;
+  always @(taps, int1_rst, int2_rst, trim_th, code, posedge clk) begin
+    real dt, nrz;
     dt = $realtime - last_time;
     last_time = $realtime;
-    if (reset_held) v1 = 0.0;
+    if (reset2_held) v2 = 0.0;
+    else begin
+      nrz = taps_held[0] ? -NrzOnly : NrzOnly;
+      v2 += (v1 + nrz + (threshold_held ? NrzOnly - Threshold : 0.0)) * dt / Period;
+    end
+    if (reset1_held) v1 = 0.0;
     else v1 += (2 * zeros(taps_held) - 8) / 8.0 * 0.5 * dt /
                (rc_process * RcNominal * capacitance(code_held));
     taps_held = taps;
-    reset_held = int1_rst;
+    reset1_held = int1_rst;
+    reset2_held = int2_rst;
+    threshold_held = trim_th;
     code_held = code;
   end
 
-  always @(negedge clk) begin
-    stages <= {stages[6:0], cmp};
-    trim_gate <= sel_trim;
-  end
+  always @(negedge clk) stages <= {stages[6:0], cmp};
 
   always @(posedge clk) begin
     #0.001;
-    if (model_drives_cmp && trim_gate) cmp <= #3 (v1 > Threshold);
+    if (model_drives_cmp) cmp <= #3 (v2 > 0.0);
   end
 
   always @* if (!model_drives_cmp) cmp = bit_stimulus;
+
+  // ORDER OF EDGES
+  // Q0 must sit in the balanced pattern for a whole clock before integrator 2
+  // is freed, and integrator 2 must stay free through the decision edge.
+  real  q0_changed = 0.0;
+  int   q0_early = 0;
+  int   window_errors = 0;
+  int   decisions_cut = 0;
+  int   released_clocks = 0;
+
+  always @(taps[0]) q0_changed = $realtime;
+
+  always @(negedge int2_rst) if (busy) begin
+    if ($realtime - q0_changed < Period - 0.01 || taps != TapsBalanced) q0_early++;
+  end
+
+  always @(posedge clk) begin
+    #10;
+    released_clocks = int2_rst ? 0 : released_clocks + 1;
+    if (trim_th !== (busy && !int2_rst)) window_errors++;
+    if (dut.state == dut.Decide && (int2_rst || released_clocks != CompareClocks + 1)) decisions_cut++;
+  end
 
   // REFERENCE SEARCH
   function automatic int expected_code(input real rc);
@@ -99,13 +132,17 @@ module trim_engine_tb;
 
   // SEARCH RUN
   task automatic search(input real rc);
-    int ramp_clocks, trials, guard, released_clocks, sel_clocks;
-    bit int2_kept, released_together, sel_ok;
+    int ramp_clocks, trials, guard, int1_free, threshold_clocks;
+    int q0_early_before, window_before, cut_before;
+    bit released_together;
     int expected;
     real error_pct, lsb_pct;
 
     rc_process = rc;
     expected = expected_code(rc);
+    q0_early_before = q0_early;
+    window_before = window_errors;
+    cut_before = decisions_cut;
     @(posedge clk);
     start <= 1'b1;
     @(posedge clk);
@@ -114,21 +151,19 @@ module trim_engine_tb;
     check(busy && !done, $sformatf("busy after start, rc %0.2f", rc));
 
     ramp_clocks = 0;
-    released_clocks = 0;
-    sel_clocks = 0;
+    int1_free = 0;
+    threshold_clocks = 0;
     trials = 0;
-    int2_kept = 1'b1;
-    sel_ok = 1'b1;
     guard = 0;
     while (busy && guard < 200) begin
       @(posedge clk);
       #1;
       guard++;
-      if (busy && !int2_rst) int2_kept = 1'b0;
-      released_clocks = int1_rst ? 0 : released_clocks + 1;
+      int1_free = int1_rst ? 0 : int1_free + 1;
       if (tap_force == TapsRamp) begin
         if (ramp_clocks == 0)
-          check(released_clocks >= 1, $sformatf("integrator 1 free before the ramp, rc %0.2f", rc));
+          check(int1_free >= 2, $sformatf("integrator 1 free before the ramp, rc %0.2f", rc));
+        check(int2_rst, $sformatf("integrator 2 in reset during the ramp, rc %0.2f", rc));
         ramp_clocks++;
       end
       else if (ramp_clocks != 0) begin
@@ -138,16 +173,19 @@ module trim_engine_tb;
         ramp_clocks = 0;
         trials++;
       end
-      if (sel_trim) sel_clocks++;
-      if (sel_trim && dut.state != dut.Hold) sel_ok = 1'b0;
+      if (trim_th) threshold_clocks++;
     end
-    released_together = !int1_rst && !int2_rst && !tap_hold && run;
+    #12;
+    released_together = !int1_rst && !int2_rst && !tap_hold && run && !trim_th;
 
     check(guard < 200, $sformatf("search ends, rc %0.2f", rc));
     check(trials == 5, $sformatf("five trials (%0d), rc %0.2f", trials, rc));
-    check(int2_kept, $sformatf("integrator 2 in reset through the search, rc %0.2f", rc));
-    check(sel_ok && sel_clocks == 5, $sformatf("sel_trim for %0d clocks, each before a decision, rc %0.2f",
-                                              sel_clocks, rc));
+    check(threshold_clocks == 5 * (CompareClocks + 1),
+          $sformatf("trim_th for %0d clocks, rc %0.2f", threshold_clocks, rc));
+    check(q0_early == q0_early_before, $sformatf("Q0 settled before integrator 2 is freed, rc %0.2f", rc));
+    check(window_errors == window_before, $sformatf("trim_th only while integrator 2 is free, rc %0.2f", rc));
+    check(decisions_cut == cut_before,
+          $sformatf("integrator 2 free for %0d clocks through the decision edge, rc %0.2f", CompareClocks, rc));
     check(done, $sformatf("done after the search, rc %0.2f", rc));
     check(released_together, $sformatf("both integrators released on one edge, rc %0.2f", rc));
     check(code == expected, $sformatf("code %0d, expected %0d, rc %0.2f", code, expected, rc));
@@ -156,9 +194,9 @@ module trim_engine_tb;
     error_pct = 100.0 * (rc * capacitance(code) - 1.0);
     lsb_pct = 100.0 * rc * 0.6 / 31.0;
     if (code != 0 && code != 31)
-      check(error_pct > -(lsb_pct - 0.968) - 0.01 && error_pct < 0.968 * rc + 0.01,
+      check(error_pct > 100.0 * HalfLsb - lsb_pct - 0.01 && error_pct < 100.0 * HalfLsb + 0.01,
             $sformatf("rounded error %0.2f%%, rc %0.2f", error_pct, rc));
-    $display("rc %0.3f  code %0d  error %0.2f %%", rc, code, error_pct);
+    $display("rc %0.3f  code %0d  error %0.2f %%  lsb %0.2f %%", rc, code, error_pct, lsb_pct);
   endtask
 
   // OVERLOAD RUN

@@ -1,26 +1,39 @@
 import pytest
 
-from measure.trim import code_from_levels, error_pct, parse_figures, rc_from_ramp
+from measure.trim import (code_from_levels, engine_parameters, error_pct, nominal_rc, parse_figures,
+                          rc_from_step, read_coefficients)
 
-PERIOD = 39.0625e-9
+COEFFICIENTS = """# written by model/loop_study.py --write; do not edit
+R1 4e+04
+C1 5.744e-12
+Rtap 5.12e+05
+"""
+
+ENGINE = """module trim_engine #(
+    parameter int RAMP_CLOCKS    = 16,  // N
+    parameter int COMPARE_CLOCKS = 4,
+    parameter int RESET_CLOCKS   = 2,
+"""
 
 
-def test_rc_from_nominal_ramp():
-    # 2 x 0.8 V / 512 kohm x 16 clocks / 6 pF is 0.3255 V at R1 C1 = 240 ns
-    held = 2 * 0.8 / 512e3 * 16 * PERIOD / 6e-12
-    assert rc_from_ramp(held, 0.8, 16, PERIOD) == pytest.approx(240e-9, rel=1e-9)
+def test_rc_from_known_step():
+    # 0.125 V for 625 ns into 229.8 ns gives a 0.34 V step
+    held = 0.125 * 625e-9 / 229.8e-9
+    assert rc_from_step(0.125 * 625e-9, held) == pytest.approx(229.8e-9, rel=1e-9)
 
 
-def test_rc_scales_inversely_with_ramp():
-    assert rc_from_ramp(0.2, 0.8, 16, PERIOD) == pytest.approx(2 * rc_from_ramp(0.4, 0.8, 16, PERIOD))
-    assert rc_from_ramp(0.3, 0.8, 32, PERIOD) == pytest.approx(2 * rc_from_ramp(0.3, 0.8, 16, PERIOD))
+def test_rc_scales_with_drive_and_step():
+    assert rc_from_step(2e-7, 0.2) == pytest.approx(2 * rc_from_step(1e-7, 0.2))
+    assert rc_from_step(1e-7, 0.4) == pytest.approx(0.5 * rc_from_step(1e-7, 0.2))
 
 
-def test_falling_ramp_fails():
+def test_falling_step_fails():
     with pytest.raises(ValueError):
-        rc_from_ramp(-0.3, 0.8, 16, PERIOD)
+        rc_from_step(1e-7, -0.3)
     with pytest.raises(ValueError):
-        rc_from_ramp(0.3, 0.0, 16, PERIOD)
+        rc_from_step(-1e-7, 0.3)
+    with pytest.raises(ValueError):
+        rc_from_step(1e-7, 0.0)
 
 
 def test_error_sign():
@@ -28,6 +41,29 @@ def test_error_sign():
     assert error_pct(228e-9, 240e-9) == pytest.approx(-5.0)
     with pytest.raises(ValueError):
         error_pct(0.0, 240e-9)
+
+
+def test_nominal_from_coefficients():
+    values = read_coefficients(COEFFICIENTS)
+    assert values["Rtap"] == pytest.approx(512e3)
+    assert nominal_rc(values) == pytest.approx(229.76e-9, rel=1e-6)
+
+
+def test_coefficients_missing_or_garbled():
+    with pytest.raises(ValueError):
+        nominal_rc(read_coefficients("R1 4e+04\n"))
+    with pytest.raises(ValueError):
+        read_coefficients("R1 4e+04\nC1 five\n")
+    with pytest.raises(ValueError):
+        read_coefficients("R1 4e+04 ohm\n")
+    with pytest.raises(ValueError):
+        read_coefficients("R1 -4e+04\n")
+
+
+def test_engine_parameters():
+    assert engine_parameters(ENGINE, ["RESET_CLOCKS", "RAMP_CLOCKS"]) == {"RESET_CLOCKS": 2, "RAMP_CLOCKS": 16}
+    with pytest.raises(ValueError):
+        engine_parameters(ENGINE, ["RUN_LIMIT"])
 
 
 def test_code_bit_order():

@@ -484,3 +484,17 @@ device="ceramic capacitor"
 C {devices/lab_pin.sym} 2600 1890 0 0 {name=l120 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2600 1950 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {Cw_* are wire-load estimates} 0 -300 0 0 0.25 0.25 {}
+C {devices/ipin.sym} 1600 -200 0 0 {name=p8 lab=rst}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MRST
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2210 0 0 {name=lr0 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} -20 2240 0 1 {name=lr1 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 20 2270 0 0 {name=lr2 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 20 2240 0 0 {name=lr3 sig_type=std_logic lab=vss}
+T {joins x1 and x2 in reset, so the Miller capacitors keep no differential charge; an NMOS, because x1 sits near 0.5 V where a PMOS would not conduct at ss, -40 C} 40 2280 0 0 0.2 0.2 {}

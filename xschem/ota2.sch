@@ -376,3 +376,17 @@ device="ceramic capacitor"
 C {devices/lab_pin.sym} 1040 1570 0 0 {name=l94 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1040 1630 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {Cw_* are wire-load estimates} 0 -300 0 0 0.25 0.25 {}
+C {devices/ipin.sym} 1600 -200 0 0 {name=p8 lab=rst}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MRST
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2210 0 0 {name=lr0 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} -20 2240 0 1 {name=lr1 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 20 2270 0 0 {name=lr2 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 20 2240 0 0 {name=lr3 sig_type=std_logic lab=vss}
+T {joins x1 and x2 in reset, as in ota1} 40 2280 0 0 0.2 0.2 {}
