@@ -17,10 +17,10 @@ UNTRIMMED_CODE = 16
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 # input step of the R1 C1 measurement
-RELEASE = 100e-9
-STEP_ON = 150e-9
-STEP_CLOCKS = 16
-SETTLE = 40e-9
+RELEASE = 60e-9
+STEP_ON = 90e-9
+STEP_CLOCKS = 8
+SETTLE = 20e-9
 
 
 def log(message):

@@ -4,7 +4,7 @@ R1 C1 of integrator 1 at a held code, from a differential input step through R1
 .include @ROOT@/benches/trim_common.sp
 .temp @TEMP@
 .param t_release=@RELEASE@ t_on=@ON@ t_off=@OFF@
-.param vd=0.125
+.param vd=0.25
 
 * CLOCK STOPPED, ENABLE HIGH
 vclk clk_s 0 0

@@ -61,9 +61,9 @@ xbth trim_th th_a vdd 0 sg13g2_buf_1
 .control
 save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(b0) v(b1) v(b2) v(b3) v(b4) v(done) v(dout)
 + v(rst1) v(rst2) v(trim_th) v(xdut.q0) v(clk)
-* reltol 1e-3 and a 2 ns step keep the search within its CPU budget; the
+* reltol 2e-3 and a 2 ns step keep the search within its CPU budget; the
 * R1 C1 figures come from the ramp decks at the default reltol.
-option reltol=1e-3
+option reltol=2e-3
 tran 2n @STOP@
 let held = v(xdut.o1p) - v(xdut.o1n)
 let second = v(xdut.o2p) - v(xdut.o2n)

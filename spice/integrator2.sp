@@ -6,8 +6,11 @@
 
 * TRIM THRESHOLD
 * Rth is 0.5 um wide like Rc, so the threshold Vth = 0.8 V R2 (1/Rc - 1/Rth)
-* rests on the ratio Rc/Rth. Trip point at Vo1 = 1.6 V N Ts / (Rtap C1) with
-* N = 16 and C1 half an LSB above nominal.
+* rests on the ratio Rc/Rth, and R1 Rc / (R2 Rtap) cancels the width bias.
+* The trip point is Vo1 = 1.6 V N Ts / (Rtap C1) with N = 16 and C1 half an
+* LSB above nominal. With the NRZ switch's Ron that gives about 312k; integrator
+* 1 holds about 1.4 % less than the ideal ramp at tt (finite OTA gain and
+* switch resistance), so Rth is drawn at 300k to keep the trip point there.
 .param int2_rth = 300k
 
 .subckt integrator2 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
