@@ -36,18 +36,3 @@ C {devices/lab_pin.sym} 300 240 0 0 {name=l14 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 340 270 0 0 {name=l15 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 340 240 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {NMOS to VREFN, Ron near 0.6 kohm at ss -40 C, gate load under 10 fF for a flip-flop output} 380 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 240 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 210 0 0 {name=l19 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 640 270 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 960 240 0 0 {name=Cw2
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 960 210 0 0 {name=l22 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 960 270 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {Cw1 and Cw2 are wire-load estimates} 1280 240 0 0 0.25 0.25 {}

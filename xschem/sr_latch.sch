@@ -166,32 +166,3 @@ C {devices/lab_pin.sym} 1580 480 0 0 {name=l74 sig_type=std_logic lab=set_hi}
 C {devices/lab_pin.sym} 1620 510 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 480 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {output inverter} 1660 520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 720 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l79 sig_type=std_logic lab=set_hi}
-C {devices/lab_pin.sym} 0 750 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 720 0 0 {name=Cw2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 690 0 0 {name=l82 sig_type=std_logic lab=reset_hi}
-C {devices/lab_pin.sym} 320 750 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 640 720 0 0 {name=Cw3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 690 0 0 {name=l85 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 640 750 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 960 720 0 0 {name=Cw4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 960 690 0 0 {name=l88 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 960 750 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {Cw1 to Cw4 are wire-load estimates} 1280 720 0 0 0.25 0.25 {}

@@ -232,74 +232,3 @@ C {devices/lab_pin.sym} 1580 1680 0 0 {name=l209 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1620 1710 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1680 0 0 {name=l211 sig_type=std_logic lab=vss}
 T {output inverter} 1660 1720 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1920 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1890 0 0 {name=l214 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 0 1950 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 1920 0 0 {name=Cw2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 1890 0 0 {name=l217 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 320 1950 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 640 1920 0 0 {name=Cw3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 1890 0 0 {name=l220 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 640 1950 0 0 {name=l221 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 960 1920 0 0 {name=Cw4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 960 1890 0 0 {name=l223 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 960 1950 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 2160 0 0 {name=Cw7
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 2130 0 0 {name=l232 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 0 2190 0 0 {name=l233 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 960 2160 0 0 {name=Cw10
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 960 2130 0 0 {name=l241 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 960 2190 0 0 {name=l242 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 2400 0 0 {name=Cw13
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l250 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l251 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 2400 0 0 {name=Cw14
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 2370 0 0 {name=l253 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 320 2430 0 0 {name=l254 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 640 2400 0 0 {name=Cw15
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 2370 0 0 {name=l256 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 640 2430 0 0 {name=l257 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 960 2400 0 0 {name=Cw16
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 960 2370 0 0 {name=l259 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 960 2430 0 0 {name=l260 sig_type=std_logic lab=vss}
-T {Cw1 to Cw16 are wire-load estimates} 1280 2400 0 0 0.25 0.25 {}

@@ -1,0 +1,17 @@
+# DRAWN QUANTIZER CORE
+.PHONY: layout layout-plot
+
+LAYOUT_CELLS := strongarm sr_latch ref_switch
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+all: layout
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic writes the kit's generated device cells into its working folder, so
+# each cell is drawn in a folder of its own.
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$*.work && mkdir -p build/layout/$*.work
+	cd build/layout/$*.work && $(MAGIC) ../../../$< > magic.log 2>&1
+	@grep -q '^CELL $* ' build/layout/$*.work/magic.log || { echo "magic did not draw $*"; exit 1; }
+	cp build/layout/$*.work/$*.gds $@
