@@ -1,30 +1,26 @@
 # SR latch of two NAND gates with an output inverter on each side.
-# The set half is on the left and the reset half mirrors it on the right,
-# so both NAND outputs carry equal wiring. Same row and channel scheme as
-# strongarm.tcl.
+# Same rows, channels and mirror symmetry as strongarm.tcl: the reset half
+# is the set half reflected, so both NAND outputs carry equal wiring.
 
 set cell sr_latch
 
 # FLOORPLAN
-# A row is a model and a list of devices {name width-per-finger stripe-nets gate}.
+# A row is a model, a centre device (or {}) and the devices left of the
+# centre from the outside in, each {name width-per-finger stripe-nets gate}.
 set rows {
-    {pmos {
+    {pmos {} {
         {MPQ   0.5 {q vdd q} reset_hi}
         {MPSA  0.5 {set_hi vdd set_hi} s_n}
         {MPSB  0.5 {set_hi vdd set_hi} reset_hi}
-        {MPRB  0.5 {reset_hi vdd reset_hi} set_hi}
-        {MPRA  0.5 {reset_hi vdd reset_hi} r_n}
-        {MPQB  0.5 {qb vdd qb} set_hi}
     }}
-    {nmos {
+    {nmos {} {
         {MNQ   0.5 {q vss} reset_hi}
         {MNSA  0.5 {set_hi stack_s set_hi} s_n}
         {MNSB  0.5 {vss stack_s vss} reset_hi}
-        {MNRB  0.5 {vss stack_r vss} set_hi}
-        {MNRA  0.5 {reset_hi stack_r reset_hi} r_n}
-        {MNQB  0.5 {vss qb} set_hi}
     }}
 }
+set twins {s_n r_n set_hi reset_hi stack_s stack_r q qb}
+set bridges {set_hi 0}   ;# twin pairs and the row each pair crosses over
 set ports {vdd vss s_n r_n q qb}
 set lower_tie 0
 
@@ -39,46 +35,97 @@ proc rect {layer x1 y1 x2 y2} {
     box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     paint $layer
 }
+foreach {a b} $twins { set twin($a) $b; set twin($b) $a }
+proc twin {net} {
+    global twin
+    if {[info exists twin($net)]} { return $twin($net) }
+    return $net
+}
 
-load ${cell}_draw
-box 0 0 0 0
-
-# TRACKS PER CHANNEL
-# Channel c lies above row c. Its upper tracks take the sources and drains
-# of row c-1, its lower tracks the gates of row c, so stubs never cross.
+# MIRRORED ROWS
 set nrows [llength $rows]
-for {set c 0} {$c <= $nrows} {incr c} { set tracks($c) {} }
+set placed {}
 for {set r 0} {$r < $nrows} {incr r} {
-    foreach device [lindex $rows $r 1] {
+    lassign [lindex $rows $r] model centre left
+    set right {}
+    foreach device [lreverse $left] {
         lassign $device name width stripes gate
-        foreach net $stripes {
-            if {[lsearch $tracks([expr {$r + 1}]) "sd $net"] < 0} { lappend tracks([expr {$r + 1}]) "sd $net" }
+        set nets {}
+        foreach net [lreverse $stripes] { lappend nets [twin $net] }
+        lappend right [list ${name}_m $width $nets [twin $gate]]
+    }
+    set devices $left
+    if {[llength $centre]} { lappend devices $centre }
+    lappend placed [concat $devices $right]
+}
+
+# HORIZONTAL PLAN
+# Rows are centred on xmid. Stubs left of the centre belong to the left
+# half-tracks, stubs on it to full tracks of nets that are their own twin.
+set rowwidth {}
+set widest 0
+foreach devices $placed {
+    set w [expr {-$gap}]
+    foreach device $devices {
+        set w [expr {$w + 0.3 + ([llength [lindex $device 2]] - 1) * $finger + $gap}]
+    }
+    lappend rowwidth $w
+    set widest [expr {max($widest, $w)}]
+}
+
+array set stubs {}
+for {set r 0} {$r < $nrows} {incr r} {
+    set x [expr {-[lindex $rowwidth $r] / 2.0}]
+    foreach device [lindex $placed $r] {
+        lassign $device name width stripes gate
+        set nf [expr {[llength $stripes] - 1}]
+        set xc [expr {$x + 0.15 + $nf * $finger / 2.0}]
+        lappend centres($r) $xc
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [snap [expr {$xc + ($k - $nf / 2.0) * $finger}]]
+            lappend stubs([expr {$r + 1}],sd,[lindex $stripes $k]) [list $xs $r $width]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            set xg [snap [expr {$xc + ($k - ($nf - 1) / 2.0) * $finger}]]
+            lappend stubs($r,g,$gate) [list $xg $r $width]
+        }
+        set x [expr {$x + 0.3 + $nf * $finger + $gap}]
+    }
+}
+
+# TRACK SLOTS
+# Channel c lies above row c: first the sources and drains of row c-1,
+# then the gates of row c, so stubs from above and below never meet.
+# A slot holds net A on the left and A's twin on the right.
+for {set c 0} {$c <= $nrows} {incr c} { set slots($c) {} }
+foreach key [lsort -dictionary [array names stubs]] {
+    lassign [split $key ,] c kind net
+    foreach stub $stubs($key) {
+        if {[lindex $stub 0] <= 0 && [lsearch $slots($c) [list $kind $net]] < 0} {
+            lappend slots($c) [list $kind $net]
         }
     }
 }
-for {set r 0} {$r < $nrows} {incr r} {
-    foreach device [lindex $rows $r 1] {
-        set gate [lindex $device 3]
-        if {[lsearch $tracks($r) "g $gate"] < 0} { lappend tracks($r) "g $gate" }
-    }
+for {set c 0} {$c <= $nrows} {incr c} {
+    set slots($c) [concat [lsearch -all -inline -index 0 $slots($c) sd] \
+        [lsearch -all -inline -index 0 $slots($c) g]]
 }
-set tracks(0) [linsert $tracks(0) 0 {rail vdd}]
-lappend tracks($nrows) {rail vss}
+set slots(0) [linsert $slots(0) 0 {rail vdd}]
+lappend slots($nrows) {rail vss}
 
 # The n-well ends below the source and drain tracks of the last PMOS row.
 # The lower tie keeps every PMOS within 20 um of a tie (LU.a) in a tall cell.
 set lastp 0
 for {set r 0} {$r < $nrows} {incr r} { if {[lindex $rows $r 0] eq "pmos"} { set lastp [expr {$r + 1}] } }
-set nsd 0
-foreach entry $tracks($lastp) { if {[lindex $entry 0] eq "sd"} { incr nsd } }
-if {$lower_tie} { set tracks($lastp) [linsert $tracks($lastp) $nsd {rail vdd}] }
+set nsd [llength [lsearch -all -index 0 $slots($lastp) sd]]
+if {$lower_tie} { set slots($lastp) [linsert $slots($lastp) $nsd {rail vdd}] }
 
 # VERTICAL PLAN
 set y 0.0
 for {set c 0} {$c <= $nrows} {incr c} {
     set ty($c) {}
-    foreach entry $tracks($c) {
-        set rail [expr {[lindex $entry 0] eq "rail"}]
+    foreach slot $slots($c) {
+        set rail [expr {[lindex $slot 0] eq "rail"}]
         if {$rail && $y < 0} { set y [expr {$y - 0.15}] }
         lappend ty($c) $y
         if {$rail && $c == $lastp} { set ywell [expr {$y - 0.55}] }
@@ -88,32 +135,47 @@ for {set c 0} {$c <= $nrows} {incr c} {
     if {$c < $nrows} {
         set rowtop($c) [expr {$y + $track - 0.7}]
         set wmax 0
-        foreach device [lindex $rows $c 1] { set wmax [expr {max($wmax, [lindex $device 1])}] }
+        foreach device [lindex $placed $c] { set wmax [expr {max($wmax, [lindex $device 1])}] }
         set y [expr {$rowtop($c) - $wmax - 0.45}]
     }
 }
 
 # COLUMNS
-# Every port and every net with more than one track gets a metal3 column.
-foreach c [array names tracks] {
-    foreach entry $tracks($c) { lappend count([lindex $entry 1]) $c }
+# A net gets a column on each side where it has half-tracks in more than
+# one slot, where it is a port, or where its two halves must be bridged.
+# Columns run over the rows next to the centre line, and the right ones
+# mirror the left ones.
+foreach c [array names slots] {
+    foreach slot $slots($c) { lappend uses([lindex $slot 1]) $c }
 }
-set columns $ports
-foreach net [lsort [array names count]] {
-    if {[llength $count($net)] > 1 && [lsearch $columns $net] < 0} { lappend columns $net }
+set leftcolumns {}
+foreach net [concat $ports [lsort [array names uses]]] {
+    if {[lsearch $leftcolumns $net] >= 0 || ![info exists uses($net)]} { continue }
+    if {[llength $uses($net)] > 1 || [lsearch $ports $net] >= 0 || [info exists uses([twin $net])]} {
+        lappend leftcolumns $net
+    }
 }
-set x0 [expr {0.45 + [llength $columns] * $column + 0.3}]
+set xedge [expr {$widest / 2.0 + 0.45}]
+proc column_x {net side} {
+    global leftcolumns column
+    if {$side eq "left"} {
+        set i [lsearch $leftcolumns $net]
+        if {$i < 0} { return {} }
+        return [expr {-0.45 - $i * $column}]
+    }
+    set i [lsearch $leftcolumns [twin $net]]
+    if {$i < 0} { return {} }
+    return [expr {0.45 + $i * $column}]
+}
+
+load ${cell}_draw
 
 # DEVICES
-array set stubs {}
-set xmax 0
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rows $r] model devices
-    set x $x0
-    foreach device $devices {
+    lassign [lindex $rows $r] model
+    foreach device [lindex $placed $r] xc $centres($r) {
         lassign $device name width stripes gate
         set nf [expr {[llength $stripes] - 1}]
-        set xc [expr {$x + 0.15 + $nf * $finger / 2.0}]
         set yc [expr {$rowtop($r) + 0.095 - $width / 2.0}]
         box 0 0 0 0
         magic::gencell sg13g2::sg13_lv_$model $name w $width l 0.13 nf $nf guard 0 \
@@ -126,75 +188,107 @@ for {set r 0} {$r < $nrows} {incr r} {
         select cell $name
         move to [snap [expr {$xc + $bx}]] [snap [expr {$yc + $by}]]
         select clear
-
-        # stripes go down, gates go up
-        set bottom [expr {$rowtop($r) - $width + 0.07}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set xs [expr {$xc + ($k - $nf / 2.0) * $finger}]
-            lappend stubs([expr {$r + 1}],sd,[lindex $stripes $k]) [list $xs $bottom]
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$xc + ($k - ($nf - 1) / 2.0) * $finger}]
-            lappend stubs($r,g,$gate) [list $xg [expr {$rowtop($r) + 0.22}]]
-        }
-        set x [expr {$x + 0.3 + $nf * $finger + $gap}]
     }
-    set xmax [expr {max($xmax, $x - $gap)}]
 }
-set xright [expr {$xmax + 0.45}]
 
-# WIRING
-foreach c [lsort -integer [array names tracks]] {
-    foreach entry $tracks($c) yt $ty($c) {
-        lassign $entry kind net
-        set xs {}
+# TRACKS
+proc track {net sides xs yt} {
+    global colspan
+    foreach side $sides {
+        set xcol [column_x $net $side]
+        if {$xcol eq ""} { continue }
+        lappend xs $xcol
+        rect via2 [expr {$xcol - 0.1}] [expr {$yt - 0.1}] [expr {$xcol + 0.1}] [expr {$yt + 0.1}]
+        lappend colspan($net,$side) $yt
+    }
+    set xs [lsort -real $xs]
+    set extra [expr {max(0.0, (0.2 - [lindex $xs end] + [lindex $xs 0]) / 2.0)}]
+    rect metal2 [expr {[lindex $xs 0] - 0.15 - $extra}] [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.15 + $extra}] [expr {$yt + 0.15}]
+}
+
+proc stub {kind xs r width yt} {
+    global rowtop
+    if {$kind eq "sd"} {
+        rect metal1 [expr {$xs - 0.13}] [expr {$yt - 0.15}] [expr {$xs + 0.13}] [expr {$rowtop($r) - $width + 0.07}]
+    } else {
+        rect metal1 [expr {$xs - 0.13}] [expr {$rowtop($r) + 0.22}] [expr {$xs + 0.13}] [expr {$yt + 0.15}]
+    }
+    rect via1 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+}
+
+foreach c [lsort -integer [array names slots]] {
+    foreach slot $slots($c) yt $ty($c) {
+        lassign $slot kind net
         if {$kind eq "rail"} {
             if {$net eq "vdd"} { set diff nsd; set cont nsc } else { set diff psd; set cont psc }
-            rect $diff 0.3 [expr {$yt - 0.25}] [expr {$xright - 0.3}] [expr {$yt + 0.25}]
-            rect $cont 0.45 [expr {$yt - 0.08}] [expr {$xright - 0.45}] [expr {$yt + 0.08}]
-            rect metal1 0.4 [expr {$yt - 0.15}] [expr {$xright - 0.4}] [expr {$yt + 0.15}]
-            for {set xv $x0} {$xv < $xright - 0.5} {set xv [expr {$xv + 1.5}]} {
-                rect via1 $xv [expr {$yt - 0.1}] [expr {$xv + 0.2}] [expr {$yt + 0.1}]
-                lappend xs [expr {$xv + 0.1}]
+            rect $diff [expr {-$xedge + 0.3}] [expr {$yt - 0.25}] [expr {$xedge - 0.3}] [expr {$yt + 0.25}]
+            rect $cont [expr {-$xedge + 0.45}] [expr {$yt - 0.08}] [expr {$xedge - 0.45}] [expr {$yt + 0.08}]
+            rect metal1 [expr {-$xedge + 0.4}] [expr {$yt - 0.15}] [expr {$xedge - 0.4}] [expr {$yt + 0.15}]
+            set xs {}
+            for {set xv [expr {-$xedge + 1.0}]} {$xv < $xedge - 1.0} {set xv [expr {$xv + 1.5}]} {
+                rect via1 [expr {$xv - 0.1}] [expr {$yt - 0.1}] [expr {$xv + 0.1}] [expr {$yt + 0.1}]
+                lappend xs $xv
             }
-        } else {
-            foreach stub $stubs($c,$kind,$net) {
-                lassign $stub xs0 ys
-                if {$kind eq "sd"} {
-                    rect metal1 [expr {$xs0 - 0.13}] [expr {$yt - 0.15}] [expr {$xs0 + 0.13}] $ys
-                } else {
-                    rect metal1 [expr {$xs0 - 0.13}] $ys [expr {$xs0 + 0.13}] [expr {$yt + 0.15}]
+            lappend xs [expr {-$xedge + 0.3}] [expr {$xedge - 0.3}]
+            track $net {left right} $xs $yt
+            continue
+        }
+        foreach side {left right} name [list $net [twin $net]] {
+            set xs {}
+            foreach stub $stubs($c,$kind,$name) {
+                lassign $stub xs0 r width
+                if {($side eq "left" && $xs0 <= 0) || ($side eq "right" && $xs0 >= 0)} {
+                    stub $kind $xs0 $r $width $yt
+                    lappend xs $xs0
                 }
-                rect via1 [expr {$xs0 - 0.1}] [expr {$yt - 0.1}] [expr {$xs0 + 0.1}] [expr {$yt + 0.1}]
-                lappend xs $xs0
+            }
+            if {$name eq [twin $name]} {
+                if {$side eq "left"} { set fullxs $xs } else {
+                    track $name {left right} [concat $fullxs $xs] $yt
+                }
+            } else {
+                track $name $side $xs $yt
             }
         }
-        set ci [lsearch $columns $net]
-        if {$ci >= 0} {
-            set xcol [expr {0.45 + $ci * $column + 0.15}]
-            lappend xs $xcol
-            rect via2 [expr {$xcol - 0.1}] [expr {$yt - 0.1}] [expr {$xcol + 0.1}] [expr {$yt + 0.1}]
-            lappend colspan($net) $yt
-        }
-        set xs [lsort -real $xs]
-        rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.15}]
     }
 }
 
-foreach net $columns {
-    set ci [lsearch $columns $net]
-    set xcol [expr {0.45 + $ci * $column + 0.15}]
-    set ys [lsort -real $colspan($net)]
-    set top [expr {max([lindex $ys end] + 0.15, [lindex $ys 0] + 0.45)}]
-    rect metal3 [expr {$xcol - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$xcol + 0.15}] $top
-    if {[lsearch $ports $net] >= 0} {
-        box [snap [expr {$xcol - 0.1}]] [snap [expr {[lindex $ys end] - 0.1}]] [snap [expr {$xcol + 0.1}]] [snap [expr {[lindex $ys end] + 0.1}]]
-        label $net c metal3
+# COLUMNS AND BRIDGES
+# Twin nets are bridged in metal4 across the centre, a pair over the middle
+# of a row, where the stripes below are the same for both bridges.
+foreach {net r} $bridges {
+    set wmax 0
+    foreach device [lindex $placed $r] { set wmax [expr {max($wmax, [lindex $device 1])}] }
+    set ymid [expr {$rowtop($r) - $wmax / 2.0}]
+    foreach name [list $net $twin($net)] yb [list [expr {$ymid + 0.275}] [expr {$ymid - 0.275}]] {
+        set xl [column_x $name left]
+        set xr [column_x $name right]
+        rect via3 [expr {$xl - 0.1}] [expr {$yb - 0.1}] [expr {$xl + 0.1}] [expr {$yb + 0.1}]
+        rect via3 [expr {$xr - 0.1}] [expr {$yb - 0.1}] [expr {$xr + 0.1}] [expr {$yb + 0.1}]
+        rect metal4 [expr {$xl - 0.15}] [expr {$yb - 0.15}] [expr {$xr + 0.15}] [expr {$yb + 0.15}]
+        lappend colspan($name,left) $yb
+        lappend colspan($name,right) $yb
+    }
+}
+
+foreach net $leftcolumns {
+    foreach side {left right} name [list $net [twin $net]] {
+        if {![info exists colspan($name,$side)]} { continue }
+        set xcol [column_x $name $side]
+        set ys [lsort -real $colspan($name,$side)]
+        set top [expr {max([lindex $ys end] + 0.15, [lindex $ys 0] + 0.45)}]
+        rect metal3 [expr {$xcol - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$xcol + 0.15}] $top
+        if {[lsearch $ports $name] >= 0 && ($side eq "left" || ![info exists labelled($name)])} {
+            set yl [lindex $ys 0]
+            box [snap [expr {$xcol - 0.1}]] [snap [expr {$yl - 0.1}]] [snap [expr {$xcol + 0.1}]] [snap [expr {$yl + 0.1}]]
+            label $name c metal3
+            set labelled($name) 1
+        }
     }
 }
 
 # WELL
-rect nwell 0 $ywell $xright 0.55
+rect nwell [expr {-$xedge}] $ywell $xedge 0.55
 
 # OUTPUT
 select top cell

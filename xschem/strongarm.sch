@@ -79,7 +79,7 @@ T {input pair} 1660 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=MLP1
 l=0.13u
 w=4u
-ng=2
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -88,11 +88,11 @@ C {devices/lab_pin.sym} 1300 1230 0 0 {name=l130 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l131 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1300 1170 0 0 {name=l132 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1300 1200 0 0 {name=l133 sig_type=std_logic lab=vdd}
-T {cross-coupled PMOS} 1340 1240 0 0 0.2 0.2 {}
+T {cross-coupled PMOS, four fingers for the interleaved layout row} 1340 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MLP2
 l=0.13u
 w=4u
-ng=2
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -105,7 +105,7 @@ T {cross-coupled PMOS} 1660 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MLN1
 l=0.13u
 w=2u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -114,11 +114,11 @@ C {devices/lab_pin.sym} 20 1410 0 0 {name=l142 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l143 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1440 0 0 {name=l145 sig_type=std_logic lab=vss}
-T {cross-coupled NMOS} 60 1480 0 0 0.2 0.2 {}
+T {cross-coupled NMOS, four fingers for the interleaved layout row} 60 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1440 0 0 {name=MLN2
 l=0.13u
 w=2u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

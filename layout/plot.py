@@ -1,0 +1,70 @@
+"""Plot the drawn quantizer core (the three cells side by side) to a PNG."""
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+CELLS = ["strongarm", "sr_latch", "ref_switch"]
+SHOWN = {
+    (1, 0): "Activ", (5, 0): "GatPoly", (6, 0): "Cont", (8, 0): "Metal1",
+    (19, 0): "Via1", (10, 0): "Metal2", (29, 0): "Via2", (30, 0): "Metal3",
+    (49, 0): "Via3", (50, 0): "Metal4", (31, 0): "NWell",
+}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default="build/layout")
+    parser.add_argument("--out", default="doc/plots/core_layout.png")
+    parser.add_argument("--width", type=int, default=1400)
+    args = parser.parse_args()
+
+    # CELLS SIDE BY SIDE
+    core = db.Layout()
+    core.dbu = 0.001
+    top = core.create_cell("quantizer_core")
+    x = 0.0
+    for name in CELLS:
+        path = os.path.join(args.gds, name + ".gds")
+        if not os.path.exists(path):
+            sys.exit(f"missing layout {path}")
+        part = db.Layout()
+        part.read(path)
+        source = part.cell(name)
+        if source is None:
+            sys.exit(f"{path} has no cell {name}")
+        target = core.create_cell(name)
+        target.copy_tree(source)
+        box = target.dbbox()
+        shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
+        top.insert(db.DCellInstArray(target.cell_index(), shift))
+        label = db.DText(name, db.DTrans(x, box.height() + 1.0))
+        top.shapes(core.layer(63, 0)).insert(label)
+        x += box.width() + 3.0
+
+    # RENDER
+    view = lay.LayoutView()
+    index = view.create_layout(True)
+    view.active_cellview().layout().assign(core)
+    view.active_cellview().cell_name = "quantizer_core"
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.load_layer_props(lyp)
+    shown = set(SHOWN) | {(63, 0)}
+    for props in view.each_layer():
+        props.visible = (props.source_layer, props.source_datatype) in shown
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-font", "2")
+    view.zoom_fit()
+    bbox = top.dbbox()
+    height = int(args.width * bbox.height() / bbox.width()) + 40
+    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
+    view.save_image(args.out, args.width, height)
+    print(f"wrote {args.out} ({args.width} x {height})")
+
+
+if __name__ == "__main__":
+    main()
