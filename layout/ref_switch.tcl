@@ -13,6 +13,7 @@ set rows {
 set twins {}
 set bridges {}
 set ports {vdd vss d vrefp vrefn out}
+set order {}   ;# columns from the centre out; supplies part the twins from clocks
 set lower_tie 0
 
 # GEOMETRY (um)
@@ -140,7 +141,7 @@ foreach c [array names slots] {
     foreach slot $slots($c) { lappend uses([lindex $slot 1]) $c }
 }
 set leftcolumns {}
-foreach net [concat $ports [lsort [array names uses]]] {
+foreach net [concat $order $ports [lsort [array names uses]]] {
     if {[lsearch $leftcolumns $net] >= 0 || ![info exists uses($net)]} { continue }
     if {[llength $uses($net)] > 1 || [lsearch $ports $net] >= 0 || [info exists uses([twin $net])]} {
         lappend leftcolumns $net

@@ -22,6 +22,7 @@ set rows {
 set twins {s_n r_n set_hi reset_hi stack_s stack_r q qb}
 set bridges {set_hi 0}   ;# twin pairs and the row each pair crosses over
 set ports {vdd vss s_n r_n q qb}
+set order {set_hi reset_hi vdd q s_n vss}   ;# columns from the centre out; supplies part the twins from clocks
 set lower_tie 0
 
 # GEOMETRY (um)
@@ -149,7 +150,7 @@ foreach c [array names slots] {
     foreach slot $slots($c) { lappend uses([lindex $slot 1]) $c }
 }
 set leftcolumns {}
-foreach net [concat $ports [lsort [array names uses]]] {
+foreach net [concat $order $ports [lsort [array names uses]]] {
     if {[lsearch $leftcolumns $net] >= 0 || ![info exists uses($net)]} { continue }
     if {[llength $uses($net)] > 1 || [lsearch $ports $net] >= 0 || [info exists uses([twin $net])]} {
         lappend leftcolumns $net

@@ -51,6 +51,7 @@ set rows {
 set twins {inp inn xp xn dp dn outp outn}
 set bridges {inp 1 xp 2 dp 3}   ;# twin pairs and the row each pair crosses over
 set ports {vdd vss clk inp inn outp outn}
+set order {inp inn vdd xp xn vss dp dn tail clkb clk outp}   ;# columns from the centre out; supplies part the twins from clocks
 set lower_tie 1      ;# a second n-well tie under the last PMOS row
 
 # GEOMETRY (um)
@@ -178,7 +179,7 @@ foreach c [array names slots] {
     foreach slot $slots($c) { lappend uses([lindex $slot 1]) $c }
 }
 set leftcolumns {}
-foreach net [concat $ports [lsort [array names uses]]] {
+foreach net [concat $order $ports [lsort [array names uses]]] {
     if {[lsearch $leftcolumns $net] >= 0 || ![info exists uses($net)]} { continue }
     if {[llength $uses($net)] > 1 || [lsearch $ports $net] >= 0 || [info exists uses([twin $net])]} {
         lappend leftcolumns $net
