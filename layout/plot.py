@@ -44,6 +44,8 @@ def main():
         label = db.DText(name, db.DTrans(x, box.height() + 1.0))
         top.shapes(core.layer(63, 0)).insert(label)
         x += box.width() + 3.0
+    note = "plotted by layout/plot.py"
+    top.shapes(core.layer(63, 0)).insert(db.DText(note, db.DTrans(0.0, -2.0)))
 
     # RENDER
     view = lay.LayoutView()
@@ -52,14 +54,19 @@ def main():
     view.active_cellview().cell_name = "quantizer_core"
     lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.load_layer_props(lyp)
-    shown = set(SHOWN) | {(63, 0)}
     for props in view.each_layer():
-        props.visible = (props.source_layer, props.source_datatype) in shown
+        props.visible = (props.source_layer, props.source_datatype) in SHOWN
+    text = lay.LayerProperties()
+    text.source = "63/0"
+    text.fill_color = text.frame_color = 0x000000
+    view.insert_layer(view.end_layers(), text)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
-    view.set_config("text-font", "2")
-    view.zoom_fit()
-    bbox = top.dbbox()
+    view.set_config("default-text-size", "1")
+    view.set_config("text-font", "0")
+    bbox = top.dbbox().enlarged(2.0, 2.0)
+    bbox.right = bbox.right + 4.0
+    view.zoom_box(bbox)
     height = int(args.width * bbox.height() / bbox.width()) + 40
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     view.save_image(args.out, args.width, height)

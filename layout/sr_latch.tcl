@@ -156,7 +156,7 @@ foreach net [concat $order $ports [lsort [array names uses]]] {
         lappend leftcolumns $net
     }
 }
-set xedge [expr {$widest / 2.0 + 0.45}]
+set xedge [expr {max($widest / 2.0, [llength $leftcolumns] * $column + 0.3) + 0.45}]
 proc column_x {net side} {
     global leftcolumns column
     if {$side eq "left"} {

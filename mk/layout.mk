@@ -15,3 +15,8 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$*.work && $(MAGIC) ../../../$< > magic.log 2>&1
 	@grep -q '^CELL $* ' build/layout/$*.work/magic.log || { echo "magic did not draw $*"; exit 1; }
 	cp build/layout/$*.work/$*.gds $@
+
+# The committed plot is doc/plots/core_layout.png; KLayout's Python module
+# comes with $(PYTHON_EXE).
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py --gds build/layout --out doc/plots/core_layout.png
