@@ -20,9 +20,11 @@ set rows {
     }}
 }
 set twins {s_n r_n set_hi reset_hi stack_s stack_r q qb}
-set bridges {set_hi 0}   ;# twin pairs and the row each pair crosses over
+# Twin pairs bridged across the centre: the row they cross over and half
+# the distance between the two bridges.
+set bridges {set_hi 0 0.275}
 set ports {vdd vss s_n r_n q qb}
-set order {set_hi reset_hi vdd q s_n vss}   ;# columns from the centre out; supplies part the twins from clocks
+set order {vdd set_hi reset_hi q s_n vss}   ;# columns from the centre out; supplies part the twins from clocks
 set lower_tie 0
 
 # GEOMETRY (um)
@@ -255,20 +257,41 @@ foreach c [lsort -integer [array names slots]] {
 }
 
 # COLUMNS AND BRIDGES
-# Twin nets are bridged in metal4 across the centre, a pair over the middle
-# of a row, where the stripes below are the same for both bridges.
-foreach {net r} $bridges {
+# Twin nets are bridged in metal4 across the centre. The bridges swap
+# heights at the centre line, so each net of a pair runs once at each
+# height: the first net crosses over in metal5, its twin jogs in metal4.
+proc cut {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+proc strip {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.12}] $x2 [expr {$y + 0.12}] }
+set swap 0.55        ;# half the gap where the bridges swap heights
+foreach {net r offset} $bridges {
     set wmax 0
     foreach device [lindex $placed $r] { set wmax [expr {max($wmax, [lindex $device 1])}] }
     set ymid [expr {$rowtop($r) - $wmax / 2.0}]
-    foreach name [list $net $twin($net)] yb [list [expr {$ymid + 0.275}] [expr {$ymid - 0.275}]] {
-        set xl [column_x $name left]
-        set xr [column_x $name right]
-        rect via3 [expr {$xl - 0.1}] [expr {$yb - 0.1}] [expr {$xl + 0.1}] [expr {$yb + 0.1}]
-        rect via3 [expr {$xr - 0.1}] [expr {$yb - 0.1}] [expr {$xr + 0.1}] [expr {$yb + 0.1}]
-        rect metal4 [expr {$xl - 0.15}] [expr {$yb - 0.15}] [expr {$xr + 0.15}] [expr {$yb + 0.15}]
-        lappend colspan($name,left) $yb
-        lappend colspan($name,right) $yb
+    set high [expr {$ymid + $offset}]
+    set low [expr {$ymid - $offset}]
+    set other $twin($net)
+    set xa [column_x $net left]
+    set xb [column_x $net right]
+
+    # first net: high on the left, low on the right, metal5 across
+    cut via3 $xa $high
+    strip metal4 [expr {$xa - 0.15}] [expr {-$swap + 0.15}] $high
+    cut via4 [expr {-$swap}] $high
+    strip metal5 [expr {-$swap - 0.15}] [expr {$swap + 0.12}] $high
+    rect metal5 [expr {$swap - 0.12}] [expr {$low - 0.15}] [expr {$swap + 0.12}] $high
+    cut via4 $swap $low
+    strip metal4 [expr {$swap - 0.15}] [expr {$xb + 0.15}] $low
+    cut via3 $xb $low
+
+    # twin: low on the left, high on the right, metal4 jog on the centre line
+    cut via3 [expr {-$xb}] $low
+    strip metal4 [expr {-$xb - 0.15}] 0.15 $low
+    rect metal4 -0.12 $low 0.12 $high
+    strip metal4 -0.15 [expr {-$xa + 0.15}] $high
+    cut via3 [expr {-$xa}] $high
+
+    foreach name [list $net $other] {
+        foreach side {left right} { lappend colspan($name,$side) $high $low }
     }
 }
 
