@@ -1,5 +1,3 @@
-"""Plot the drawn quantizer core (the three cells side by side) to a PNG."""
-
 import argparse
 import os
 import sys

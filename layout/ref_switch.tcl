@@ -1,6 +1,3 @@
-# Reference switch: a CMOS inverter from vrefp to vrefn driven by d.
-# Same rows and channels as strongarm.tcl.
-
 set cell ref_switch
 
 # FLOORPLAN
@@ -27,6 +24,8 @@ proc rect {layer x1 y1 x2 y2} {
     box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     paint $layer
 }
+proc cut {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+proc strip {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.12}] $x2 [expr {$y + 0.12}] }
 foreach {a b} $twins { set twin($a) $b; set twin($b) $a }
 proc twin {net} {
     global twin
@@ -35,6 +34,9 @@ proc twin {net} {
 }
 
 # MIRRORED ROWS
+# The right half of a row is the left half reflected, with each net swapped
+# for its twin, so both nets of a pair see the same wiring. A 1 mV decision
+# leaves no room for a wiring imbalance.
 set nrows [llength $rows]
 set placed {}
 for {set r 0} {$r < $nrows} {incr r} {
@@ -52,7 +54,7 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 
 # HORIZONTAL PLAN
-# Rows are centred on xmid. Stubs left of the centre belong to the left
+# Rows are centred on x = 0. Stubs left of the centre belong to the left
 # half-tracks, stubs on it to full tracks of nets that are their own twin.
 set rowwidth {}
 set widest 0
@@ -86,9 +88,10 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 
 # TRACK SLOTS
-# Channel c lies above row c: first the sources and drains of row c-1,
-# then the gates of row c, so stubs from above and below never meet.
-# A slot holds net A on the left and A's twin on the right.
+# Sources and drains drop to the channel below their row and gates rise to
+# the one above. Channel c lies above row c: first the sources and drains
+# of row c-1, then the gates of row c, so stubs from above and below never
+# meet. A slot holds net A on the left and A's twin on the right.
 for {set c 0} {$c <= $nrows} {incr c} { set slots($c) {} }
 foreach key [lsort -dictionary [array names stubs]] {
     lassign [split $key ,] c kind net
@@ -190,7 +193,7 @@ proc track {net sides xs yt} {
         set xcol [column_x $net $side]
         if {$xcol eq ""} { continue }
         lappend xs $xcol
-        rect via2 [expr {$xcol - 0.1}] [expr {$yt - 0.1}] [expr {$xcol + 0.1}] [expr {$yt + 0.1}]
+        cut via2 $xcol $yt
         lappend colspan($net,$side) $yt
     }
     set xs [lsort -real $xs]
@@ -205,7 +208,7 @@ proc stub {kind xs r width yt} {
     } else {
         rect metal1 [expr {$xs - 0.13}] [expr {$rowtop($r) + 0.22}] [expr {$xs + 0.13}] [expr {$yt + 0.15}]
     }
-    rect via1 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+    cut via1 $xs $yt
 }
 
 foreach c [lsort -integer [array names slots]] {
@@ -216,12 +219,10 @@ foreach c [lsort -integer [array names slots]] {
             rect $diff [expr {-$xedge + 0.3}] [expr {$yt - 0.25}] [expr {$xedge - 0.3}] [expr {$yt + 0.25}]
             rect $cont [expr {-$xedge + 0.45}] [expr {$yt - 0.08}] [expr {$xedge - 0.45}] [expr {$yt + 0.08}]
             rect metal1 [expr {-$xedge + 0.4}] [expr {$yt - 0.15}] [expr {$xedge - 0.4}] [expr {$yt + 0.15}]
-            set xs {}
-            for {set xv [expr {-$xedge + 1.0}]} {$xv < $xedge - 1.0} {set xv [expr {$xv + 1.5}]} {
-                rect via1 [expr {$xv - 0.1}] [expr {$yt - 0.1}] [expr {$xv + 0.1}] [expr {$yt + 0.1}]
-                lappend xs $xv
+            set xs [list [expr {-$xedge + 0.3}] [expr {$xedge - 0.3}]]
+            for {set k [expr {-int(($xedge - 1.0) / 1.5)}]} {$k * 1.5 < $xedge - 1.0} {incr k} {
+                cut via1 [expr {$k * 1.5}] $yt
             }
-            lappend xs [expr {-$xedge + 0.3}] [expr {$xedge - 0.3}]
             track $net {left right} $xs $yt
             continue
         }
@@ -249,8 +250,6 @@ foreach c [lsort -integer [array names slots]] {
 # Twin nets are bridged in metal4 across the centre. The bridges swap
 # heights at the centre line, so each net of a pair runs once at each
 # height: the first net crosses over in metal5, its twin jogs in metal4.
-proc cut {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-proc strip {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.12}] $x2 [expr {$y + 0.12}] }
 set swap 0.55        ;# half the gap where the bridges swap heights
 foreach {net r offset} $bridges {
     set wmax 0
