@@ -9,7 +9,8 @@ CELLS = ["strongarm", "sr_latch", "ref_switch"]
 SHOWN = {
     (1, 0): "Activ", (5, 0): "GatPoly", (6, 0): "Cont", (8, 0): "Metal1",
     (19, 0): "Via1", (10, 0): "Metal2", (29, 0): "Via2", (30, 0): "Metal3",
-    (49, 0): "Via3", (50, 0): "Metal4", (31, 0): "NWell",
+    (49, 0): "Via3", (50, 0): "Metal4", (66, 0): "Via4", (67, 0): "Metal5",
+    (31, 0): "NWell",
 }
 
 
