@@ -300,9 +300,10 @@ foreach net $leftcolumns {
         set ys [lsort -real $colspan($name,$side)]
         set top [expr {max([lindex $ys end] + 0.15, [lindex $ys 0] + 0.45)}]
         rect metal3 [expr {$xcol - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$xcol + 0.15}] $top
-        if {[lsearch $ports $name] >= 0 && ($side eq "left" || ![info exists labelled($name)])} {
-            set yl [lindex $ys 0]
-            box [snap [expr {$xcol - 0.1}]] [snap [expr {$yl - 0.1}]] [snap [expr {$xcol + 0.1}]] [snap [expr {$yl + 0.1}]]
+        # one label a port, between two vias so that it sits on metal3 alone
+        if {[lsearch $ports $name] >= 0 && ![info exists labelled($name)]} {
+            set yl [expr {[llength $ys] > 1 ? ([lindex $ys 0] + [lindex $ys 1]) / 2.0 : [lindex $ys 0] + 0.3}]
+            box [snap $xcol] [snap $yl] [snap $xcol] [snap $yl]
             label $name c metal3
             set labelled($name) 1
         }
