@@ -4,8 +4,8 @@ set cell ref_switch
 # A row is a model, a centre device (or {}) and the devices left of the
 # centre from the outside in, each {name width-per-finger stripe-nets gate}.
 set rows {
-    {pmos {MP 1 {out vrefp out vrefp out} d} {}}
-    {nmos {MN 1 {out vrefn out} d} {}}
+    {pmos {MP 4 {out vrefp} d} {}}
+    {nmos {MN 2 {out vrefn} d} {}}
 }
 set twins {}
 set bridges {}
@@ -91,12 +91,14 @@ for {set r 0} {$r < $nrows} {incr r} {
 # Sources and drains drop to the channel below their row and gates rise to
 # the one above. Channel c lies above row c: first the sources and drains
 # of row c-1, then the gates of row c, so stubs from above and below never
-# meet. A slot holds net A on the left and A's twin on the right.
+# meet. A slot holds net A on the left and A's twin on the right, or one
+# full track for a net that is its own twin.
 for {set c 0} {$c <= $nrows} {incr c} { set slots($c) {} }
 foreach key [lsort -dictionary [array names stubs]] {
     lassign [split $key ,] c kind net
     foreach stub $stubs($key) {
-        if {[lindex $stub 0] <= 0 && [lsearch $slots($c) [list $kind $net]] < 0} {
+        set here [expr {[lindex $stub 0] <= 0 || [twin $net] eq $net}]
+        if {$here && [lsearch $slots($c) [list $kind $net]] < 0} {
             lappend slots($c) [list $kind $net]
         }
     }

@@ -101,12 +101,14 @@ for {set r 0} {$r < $nrows} {incr r} {
 # Sources and drains drop to the channel below their row and gates rise to
 # the one above. Channel c lies above row c: first the sources and drains
 # of row c-1, then the gates of row c, so stubs from above and below never
-# meet. A slot holds net A on the left and A's twin on the right.
+# meet. A slot holds net A on the left and A's twin on the right, or one
+# full track for a net that is its own twin.
 for {set c 0} {$c <= $nrows} {incr c} { set slots($c) {} }
 foreach key [lsort -dictionary [array names stubs]] {
     lassign [split $key ,] c kind net
     foreach stub $stubs($key) {
-        if {[lindex $stub 0] <= 0 && [lsearch $slots($c) [list $kind $net]] < 0} {
+        set here [expr {[lindex $stub 0] <= 0 || [twin $net] eq $net}]
+        if {$here && [lsearch $slots($c) [list $kind $net]] < 0} {
             lappend slots($c) [list $kind $net]
         }
     }
