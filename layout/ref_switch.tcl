@@ -10,7 +10,7 @@ set rows {
 set twins {}
 set bridges {}
 set ports {vdd vss d vrefp vrefn out}
-set order {}   ;# columns from the centre out; supplies part the twins from clocks
+set order {}   ;# columns from the centre out
 set lower_tie 0
 
 # GEOMETRY (um)
