@@ -1,0 +1,23 @@
+# DRAWN QUANTIZER CORE
+.PHONY: layout layout-plot
+
+LAYOUT_CELLS := strongarm sr_latch ref_switch
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+all: layout
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic writes the kit's generated device cells into its working folder, so
+# each cell is drawn in a folder of its own. Its input is closed, so a script
+# error ends the run instead of leaving Magic at its prompt.
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$*.work && mkdir -p build/layout/$*.work
+	cd build/layout/$*.work && $(MAGIC) ../../../$< < /dev/null > magic.log 2>&1
+	@grep -q '^CELL $* ' build/layout/$*.work/magic.log || { echo "magic did not draw $*"; exit 1; }
+	cp build/layout/$*.work/$*.gds $@
+
+# The committed plot is doc/plots/core_layout.png; KLayout's Python module
+# comes with $(PYTHON_EXE).
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py --gds build/layout --out doc/plots/core_layout.png
