@@ -11,7 +11,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 # Magic writes the kit's generated device cells into its working folder, so
 # each cell is drawn in a folder of its own. Its input is closed, so a script
 # error ends the run instead of leaving Magic at its prompt.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/mirrored_rows.tcl
 	@rm -rf build/layout/$*.work && mkdir -p build/layout/$*.work
 	cd build/layout/$*.work && $(MAGIC) ../../../$< < /dev/null > magic.log 2>&1
 	@grep -q '^CELL $* ' build/layout/$*.work/magic.log || { echo "magic did not draw $*"; exit 1; }
