@@ -47,12 +47,26 @@ OTAs and integrators
   outputs shorted, OTA1 has no differential feedback, and the state of its
   Miller nodes drives current through the output switch until it leaks away.
   In the trim search this is 25 mV at tt and 75 mV at ss after a 0.3 V ramp,
-  which moves every trial after the first. Not fixed yet: a reset that keeps
-  the OTA in feedback, or one that also clears its Miller nodes, is needed
-  (signoff/pending, trim_rc_error).
+  which moves every trial after the first. Fix: ota1 and ota2 got an rst
+  input with an NMOS (MRST) between their first-stage outputs, so the Miller
+  capacitors are cleared too. The first-stage outputs sit near 0.5 V, where an
+  NMOS with its gate at VDD still conducts at ss, 1.08 V, -40 C and a PMOS
+  would not. Before MRST the residual one clock after release was 12.5 mV at
+  tt and 41 mV at ss_1p08V_m40C (reset_residual deck, schematic).
+* With MRST in place the residual was still 5.3 mV at ss_1p08V_m40C. The 16 um
+  output switch, near 0.45 V with body effect, had a time constant of about
+  20 ns against the two series C1 banks, so two clocks of reset were not
+  enough. Integrator 1's reset switches are now 48 um, which leaves 0.22 mV
+  and moved OTA1's phase margin by under 0.3 degrees.
+* integrator2_stability loaded VG2 with a retyped Rc of 114.7 kohm, the value
+  for an NRZ weight of 0.545, so ota2_tail_margin read about 13 mV optimistic.
+  The deck now builds Rc from fir_rc, the .param of spice/fir_dac.sp.
 
 Quantizer, reference switches and FIR DAC
 -----------------------------------------
+
+The first four entries concern the StrongARM's trim pairs, which were later
+removed when the trim decision moved into integrator 2 (see the trim section).
 
 * Idle trim pairs still joined the StrongARM's internal nodes with their tails
   off, which slowed and biased signal decisions (0.84 to 1.05 ns at tt).
@@ -60,8 +74,8 @@ Quantizer, reference switches and FIR DAC
   drains to those nodes, and the trim drains are reset with the rest.
 * Four trim devices on one tail decided the same way for ±1 mV under a 0.1 to
   0.3 V held ramp, because the device currents are not linear. The trim input
-  is now two pairs, (trp, thp) and (thn, trn), each on its own tail. The
-  remaining trim offset is listed in signoff/pending.
+  then became two pairs, (trp, thp) and (thn, trn), each on its own tail.
+  Those decided 155 to 188 mV off, which led to the trim through integrator 2.
 * Trim gates of 64 um² (L = 4 um) kicked their inputs by 0.1 to 0.3 V at each
   edge. They were reduced to 32 um² with L = 1 um, which did not remove the trim
   offset.
@@ -72,9 +86,35 @@ Quantizer, reference switches and FIR DAC
 * Taps 1 um wide gave an RC of 142 ns and a 24 ns current lag. They are 0.5 um
   wide with five bends: 49 ns of RC and about 8 ns of lag, which the loop study
   carries as a later FIR edge.
+* The first drawn StrongARM had all its metal3 columns at one edge, one track
+  a net. Its wiring was lopsided (clkb to dn 7.3 fF against clkb to dp 1.5 fF,
+  clk to inp 1.06 fF against clk to inn none), and the extracted comparator
+  never decided at ss. The cell is now mirror-symmetric about its centre line,
+  each net paired with its twin on half-tracks.
+* With columns at both edges and the twin bridges above the top rail, dp and
+  dn carried about 57 fF of wiring each and the extracted decision took
+  5.57 ns at ss_1p08V_m40C. Columns next to the centre line and bridges over
+  the rows brought this to 27 fF and 3.9 ns.
+* The extracted comparator then decided wrong at tt, because the inn column
+  ran longer beside the clk column (0.58 fF to inn against 0.48 fF to inp).
+  The column order now puts the supplies between the input twins and the
+  clocks.
+* A residual offset of about 0.6 mV remained at tt. The two bridges of a pair
+  crossed the rows at different heights over different metal, and swapping
+  the heights swapped the sign. The bridges now swap heights at the centre
+  line, and the offset is below 0.3 mV (tt deck with 0.3 mV and 0.1 mV
+  overdrive, run by hand on the extracted core: right at 0.3 mV).
+* The first drawn StrongARM failed latch-up rule LU.a, because four PMOS rows
+  ran more than 20 um from the only n-well tie. A second tie row sits under
+  the last PMOS row.
+* Short metal2 tracks and metal3 columns that meet one via broke the minimum
+  area rules (M2.d, M3.d). Both now have a minimum length.
 
 Trim engine, threshold and bias
 -------------------------------
+
+The threshold entries concern the reference divider and sel_trim, which the
+trim through integrator 2 replaced.
 
 * The engine counted about two rising edges a clock in the first co-simulation.
   The bridge's unknown band between in_low and in_high was taken as the cause
@@ -96,6 +136,25 @@ Trim engine, threshold and bias
 * At ss the bias input current halved because the enable switch at the diode's
   drain barely conducted. The enable switches now sit at the sources, one
   matched switch in each branch.
+
+Trim through integrator 2
+-------------------------
+
+* R1 C1 was taken from the tap ramp as Rtap C1 over an assumed Rtap/R1 of
+  12.8, where the kit gives 12.88, and the nominal was 40 kohm times 6.0 pF
+  (240 ns) against the loop study's 229.8 ns. The trim bench now reads the
+  nominal from model/coefficients.txt and measures R1 C1 at the found code by
+  driving a step through the real R1 and its dummy switch.
+* The threshold from the design equation (about 312 kohm for Rth) put the
+  trip point at +0.4% of RC instead of the intended half LSB (+0.97%) in a tt
+  search, because integrator 1 holds about 1.4% less than the ideal ramp
+  (finite OTA gain and switch resistance). Rth is drawn at 300 kohm, which
+  puts the trip at a held Vo1 of about 0.330 V at tt and ff.
+* The first search deck ran at reltol 1e-4 with a 1 ns step and took about
+  13 CPU minutes, over its 8-minute budget. It now runs at reltol 2e-3 with a
+  2 ns step, in 7.5 to 8 CPU minutes. On the first trial integrator 2's level
+  agreed with a reltol 1e-3 run to within 4 uV. The R1 C1 decks run without
+  that option.
 
 Modulator
 ---------
