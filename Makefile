@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist test signoff loop-study plots recovery clean
+.PHONY: all setup netlist test signoff loop-study plots recovery crossings clean
 
 all: netlist
 
@@ -38,6 +38,13 @@ plots:
 # outside CI: the loop's recovery after a 1.2 FS step, on transistors
 recovery: all
 	signoff sim runs/outside_ci.toml recovery --corner ss_1p08V_m40C
+
+# outside CI: each block's shortest bench once at the three crossing corners
+CROSSING_BENCHES := bias integrator1_stability integrator2_stability comparator ref_switch_ron fir_dac
+CROSSING_CORNERS := ff_1p08V_125C,ss_1p08V_m40C_bcs,ff_1p32V_m40C_wcs
+
+crossings: all
+	signoff sim runs/outside_ci.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
 
 clean:
 	rm -rf build
