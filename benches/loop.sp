@@ -15,10 +15,12 @@ let t_start = (first + settle) * 39.0625e-9
 let t_stop = (first + settle + weighted) * 39.0625e-9
 let t_end = t_stop + 0.6 * 39.0625e-9
 * reltol 1e-3 halves the run time; over the first 55 clocks at tt the
-* bitstream was the same bit for bit as with 1e-4. A 2 ns step limit let some
-* mismatch samples stop with 'timestep too small' on a clock edge, so the
-* step is held to 0.5 ns.
-option reltol=1e-3
+* bitstream was the same bit for bit as with 1e-4. The trapezoidal rule needs
+* about a fifth fewer time points than gear here and gave the same bitstream.
+* Longer step limits (2 ns with gear, 1 ns with trap) let some mismatch
+* samples stop with 'timestep too small' on a clock edge, so the step is held
+* to 0.5 ns.
+option reltol=1e-3 method=trap
 tran 0.5n $&t_end 0 0.5n
 meas tran supply_a avg i(vsupply) from=$&t_start to=$&t_stop
 let supply_ua = -supply_a * 1e6
