@@ -41,7 +41,7 @@ recovery: all
 	signoff sim runs/outside_ci.toml recovery --corner ss_1p08V_m40C
 
 # outside CI: each block's shortest bench once at the three crossing corners
-CROSSING_BENCHES := bias integrator1_stability integrator2_stability comparator ref_switch_ron fir_dac
+CROSSING_BENCHES := bias integrator1_stability integrator2_stability reset_residual comparator ref_switch_ron fir_dac
 CROSSING_CORNERS := ff_1p08V_125C,ss_1p08V_m40C_bcs,ff_1p32V_m40C_wcs
 
 crossings: all
