@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and who
 were given only the requirements and the plan. A second reading of the plan
-added cases R2-1 and R2-2, and R3 was found while the blocks were designed. The
-fixes for R2-1 and R2-2 change the architecture and have not had a review of
-their own yet. Each row gives the failing case, its severity, the fix
-taken (or the reason for none) and the test or run that covers it now.
+added cases R2-1 and R2-2, and R3 was found while the blocks were designed. A
+second review then read the landed first cut with the plan and found cases 12
+to 18, whose fixes rebuilt the trim: the threshold now enters integrator 2, and
+the comparator decides every trial against zero with its ordinary input pair.
+Each row gives the failing case, its severity, the fix taken (or the reason for
+none) and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,7 @@ taken (or the reason for none) and the test or run that covers it now.
        ss, -40 C, and its Ron breaks the DC row.
      - high
      - VREFP = 0.9 V, VREFN = 0.1 V, Rdac = 1.6 R1, Rtap = 512 kohm.
-     - Bench ref_switch_ron, row ref_switch_ron (0.98 kohm at ss_1p08V_m40C, schematic), and loop_dc_corners.
+     - Bench ref_switch_ron, row ref_switch_ron (1.05 kohm worst at ss_1p08V_125C, extracted, CI run), and loop_dc_corners.
    * - 4
      - A single-ended trim decision against a divider tap moves by about
        ±24% of RC with the output common mode across supplies, and comparator
@@ -43,7 +45,7 @@ taken (or the reason for none) and the test or run that covers it now.
      - high
      - Differential decision of integrator 1's output against a differential
        threshold from the reference divider.
-     - Trim bench (trim_rc_error, listed as unmet) and comparator_offset (comparator_trim_offset, listed as unmet).
+     - Superseded by cases 13 and 14: integrator 2 subtracts the threshold, so the decision is differential and against zero. Trim bench, trim_rc_error at three corners and trim_rc_error_mismatch.
    * - 5
      - VTN + |VTP| exceeds 1.08 V at ss, -40 C, so mid-supply transmission gates
        and an NMOS StrongARM pair near 0.54 V barely conduct.
@@ -51,20 +53,20 @@ taken (or the reason for none) and the test or run that covers it now.
      - No series switch between OTA2 and the comparator. Both OTA outputs sit
        at 0.45 V, the comparator has PMOS input pairs, and every switch sits
        near a rail.
-     - Bench comparator at ss_1p08V_m40C and ss_1p08V_125C (1.83 ns and 1.18 ns, schematic).
+     - core_decision and comparator_decision at ss_1p08V_m40C and ss_1p08V_125C (3.34 ns and 1.94 ns, extracted core, CI run).
    * - 6
      - Overshoot-keeps-bit truncates, so the trimmed RC can land a whole LSB
        low, and the DAC switch Ron adds to that.
      - medium
      - Threshold half an LSB low so the search rounds, and a dummy always-on
        switch in series with each R1.
-     - Trim bench (trim_rc_error, listed as unmet); trim_mux sets the threshold half an LSB low.
+     - Trim bench, trim_rc_error at tt, ss_1p08V_m40C and ff_1p32V_m40C. Rth in integrator 2 sets the trip point half an LSB above nominal C1 (case 14).
    * - 7
      - The ramp never stops, so switch Ron and OTA lag enter the result.
      - medium
      - Balanced taps in reset and hold, a 5:3 pattern for exactly N clocks, and
        the decision one clock after the stop.
-     - trim_logic checks the ramp length, the release before the ramp and the balanced pattern; the trim bench runs the search on transistors.
+     - trim_logic checks the ramp length, the release before the ramp and the balanced pattern; the trim bench runs the search on transistors; fir_dac_balanced and fir_dac_five_three hold the two patterns' currents.
    * - 8
      - Integrator 2 is never reset, there is no overload recovery, and a code
        register reset to 0 or 31 lies outside the ±30% the loop holds.
@@ -85,7 +87,7 @@ taken (or the reason for none) and the test or run that covers it now.
      - high
      - Loop runs load a code and weight 128 clocks after 64 to settle, and the
        search runs only in the trim bench.
-     - CPU table in the README: about 4.3 s a clock, 13 to 18 minutes a loop run, and the whole of CI in 32 minutes on 8 cores, just over the 30-minute aim (signoff/pending, ci_time). On a 2-core machine CI would take about two hours.
+     - CPU table in the README: 2.9 to 3.5 s a clock, 9.5 to 11.5 minutes a loop run, and the whole of CI in 22.9 minutes on 8 cores (CI run). On a 2-core machine CI would take about 90 minutes.
    * - 11
      - The noise table had jitter, quantization and the resistors too low.
      - medium
@@ -99,7 +101,7 @@ taken (or the reason for none) and the test or run that covers it now.
      - The StrongARM has separate trim input pairs for out1 and the threshold,
        selected by clocking their own tails. The trim threshold cell is now
        only a switched divider of the reference.
-     - comparator_offset: the separate trim pairs decide 155 to 188 mV off, because the pairs sit a held ramp apart in common mode (row R3).
+     - Superseded: the trim pairs decided 155 to 188 mV off (case R3) and were removed (case 13).
    * - R2-2
      - Shorting each integrator capacitor in reset joins the virtual ground to
        the output and takes the OTA inputs out of their common-mode range.
@@ -107,7 +109,7 @@ taken (or the reason for none) and the test or run that covers it now.
      - Differential reset: one NMOS joins the two virtual grounds and one joins
        the two outputs, never an input to an output. The outputs sit at
        0.45 V so that this NMOS conducts at ss, 1.08 V, -40 C.
-     - Trim bench; the differential reset still leaves a slowly decaying residual after a held ramp (doc/failures.rst), listed as unmet under trim_rc_error.
+     - The residual this reset left after a held ramp is case 15; reset_residual at every corner.
    * - R3
      - Found in design. The trim pairs compare (trp - thp) on one tail and
        (thn - trn) on the other, so the two pairs sit a whole held ramp apart
@@ -115,7 +117,126 @@ taken (or the reason for none) and the test or run that covers it now.
        mode and the threshold's, and the pairs' different kickback, enter as
        offset: 155 to 188 mV at tt against the 3 mV budget.
      - high
-     - None yet. A threshold with the same common mode and source impedance as
-       out1 left 4.8 mV sigma in one run. The trim comparison must end against
-       zero, or the threshold must be subtracted before the comparator.
-     - comparator_offset (comparator_trim_offset, listed as unmet)
+     - The trim pairs were removed and the threshold is subtracted in
+       integrator 2 (case 13).
+     - Trim bench, trim_rc_error and trim_rc_error_mismatch.
+   * - 12
+     - The trim bench and the threshold both aimed at 40 kohm x 6.0 pF
+       (240 ns) against the loop study's 229.8 ns, and the bench took R1 C1 as
+       Rtap C1 over an assumed 12.8 where the kit gives 12.88. The bench's
+       ±5% window really spanned -1.4% to +9.0%.
+     - high
+     - The nominal is read from model/coefficients.txt, component values from
+       the SPICE .param lines, and the trim bench measures R1 C1 at the found
+       code through the real R1 and its dummy switch.
+     - Trim bench, trim_rc_error: -0.45% (tt), -0.61% (ss_1p08V_m40C), +1.11% (ff_1p32V_m40C) in the CI run, schematic with the extracted core.
+   * - 13
+     - The StrongARM's trim pairs compared (trp - thp) and (thn - trn) on two
+       tails and left 4.8 mV sigma even at matched common mode.
+     - high
+     - Integrator 2 subtracts the threshold, and the comparator's signal pair
+       decides against zero. The trim pairs, trim_mux and the trim clock gate
+       are gone.
+     - trim_rc_error_mismatch, three mismatch samples at tt: -0.66%, +1.33% and +1.16% in the CI run.
+   * - 14
+     - The NRZ tap alone as the threshold fixes it at 0.8 V R2 / Rc, which
+       needs a ramp of 21.2 clocks, and ties the trim to the loop coefficient.
+     - high
+     - A threshold pair Rth of 300 kohm, drawn 0.5 um wide like Rc, driven
+       by two trim_switch cells only while trim_th is high, sized for N = 16
+       and a trip point half an LSB above nominal C1.
+     - fir_dac_rth (Rth current against 0.4 V / Rth): -0.27% at tt in the CI run, schematic; trim_rc_error.
+   * - 15
+     - The differential reset left OTA1 without differential feedback, so its
+       Miller capacitors carried 25 to 75 mV of a trial into the next.
+     - high
+     - rst input on ota1 and ota2 with an NMOS between the first-stage
+       outputs, and integrator 1's reset switches widened to 48 um.
+     - reset_residual after a held ramp and the engine's two reset clocks,
+       every corner: 0.22 mV worst (ss_1p08V_m40C) in the CI run, schematic. Without MRST it was 12.5 mV at tt and 41 mV at ss_1p08V_m40C.
+   * - 16
+     - Integrator 2 released while Q0 still carries the ramp pattern
+       integrates the NRZ tap's opposite sign, and a reset before the decision
+       edge loses the decision.
+     - medium
+     - The engine holds the balanced pattern for one clock (Settle) before it
+       releases integrator 2 with trim_th for four clocks, and keeps both
+       through the decision edge.
+     - trim_logic checks that Q0 has settled before integrator 2 is released,
+       the trim_th window and the release through the decision edge (logic_bench,
+       0 failures); the planted fault trim_ramp_one_late is caught there.
+   * - 17
+     - integrator2_stability loaded VG2 with an old Rc of 114.7 kohm, and the
+       fir_dac bench printed figures that no row held.
+     - medium
+     - Benches read component values from the design's files. Rows hold the
+       balanced, 5:3, NRZ and Rth currents of the FIR DAC.
+     - ota2_tail_margin +119 mV at ss_1p08V_m40C with the design's Rc (CI run); fir_dac_balanced, fir_dac_five_three,
+       fir_dac_nrz and fir_dac_rth: balanced within 1e-7 % of a tap at every corner, the others -0.18%, -0.95% and -0.27% at tt (CI run, schematic with the extracted switches).
+   * - 18
+     - With the transistor loop inside the model bench, a model fault would
+       rerun four loop runs and push CI past 45 minutes.
+     - medium
+     - The agreement gets a bench of its own, and the model-moving fault aims
+       at the model bench.
+     - Not yet: the model and its benches are not built (signoff/pending).
+
+Crossing runs
+-------------
+
+Each block's shortest bench was run once outside CI with `make crossings`
+(runs/outside_ci.toml, schematic except the drawn comparator, latch and
+reference switch, which are extracted) at three crossings: ff at 1.08 V and
+125 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, and ff at
+1.32 V and -40 C with wcs passives. No block stopped working.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ff_1p08V_125C
+     - ss_1p08V_m40C_bcs
+     - ff_1p32V_m40C_wcs
+   * - comparator, decision_ns
+     - 0.97
+     - 3.34
+     - 0.61
+   * - integrator1_stability, phase and CMFB margin (deg)
+     - 67.0, 64.4
+     - 64.8, 67.3
+     - 62.5, 75.4
+   * - integrator1_stability, tail margin (mV), OTA current (uA)
+     - 321, 356
+     - 170, 348
+     - 502, 361
+   * - integrator2_stability, phase and CMFB margin (deg)
+     - 78.7, 65.2
+     - 75.5, 73.7
+     - 78.9, 86.7
+   * - integrator2_stability, tail margin (mV), OTA current (uA)
+     - 258, 173
+     - 119, 169
+     - 450, 175
+   * - reset_residual (mV)
+     - -0.004
+     - +0.050
+     - -0.0004
+   * - ref_switch_ron (kohm)
+     - 0.66
+     - 1.00
+     - 0.69
+   * - fir_dac, balanced pattern (% of one tap), tap current against nominal
+     - 0.000, +8.7%
+     - 0.000, +11.9%
+     - 0.000, -8.3%
+   * - bias, supply (uA)
+     - 33.1
+     - 32.3
+     - 34.1
+
+Two rows that hold at the typical corner alone read outside their bars here,
+as expected. OTA1 draws 361 uA at ff, 1.32 V against the 360 uA budget, which
+the specification sets at 1.2 V and 27 C. The FIR DAC's absolute currents
+follow the rppd corner (about ±10%), which the trim's bank absorbs, so
+fir_dac_five_three, fir_dac_nrz and fir_dac_rth read 8 to 12% off their
+nominal design values there while every ratio holds.

@@ -13,54 +13,67 @@ both integrators.
           R1            C1 bank               R2   Rz  C2 bank
  inp/inn ─/\/\─┬──────┤├──────┐    ┌──────/\/\─┬──/\/\──┤├───┐
                │   ┌─────────┐│    │           │  ┌────────┐│   ┌─────────────┐   ┌────────────┐
-               └───┤ OTA1    ├┴────┘           └──┤ OTA2   ├┴───┤ StrongARM   ├───┤ 8 x DFF    ├─ dout
-                 ┌─┤ +CMFB   │                  ┌─┤ +CMFB  │    │ signal and  │   │ (falling)  │
-                 │ └─────────┘                  │ └────────┘    │ trim pairs, │   └─┬──┬───┬───┘
-   FIR DAC       │                 NRZ tap      │               │ SR latch    │     │Q0│Q1 │Q7
-   8 x Rtap ─────┘                 Rc ──────────┘ <──── Q0 ─────└─────────────┘─────┘  │   │
+               └───┤ OTA1    ├┴────┘           ├──┤ OTA2   ├┴───┤ StrongARM   ├───┤ 8 x DFF    ├─ dout
+                 ┌─┤ +CMFB   │                 │┌─┤ +CMFB  │    │ + SR latch  │   │ (falling)  │
+                 │ └─────────┘                 ││ └────────┘    └─────────────┘   └─┬──┬───┬───┘
+   FIR DAC       │          Rth (trim only) ───┘│                                   │Q0│Q1 │Q7
+   8 x Rtap ─────┘          NRZ tap Rc ─────────┘ <──────────── Q0 ─────────────────┘  │   │
      ^ taps Q0..Q7 through CMOS reference switches (VREFP/VREFN) <─────────────────────┴───┘
 ```
 
 ## Results
 
-Every figure is from the schematic (kit junction areas, estimated wire loads)
-and comes from the `signoff run signoff/ctdsm.toml` of CI on this commit; worst
-value over the row's corners. No block is drawn yet and the real-number model
-is not built yet, so there are no extracted or model figures.
+Figures come from the CI run of this design (`.ci/run` in a clean clone, which
+runs `signoff run` on `signoff/core.toml` and `signoff/ctdsm.toml`), worst
+value over the row's corners. The StrongARM, its SR latch and the reference
+switch are drawn in Magic and simulated as Magic's extraction in every bench,
+the other blocks from their schematics with estimated wire loads. signoff
+labels a row "schematic" whenever any cell of its bench has no layout, which
+includes the kit's standard cells. The real-number model is not built yet, so
+there are no model figures.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| comparator decision, 1 mV (comparator_decision) | ≤ 5 ns | 1.83 ns at ss_1p08V_m40C | schematic; the row asks for the extracted core, not drawn yet |
-| OTA1 phase margin, bank at code 31 (ota1_phase_margin) | ≥ 55 deg | 63.8 deg at ff_1p32V_m40C | schematic |
-| OTA1 CMFB phase margin | ≥ 45 deg | 68.3 deg at ff_1p32V_m40C | schematic |
-| OTA2 phase margin, bank at code 31 | ≥ 55 deg | 68.2 deg at ff_1p32V_m40C | schematic |
+| comparator decision, 1 mV (core_decision, comparator_decision) | ≤ 5 ns | 3.34 ns at ss_1p08V_m40C, 1.94 ns at ss_1p08V_125C | extracted core |
+| OTA1 phase margin, bank at code 31 (ota1_phase_margin) | ≥ 55 deg | 63.6 deg at ff_1p32V_m40C | schematic |
+| OTA1 CMFB phase margin | ≥ 45 deg | 68.2 deg at ff_1p32V_m40C | schematic |
+| OTA2 phase margin, bank at code 31 | ≥ 55 deg | 74.3 deg at ff_1p32V_m40C | schematic |
 | OTA2 CMFB phase margin | ≥ 45 deg | 74.4 deg at ff_1p32V_m40C | schematic |
-| RC after the 27 C search (trim_rc_error) | within ±5% | +16.8% at ss_1p08V_m40C, +6.0% at tt | schematic, unmet |
-| untrimmed RC at code 16 (reported) | none | -19.9% to +19.1% | schematic |
-| RC drift with the code held, to -40 C and 125 C (reported) | none | -1.27% and +2.74% worst | schematic |
-| loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | +0.048% at tt_1p20V_27C | schematic |
-| loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.144% to +0.192% over 12 runs | schematic |
-| supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 566 uA | schematic; the trim engine runs in Icarus and is not counted |
+| RC after the 27 C search (trim_rc_error) | within ±5% | -0.45% (tt), -0.61% (ss), +1.11% (ff) | schematic with the extracted core |
+| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | -0.66% to +1.33% | schematic with the extracted core |
+| untrimmed RC at code 16 (reported) | none | -17.7% (ff) to +22.8% (ss) | schematic |
+| RC drift with the code held, to -40 C and 125 C (reported) | none | -1.11% and +2.45% worst | schematic |
+| loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | +0.048% at tt_1p20V_27C | schematic with the extracted core |
+| loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.288% to +0.096% over 12 runs | schematic with the extracted core |
+| supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 567 uA | schematic with the extracted core; the trim engine runs in Icarus and is not counted |
 | SNDR on the model (sndr_model), model agreement | ≥ 68 dB, ±1% | not measured | model not built yet |
 | SNDR with 100 ps jitter (stretch) | ≥ 66 dB | not measured | model not built yet |
 | input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.8 uV at ss_1p08V_m40C | schematic, estimate from .noise |
-| trim engine bench, reset test | 0 failures, 0 unknown | 0 and 0 | Icarus, bench with a behavioural integrator |
+| trim engine bench, reset test | 0 failures, 0 unknown | 0 and 0 | Icarus, bench with a behavioural integrator pair |
 | trim engine flow slack and violations | ≥ 0 ns, 0 | not measured | flow script not built yet |
 
-The project's own rows: OTA tail margins at ss_1p08V_m40C (+170 mV and +132 mV),
-OTA currents at tt (355 uA and 172 uA), the reference switch's Ron (1.01 kohm
-worst), the bias block (33 uA) and the rppd noise check are met. The trim pairs'
-offset (comparator_trim_offset) is 155 to 188 mV against 3 mV and unmet. The
-recovery run after a 1.2 FS step at ss_1p08V_m40C (`runs/outside_ci.toml`,
-outside CI) gave 4 overload resets during the step and settled 8 clocks after it.
-doc/datasheet.rst has the details and doc/design_review.rst the review findings.
+The project's own rows are met: OTA tail margins at ss_1p08V_m40C (+170 mV and
++119 mV), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after
+a trial reset (0.22 mV worst, at ss_1p08V_m40C), the reference switch's Ron
+(1.05 kohm worst, extracted), the FIR DAC's balanced pattern (zero within
+1e-7 % of a tap), 5:3 step (-0.18%), NRZ tap (-0.95%) and Rth current (-0.27%)
+against their design values at tt, the bias block (33 uA) and the rppd noise
+check. The drawn core passes DRC (the kit's KLayout deck) and LVS, and the
+planted layout fault (an input finger's gate on the wrong net) fails LVS.
+Each block's shortest bench was also run outside CI at three crossing corners
+(`make crossings`), and doc/design_review.rst records what each gave.
+doc/datasheet.rst has the details and doc/design_review.rst the review
+findings.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines (`signoff help` describes it). `signoff run signoff/ctdsm.toml` runs
-every bench of the configuration at its corners and holds each figure to the
-specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+machines (`signoff help` describes it). There are two configurations.
+`signoff/core.toml` (kind analog) judges the drawn quantizer core alone: DRC in
+the kit's KLayout deck, LVS, extraction and the comparator's decision time on
+the extracted netlist. `signoff/ctdsm.toml` (kind models) runs every bench of
+the macro at its corners, with the drawn cells extracted and the rest from
+the schematics, and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, which
 CI prints, and that list is the open work.
 
@@ -70,12 +83,12 @@ On a fresh design machine, two commands do all of the set-up:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages, netlists the schematics, builds the trim engine and runs `signoff run` on every configuration |
+| `make signoff` | installs the Python packages, netlists the schematics, draws the core's layout, builds the trim engine and runs `signoff run` on both configurations |
 | `make test` | installs the Python packages and runs the measurement code's tests |
 
 CI (`.ci/run`) installs the system packages, runs `make test` and then `make signoff`.
-The tools come with the machine: ngspice 45, xschem, Icarus Verilog, Yosys and
-the IHP SG13G2 PDK under `$PDK_ROOT`.
+The tools come with the machine: ngspice 45, xschem, Magic, netgen, KLayout,
+Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 Other targets:
 
@@ -84,41 +97,50 @@ Other targets:
 | `make loop-study` | runs the numpy loop study and rewrites `model/coefficients.txt` |
 | `make netlist` | xschem netlists of the leaf cells in `build/xschem/` |
 | `make plots` | the datasheet's loop-study plot, `doc/plots/loop_study.png` |
+| `make layout` | draws the strongarm, sr_latch and ref_switch cells in Magic from `layout/*.tcl` into `build/layout/` |
+| `make layout-plot` | the datasheet's layout plot, `doc/plots/core_layout.png` |
 | `make recovery` | the recovery run after a 1.2 FS step at ss_1p08V_m40C, outside CI |
+| `make crossings` | each block's shortest bench at the three crossing corners of `runs/outside_ci.toml`, outside CI |
 | `make trim-logic` | the trim engine's Icarus benches |
 
 ## CPU
 
 The loop bench runs 196 clocks (4 in reset, 64 to settle, 128 weighted) with
-the trim engine in Icarus through d_cosim, at reltol 1e-3 with a 0.5 ns step
-limit. With eight runs sharing the 8-core CI machine, a run took 846 s at tt
-(about 4.3 s a clock) and about 1,070 s at ss_1p08V_m40C. At reltol 1e-4 a clock
-takes about twice as long. Figures from CI on this commit:
+the trim engine in Icarus through d_cosim, with the trapezoidal rule at reltol
+1e-3 and a 0.5 ns step limit. The macro has about 580 transistors, 372 of
+them in the shift register, and the bench adds about 100 in kit buffers. Most
+of the run goes into the device evaluations, at about 180 accepted time points
+a clock. The trim bench runs its
+five-trial search (about 133 clocks) at reltol 2e-3 with a 2 ns step, and four
+short R1 C1 decks. Figures from the CI run of this design, with eight runs
+sharing the 8-core machine:
 
-| bench | runs | minutes a run | CPU minutes |
+| bench | runs | minutes a run (wall) | seconds a clock |
 |---|---|---|---|
-| loop (1 typical + 12 mismatch) | 13 | 13 to 18 | 190 |
-| trim (search at 27 C, three corners) | 3 | 6 | 18 |
-| comparator_offset (5 mismatch samples) | 5 | under 1 | 3 |
-| stability, noise, comparator, bias, ref_switch_ron | 19 | under 1 | 5 |
-| planted faults | 2 | under 1 | 1 |
-| whole CI | | 32 wall | |
+| loop (1 typical + 12 mismatch) | 13 | 9.5 to 11.5 | 2.9 (tt) to 3.5 (ss_1p08V_m40C) |
+| trim (search at 27 C, three corners + 3 mismatch samples at tt) | 6 | 4.6 to 5.3 | |
+| stability, noise, comparator, bias, reset_residual, ref_switch_ron, fir_dac | 27 | under 1 | |
+| drawn core (DRC, LVS, extraction, two benches, layout fault) | 1 | 0.6 | |
+| planted circuit and logic faults | 2 | under 1 | |
+| whole CI | | 22.9 | |
 
-CI takes about 32 minutes on 8 cores, a little over its 30-minute aim. On a
-2-core machine it would take about two hours, because the loop rows alone need
-13 runs of 13 to 18 minutes.
+CI took 22.9 minutes on 8 cores (170 CPU minutes). On a 2-core machine it
+would take about 90 minutes, because the loop rows alone need 13 runs of about
+10 minutes.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells (OTAs, capacitor banks, comparator, latch, reference switch, threshold divider, bias) |
+| `xschem/` | leaf cells (OTAs, capacitor banks, comparator, latch, reference and trim switches, bias) |
+| `layout/` | Magic Tcl scripts of the drawn core cells, and the layout plot |
 | `spice/` | hand-written levels above the leaves: integrators, FIR DAC, shift register, the modulator |
 | `rtl/` | trim engine in SystemVerilog |
 | `tb/` | Icarus benches of the trim engine |
 | `benches/` | ngspice benches and their post-processing |
 | `measure/` | measurement code (bitstream mean, SNDR, phase margin, trim read-out) |
 | `model/` | loop study |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `runs/` | configuration of the runs outside CI (recovery, crossings) |
 | `tests/` | tests of the measurement code, planted faults |
 | `doc/` | datasheet, design review, design failures |
