@@ -73,7 +73,7 @@ none) and the test or run that covers it now.
      - high
      - Both integrators reset, integrator 2 through the whole search, release
        on one edge, overload reset on 16 equal bits, code resets to 16.
-     - Loop study (recovery in 10 clocks); recovery bench on transistors at ss_1p08V_m40C, outside CI (runs/outside_ci.toml): 4 overload resets during a 40-clock 1.2 FS step, settled 8 clocks after it; trim_logic checks ovf, the resets and the code's reset value.
+     - Loop study (recovery in 10 clocks); recovery bench on transistors at ss_1p08V_m40C with the extracted core, outside CI (`make recovery`, run again on this design): 4 overload resets during a 40-clock 1.2 FS step, settled 9 clocks after it, integrator 1 peaking at 0.69 V differential; trim_logic checks ovf, the resets and the code's reset value.
    * - 9
      - A 2 kHz 1/f corner for OTA1 needs about 10,000 um² per input device,
        and the pair's Cgs was left out of the feedback factor.
