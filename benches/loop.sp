@@ -1,6 +1,8 @@
 whole modulator on transistors, DC input at half of full scale, trim engine in Icarus
 .include $ROOT/benches/loop_fixture.sp
 .param vin_dc=0.25 vin_cm=0.25
+* the register's reset value, 16
+.param code_b4=1 code_b3=0 code_b2=0 code_b1=0 code_b0=0
 
 * INPUT
 vinp inp_s 0 {vin_cm + vin_dc/2}

@@ -36,14 +36,19 @@ ren en_s en_r 1k
 xenbuf en en_r vdd 0 sg13g2_buf_1
 
 * TRIM ENGINE
-* It loads code 16 through code_in and load at power-up and watches the
-* bitstream for overload while the loop runs.
+* It loads the code given by code_b4..code_b0 through code_in and load at
+* power-up and watches the bitstream for overload while the loop runs.
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p input_load=1f
 .model engine d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim/trim_engine.vvp"] delay=200p
 xtiehi one vdd 0 sg13g2_tiehi
 xtielo zero vdd 0 sg13g2_tielo
-ain [clk en zero dout one zero zero zero zero one]
+vci4 ci4 0 {code_b4 * vdd}
+vci3 ci3 0 {code_b3 * vdd}
+vci2 ci2 0 {code_b2 * vdd}
+vci1 ci1 0 {code_b1 * vdd}
+vci0 ci0 0 {code_b0 * vdd}
+ain [clk en zero dout ci4 ci3 ci2 ci1 ci0 one]
 + [d_clk d_rst_n d_start d_cmp d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_load] to_digital
 aengine [d_clk d_rst_n d_start d_cmp d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_load]
 + [d_c4 d_c3 d_c2 d_c1 d_c0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0

@@ -13,14 +13,17 @@ WEIGHTED = 128
 INPUT_FS = 0.5                # 0.25 V differential against 0.5 V full scale
 
 
-def main():
-    run_dir = os.environ["SIGNOFF_DIR"]
+def loop_mean(run_dir, vdd):
+    """Weighted mean in full-scale units of the bits that the loop deck wrote."""
     time, dout, clk = bitstream.read_wrdata(os.path.join(run_dir, "loop_bits.txt"), 2)
-    vdd = float(os.environ["SIGNOFF_VDD"])
     # read each bit half a period after its rising edge, where the shift register takes it
     bits = bitstream.sample_bits(time, dout, PERIOD, FIRST_EDGE + SETTLE * PERIOD + PERIOD / 2,
                                  WEIGHTED, vdd / 2)
-    mean = bitstream.weighted_mean(bits)
+    return bitstream.weighted_mean(bits)
+
+
+def main():
+    mean = loop_mean(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
     print(f"mean_fs = {mean:.5f}")
     print(f"mean_error_pct = {100 * (mean - INPUT_FS):.3f}")
     return 0

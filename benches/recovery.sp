@@ -1,6 +1,8 @@
 whole modulator on transistors, recovery after a 1.2 FS input step
 .include $ROOT/benches/loop_fixture.sp
 .param vin_cm=0.25 clock=39.0625n
+* the register's reset value, 16
+.param code_b4=1 code_b3=0 code_b2=0 code_b1=0 code_b0=0
 
 * INPUT
 * Half of full scale, 1.2 FS from clock 40 to clock 80, then half again.
