@@ -32,9 +32,12 @@ signoff: setup all
 loop-study:
 	python3 model/loop_study.py --write model/coefficients.txt
 
+# the trim plot reads a trim bench run folder, by default that of the last sign-off run
+TRIM_RUN ?= build/signoff/ctdsm/spec/trim/tt_1p20V_27C_temp_27
+
 plots:
 	python3 -m pip install -q matplotlib
-	python3 model/plots.py
+	python3 model/plots.py --trim-run $(TRIM_RUN)
 
 # outside CI: the loop's recovery after a 1.2 FS step, on transistors
 recovery: all

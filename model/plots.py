@@ -1,4 +1,5 @@
-"""Datasheet plots from the loop study: NTF magnitude and SQNR against input level."""
+"""Datasheet plots: the loop study, a trim search on transistors and the model's spectrum."""
+import argparse
 import os
 import sys
 
@@ -12,10 +13,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import loop_study as study  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure import bitstream  # noqa: E402
+
 OUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "plots")
 
 
-def main():
+def loop_study_plot():
     coef = (study.K1, study.K2, study.KC, study.Z)
     poly = study.loop_polynomial(*coef, study.DELAY)
     freqs = np.logspace(-5, np.log10(0.5), 400)
@@ -44,6 +49,35 @@ def main():
 
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "loop_study.png"))
+
+
+def trim_plot(run_dir):
+    """Integrator outputs through the five trials of a trim bench run."""
+    time, first, second, _, _, _, threshold, _ = bitstream.read_wrdata(
+        os.path.join(run_dir, "search_waves.txt"), 7)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4), dpi=90, sharex=True)
+    top.plot(time * 1e6, first, linewidth=0.8)
+    top.set_ylabel("integrator 1 (V)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(time * 1e6, second * 1e3, linewidth=0.8, label="integrator 2")
+    bottom.fill_between(time * 1e6, -50, 50, where=threshold > threshold.max() / 2, color="orange", alpha=0.2,
+                        label="trim_th on")
+    bottom.set_ylim(-50, 50)
+    bottom.set_ylabel("integrator 2 (mV)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=8, loc="upper right")
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "trim_search.png"))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--trim-run", help="run folder of a trim bench run (search_waves.txt)")
+    args = parser.parse_args()
+    loop_study_plot()
+    if args.trim_run:
+        trim_plot(args.trim_run)
     return 0
 
 
