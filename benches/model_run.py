@@ -134,6 +134,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder with model_params.txt (default $SIGNOFF_DIR)")
+    # At 16 sub-steps a clock the SNDR of three tones lies within 0.02 dB of
+    # 32 and 64, and 8 moves it by 0.4 dB.
     parser.add_argument("--substeps", type=int, default=16)
     parser.add_argument("--no-noise", action="store_true", help="turn the noise sources off")
     args = parser.parse_args()
