@@ -3,8 +3,8 @@
 
 module ctdsm_model #(
     // BLOCK RUNS
-    // Defaults of zero are never valid, so a value that the bench failed to
-    // pass stops the run in the parameter check below.
+    // A figure that the bench failed to pass stays at zero, which the
+    // parameter check refuses for all but the noise densities.
     parameter real OTA1_GAIN = 0.0,
     parameter real OTA2_GAIN = 0.0,
     parameter real OTA1_UNITY = 0.0,
