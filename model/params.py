@@ -178,6 +178,22 @@ def nominal(root=ROOT, pdk_root=None):
     return values
 
 
+def scaled_resistors(values, scale):
+    """The set with every resistance multiplied by scale, as a process spread of the rppd."""
+    scaled = dict(values)
+    for name in ("R1_TRIM", "R1_RUN", "R2", "RZ"):
+        scaled[name] = values[name] * scale
+    for name in [f"TAP{k}" for k in range(8)] + ["NRZ", "RTH"]:
+        scaled[name] = values[name] / scale
+    return scaled
+
+
+def nominal_rc(root=ROOT):
+    """The loop study's R1 C1 in seconds."""
+    design = coefficients(os.path.join(root, "model", "coefficients.txt"))
+    return design["R1"] * design["C1"]
+
+
 def pulldown_ratio(root=ROOT):
     """VG2 pull-down over R2, both 1 um rppd, so the pull-down follows R2 over corners."""
     spice = spice_params(os.path.join(root, "spice", "integrator2.sp"))
@@ -198,12 +214,20 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     make_nominal = commands.add_parser("nominal", help="write the nominal parameter file")
     make_nominal.add_argument("out")
+    make_nominal.add_argument("--rc-scale", type=float, default=1.0,
+                              help="multiply every resistance by this (process spread)")
+    commands.add_parser("rc", help="print the loop study's R1 C1 in ns")
     include = commands.add_parser("include", help="write the SystemVerilog overrides of a parameter file")
     include.add_argument("params")
     include.add_argument("out")
     args = parser.parse_args()
     if args.command == "nominal":
-        write_params(nominal(), args.out, "nominal design values, written by model/params.py")
+        heading = "nominal design values, written by model/params.py"
+        if args.rc_scale != 1.0:
+            heading += f", resistances times {args.rc_scale}"
+        write_params(scaled_resistors(nominal(), args.rc_scale), args.out, heading)
+    elif args.command == "rc":
+        print(f"{nominal_rc() * 1e9:.6g}")
     else:
         write_include(read_params(args.params), args.out)
     return 0

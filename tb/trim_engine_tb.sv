@@ -1,17 +1,17 @@
-// Self-checking bench of the trim engine around a behavioural integrator and comparator.
-`timescale 1ns / 1ps
+// Self-checking bench of the trim engine around the modulator model.
+`timescale 1ns / 1fs
 
-module trim_engine_tb;
+// RC_SCALE multiplies every resistance of the model's parameter file, which
+// the script writes for each case. RC_NOMINAL is the loop study's R1 C1.
+module trim_engine_tb #(
+    parameter real RC_SCALE = 1.0,
+    parameter real RC_NOMINAL = 229.8,    // ns
+    parameter real TRIM_LIMIT = 5.0       // %, the trimmed RC row's limit
+);
 
   localparam real Period = 39.0625;
-  localparam real RcNominal = 229.8;             // R1 C1 in ns
-  localparam real HalfLsb = 0.6 / 31.0 / 2.0;    // of nominal C1
-  localparam real RampVolts = 0.25 * 0.5;        // 5:3 taps, a quarter of full scale
-  localparam int  RampClocks = 16;
-  localparam int  CompareClocks = 4;
-  // integrator 1's held output at the trip point, and what the NRZ tap alone would give
-  localparam real Threshold = RampVolts * RampClocks * Period / (RcNominal * (1.0 + HalfLsb));
-  localparam real NrzOnly = 1.33 * Threshold;
+  localparam real EngineDelay = 0.2;
+  localparam real InputCommonMode = 0.25;
   localparam logic [7:0] TapsBalanced = 8'b0101_0101;
   localparam logic [7:0] TapsRamp     = 8'b0101_0100;
 
@@ -40,65 +40,57 @@ module trim_engine_tb;
     end
   endtask
 
-  // BEHAVIOURAL INTEGRATORS AND COMPARATOR
-  // Test model only. Integrator 1 is an ideal RC integrator of the tap
-  // current, the shift register is flops on the falling edge with the force
-  // mux after them. Integrator 2 integrates Vo1 against the NRZ tap (its sign
-  // set by Q0) and, with trim_th on, the threshold pair. The comparator
-  // decides on every rising edge and its latch holds until the next one.
-  real        rc_process = 1.0;
-  real        v1 = 0.0;
-  real        v2 = 0.0;
-  logic [7:0] stages = TapsBalanced;
+  // MODULATOR MODEL
+  // The engine's outputs reach the model 0.2 ns late, as through the loop
+  // bench's co-simulation bridges. For the exact overload counts the
+  // comparator input is taken from a stimulus instead of the model.
+  real        vdd = 1.2, vss = 0.0, vrefp = 0.9, vrefn = 0.1, ibias = 10e-6;
+  real        inp = InputCommonMode, inn = InputCommonMode;
+  logic       dout, doutb;
   logic       model_drives_cmp = 1'b1;
   logic       bit_stimulus = 1'b0;
-  real        last_time = 0.0;
-  logic [7:0] taps_held = TapsBalanced;
-  logic       reset1_held = 1'b1;
-  logic       reset2_held = 1'b1;
-  logic       threshold_held = 1'b0;
-  logic [4:0] code_held = 5'd16;
+  logic [4:0] b;
+  logic [7:0] f;
+  logic       hold, model_int1_rst, model_int2_rst, model_trim_th;
+  logic [7:0] stages = 8'h00;
 
-  wire [7:0] taps = tap_hold ? tap_force : stages;
+  always @* begin
+    b              <= #(EngineDelay) code;
+    f              <= #(EngineDelay) tap_force;
+    hold           <= #(EngineDelay) tap_hold;
+    model_int1_rst <= #(EngineDelay) int1_rst;
+    model_int2_rst <= #(EngineDelay) int2_rst;
+    model_trim_th  <= #(EngineDelay) trim_th;
+  end
+
+  ctdsm_model #(
+`include "model_params.svh"
+      .NOISE_ON(1'b0), .AT_TRIM(1'b1)
+  ) model (
+      .vdd(vdd), .vss(vss), .inp(inp), .inn(inn), .vrefp(vrefp), .vrefn(vrefn), .ibias(ibias),
+      .clk(clk), .en(rst_n), .b0(b[0]), .b1(b[1]), .b2(b[2]), .b3(b[3]), .b4(b[4]), .hold(hold),
+      .f0(f[0]), .f1(f[1]), .f2(f[2]), .f3(f[3]), .f4(f[4]), .f5(f[5]), .f6(f[6]), .f7(f[7]),
+      .int1_rst(model_int1_rst), .int2_rst(model_int2_rst), .trim_th(model_trim_th),
+      .dout(dout), .doutb(doutb));
+
+  assign cmp = model_drives_cmp ? dout : bit_stimulus;
+
+  // taps as the model's register and force select drive them
+  always @(negedge clk or negedge rst_n)
+    if (!rst_n) stages <= 8'h00;
+    else stages <= {stages[6:0], dout};
+
+  wire [7:0] taps = hold ? f : stages;
 
   function automatic real capacitance(input logic [4:0] c);
-    return 0.7 + 0.6 * c / 31.0;
+    return model.C1_FIXED + (c[0] ? model.C1_BIT0 : 0.0) + (c[1] ? model.C1_BIT1 : 0.0)
+           + (c[2] ? model.C1_BIT2 : 0.0) + (c[3] ? model.C1_BIT3 : 0.0) + (c[4] ? model.C1_BIT4 : 0.0);
   endfunction
 
-  function automatic int zeros(input logic [7:0] t);
-    int n = 0;
-    for (int i = 0; i < 8; i++) if (!t[i]) n++;
-    return n;
+  // R1 C1 after the search against the loop study's, in %
+  function automatic real rc_error_pct(input logic [4:0] c);
+    return 100.0 * (model.R1_TRIM * capacitance(c) / (RC_NOMINAL * 1e-9) - 1.0);
   endfunction
-
-  // integrates over the interval since the last change with the values then in force
-  always @(taps, int1_rst, int2_rst, trim_th, code, posedge clk) begin
-    real dt, nrz;
-    dt = $realtime - last_time;
-    last_time = $realtime;
-    if (reset2_held) v2 = 0.0;
-    else begin
-      nrz = taps_held[0] ? -NrzOnly : NrzOnly;
-      v2 += (v1 + nrz + (threshold_held ? NrzOnly - Threshold : 0.0)) * dt / Period;
-    end
-    if (reset1_held) v1 = 0.0;
-    else v1 += (2 * zeros(taps_held) - 8) / 8.0 * 0.5 * dt /
-               (rc_process * RcNominal * capacitance(code_held));
-    taps_held = taps;
-    reset1_held = int1_rst;
-    reset2_held = int2_rst;
-    threshold_held = trim_th;
-    code_held = code;
-  end
-
-  always @(negedge clk) stages <= {stages[6:0], cmp};
-
-  always @(posedge clk) begin
-    #0.001;
-    if (model_drives_cmp) cmp <= #3 (v2 > 0.0);
-  end
-
-  always @* if (!model_drives_cmp) cmp = bit_stimulus;
 
   // ORDER OF EDGES
   // Q0 must sit in the balanced pattern for a whole clock before integrator 2
@@ -111,7 +103,7 @@ module trim_engine_tb;
 
   always @(taps[0]) q0_changed = $realtime;
 
-  always @(negedge int2_rst) if (busy) begin
+  always @(negedge model_int2_rst) if (busy) begin
     if ($realtime - q0_changed < Period - 0.01 || taps != TapsBalanced) q0_early++;
   end
 
@@ -119,27 +111,16 @@ module trim_engine_tb;
     #10;
     released_clocks = int2_rst ? 0 : released_clocks + 1;
     if (trim_th !== (busy && !int2_rst)) window_errors++;
-    if (dut.state == dut.Decide && (int2_rst || released_clocks != CompareClocks + 1)) decisions_cut++;
+    if (dut.state == dut.Decide && (int2_rst || released_clocks != dut.COMPARE_CLOCKS + 1)) decisions_cut++;
   end
-
-  // REFERENCE SEARCH
-  function automatic int expected_code(input real rc);
-    int best = 0;
-    for (int c = 0; c < 32; c++)
-      if (RampVolts * RampClocks * Period / (rc * RcNominal * capacitance(c)) > Threshold) best = c;
-    return best;
-  endfunction
 
   // SEARCH RUN
   task automatic search(input real rc);
     int ramp_clocks, trials, guard, int1_free, threshold_clocks;
     int q0_early_before, window_before, cut_before;
     bit released_together;
-    int expected;
-    real error_pct, lsb_pct;
+    real error_pct, best_pct, lsb_pct;
 
-    rc_process = rc;
-    expected = expected_code(rc);
     q0_early_before = q0_early;
     window_before = window_errors;
     cut_before = decisions_cut;
@@ -167,7 +148,7 @@ module trim_engine_tb;
         ramp_clocks++;
       end
       else if (ramp_clocks != 0) begin
-        check(ramp_clocks == RampClocks,
+        check(ramp_clocks == dut.RAMP_CLOCKS,
               $sformatf("ramp of %0d clocks, rc %0.2f", ramp_clocks, rc));
         check(!int1_rst && int2_rst, $sformatf("integrator 1 holds after the ramp, rc %0.2f", rc));
         ramp_clocks = 0;
@@ -180,22 +161,33 @@ module trim_engine_tb;
 
     check(guard < 200, $sformatf("search ends, rc %0.2f", rc));
     check(trials == 5, $sformatf("five trials (%0d), rc %0.2f", trials, rc));
-    check(threshold_clocks == 5 * (CompareClocks + 1),
+    check(threshold_clocks == 5 * (dut.COMPARE_CLOCKS + 1),
           $sformatf("trim_th for %0d clocks, rc %0.2f", threshold_clocks, rc));
     check(q0_early == q0_early_before, $sformatf("Q0 settled before integrator 2 is freed, rc %0.2f", rc));
     check(window_errors == window_before, $sformatf("trim_th only while integrator 2 is free, rc %0.2f", rc));
     check(decisions_cut == cut_before,
-          $sformatf("integrator 2 free for %0d clocks through the decision edge, rc %0.2f", CompareClocks, rc));
+          $sformatf("integrator 2 free for %0d clocks through the decision edge, rc %0.2f", dut.COMPARE_CLOCKS, rc));
     check(done, $sformatf("done after the search, rc %0.2f", rc));
     check(released_together, $sformatf("both integrators released on one edge, rc %0.2f", rc));
-    check(code == expected, $sformatf("code %0d, expected %0d, rc %0.2f", code, expected, rc));
-
-    // rounding: the error stays within half an LSB once the code is inside the bank
-    error_pct = 100.0 * (rc * capacitance(code) - 1.0);
-    lsb_pct = 100.0 * rc * 0.6 / 31.0;
-    if (code != 0 && code != 31)
-      check(error_pct > 100.0 * HalfLsb - lsb_pct - 0.01 && error_pct < 100.0 * HalfLsb + 0.01,
-            $sformatf("rounded error %0.2f%%, rc %0.2f", error_pct, rc));
+    // Where the bank can reach nominal, the code must land within the trim
+    // limit and within an LSB of the best code; beyond its reach it must rail.
+    error_pct = rc_error_pct(code);
+    best_pct = rc_error_pct(0);
+    for (int c = 1; c < 32; c++)
+      if ((rc_error_pct(c) < 0 ? -rc_error_pct(c) : rc_error_pct(c)) < (best_pct < 0 ? -best_pct : best_pct))
+        best_pct = rc_error_pct(c);
+    lsb_pct = 100.0 * model.R1_TRIM * model.C1_BIT0 / (RC_NOMINAL * 1e-9);
+    if (rc_error_pct(31) < -TRIM_LIMIT)
+      check(code == 5'd31, $sformatf("code %0d, expected 31 beyond the bank, rc %0.2f", code, rc));
+    else if (rc_error_pct(0) > TRIM_LIMIT)
+      check(code == 5'd0, $sformatf("code %0d, expected 0 beyond the bank, rc %0.2f", code, rc));
+    else begin
+      check(error_pct >= -TRIM_LIMIT && error_pct <= TRIM_LIMIT,
+            $sformatf("trimmed error %0.2f%% outside the limit, rc %0.2f", error_pct, rc));
+      check((error_pct < 0 ? -error_pct : error_pct) <= (best_pct < 0 ? -best_pct : best_pct) + lsb_pct,
+            $sformatf("code %0d (%0.2f%%) more than an LSB from the best (%0.2f%%), rc %0.2f",
+                      code, error_pct, best_pct, rc));
+    end
     $display("rc %0.3f  code %0d  error %0.2f %%  lsb %0.2f %%", rc, code, error_pct, lsb_pct);
   endtask
 
@@ -239,9 +231,38 @@ module trim_engine_tb;
     model_drives_cmp = 1'b1;
   endtask
 
-  // SEQUENCE
-  real rc_cases[12] = '{1.00, 0.70, 0.76, 0.85, 0.93, 0.97, 1.03, 1.08, 1.17, 1.26, 1.33, 1.50};
+  // OVERLOAD FROM THE MODEL
+  // 1.2 of full scale must trip the overload reset, and the loop must run
+  // without one once the input is back at half of full scale.
+  task automatic input_overload();
+    int events_high = 0, events_back = 0;
+    bit last_ovf = 1'b0;
+    inp = InputCommonMode + 0.3;
+    inn = InputCommonMode - 0.3;
+    repeat (300) begin
+      @(posedge clk);
+      #1;
+      if (ovf && !last_ovf) events_high++;
+      last_ovf = ovf;
+    end
+    inp = InputCommonMode + 0.125;
+    inn = InputCommonMode - 0.125;
+    repeat (100) @(posedge clk);
+    repeat (300) begin
+      @(posedge clk);
+      #1;
+      if (ovf && !last_ovf) events_back++;
+      last_ovf = ovf;
+    end
+    check(events_high > 0, "overload reset at 1.2 of full scale");
+    check(events_back == 0, $sformatf("%0d overload resets at half of full scale", events_back));
+    check(run && !int1_rst && !int2_rst, "converting at half of full scale");
+    $display("overload resets at 1.2 FS in 300 clocks: %0d", events_high);
+    inp = InputCommonMode;
+    inn = InputCommonMode;
+  endtask
 
+  // SEQUENCE
   initial begin
     repeat (3) @(posedge clk);
     #1;
@@ -267,7 +288,7 @@ module trim_engine_tb;
     #1;
     check(code == 5'd7, "code_in loaded");
 
-    foreach (rc_cases[i]) search(rc_cases[i]);
+    search(RC_SCALE);
 
     // load is ignored while busy
     code_in <= 5'd3;
@@ -286,6 +307,7 @@ module trim_engine_tb;
     overload(15, 0);
     overload(16, 1);
     overload(40, 2);
+    input_overload();
 
     // enable low during a search
     @(posedge clk);
