@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -49,7 +50,8 @@ def fill(template, values):
 def run_deck(work, name, text, temperature):
     """Run one deck in its own folder and return its log, checking errors and temperature."""
     folder = work / "blocks" / name
-    folder.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     init = [f"osdi {kit / f'{model}.osdi'}" for model in OSDI] + ["set num_threads=1"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
@@ -62,7 +64,8 @@ def run_deck(work, name, text, temperature):
     log(f"{name}: {time.monotonic() - start:.1f} s")
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} with exit code {result.returncode}, see {folder}/{name}.log")
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
+    errors = [line for line in output.splitlines()
+              if re.match(r"\s*error", line, re.I) or re.search(r"aborted|timestep too small", line, re.I)]
     if errors:
         raise RuntimeError(f"{name}: {errors[0].strip()}")
 
