@@ -29,6 +29,9 @@ xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n lo lo lo lo hi lo ib2 vcm vrefp vrefn lo i
 vvg2p vg2p 0 @VG2@
 vvg2n vg2n 0 @VG2@
 
+* WIRE LOADS OF THE MODULATOR
+@WIRES@
+
 * RPPD NOISE CHECK
 * R1 alone, once open for .noise and once into an ammeter for its value
 vrchk rchk_a 0 dc 0.1 ac 1

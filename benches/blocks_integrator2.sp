@@ -27,6 +27,9 @@ vfirn firn 0 @INPUT_CM@
 * COMPARATOR AS LOAD, CLOCK LOW
 xcmp vdd 0 lo o2p o2n cmpp cmpn strongarm
 
+* WIRE LOADS OF THE MODULATOR
+@WIRES@
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -90,9 +90,21 @@ def table(folder, name, scale, columns):
     return read_table(str(folder / name), [scale] + columns)
 
 
+def wire_loads(names):
+    """The modulator's estimated wire loads on the given nets, as instances of spice/ctdsm.sp."""
+    top = (ROOT / "spice" / "ctdsm.sp").read_text()
+    lines = []
+    for name, net in names.items():
+        lines.append(blocks.instance_line(top, name, name.lower(), {net: net, "vss": "0"}))
+    return "\n".join(lines)
+
+
 # INTEGRATOR 2
 def integrator2(work, temp):
-    folder, output = run_deck(work, "integrator2", fill("blocks_integrator2.sp", common_values()), temp)
+    values = common_values()
+    values["WIRES"] = wire_loads({"CwO1P": "o1p", "CwO1N": "o1n", "CwG2P": "vg2p", "CwG2N": "vg2n",
+                                  "CwO2P": "o2p", "CwO2N": "o2n"})
+    folder, output = run_deck(work, "integrator2", fill("blocks_integrator2.sp", values), temp)
     levels = parse_figures(output, ["balance_v", "vg2_cm_v", "o2_cm_v", "o2_diff_v", "o1_cm_v"])
     if abs(levels["o2_diff_v"]) > 0.05:
         raise RuntimeError(f"integrator 2 did not balance: {levels['o2_diff_v']} V at its output")
@@ -114,6 +126,7 @@ def integrator1(work, temp, levels2):
     design = (ROOT / "spice" / "integrator1.sp").read_text()
     values.update({
         "VG2": f"{levels2['vg2_cm_v']:.6f}",
+        "WIRES": wire_loads({"CwG1P": "vg1p", "CwG1N": "vg1n", "CwO1P": "o1p", "CwO1N": "o1n"}),
         "RCHECK_OPEN": blocks.instance_line(design, "XR1P", "xrchk_open",
                                             {"inp": "rchk_a", "r1p": "rchk_b", "vss": "0"}),
         "RCHECK_SHORT": blocks.instance_line(design, "XR1P", "xrchk_short",

@@ -9,6 +9,7 @@ INTEGRATOR = """.param int1_r1 = 40k         ; R1 per side
 .subckt integrator1 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
 XR1P inp r1p vss rppd w=1u l={(int1_r1 - 70) * 1.006u / 260} m=1 b=0
 XDSP vdd vss r1p vgp dummy_switch
+CwGP vgp vss 5f
 .ends integrator1
 """
 
@@ -210,6 +211,7 @@ def test_instance_line_renames_nodes_and_keeps_values():
     assert line == "xr1p r1_in mid 0 rppd w=1u l={(int1_r1 - 70) * 1.006u / 260} m=1 b=0"
     line = blocks.instance_line(INTEGRATOR, "XDSP", "xdsp", {"vdd": "vdd", "vss": "0", "r1p": "mid", "vgp": "vg"})
     assert line == "xdsp vdd 0 mid vg dummy_switch"
+    assert blocks.instance_line(INTEGRATOR, "CwGP", "cwgp", {"vgp": "vg", "vss": "0"}) == "cwgp vg 0 5f"
 
 
 def test_instance_line_missing_fails():
