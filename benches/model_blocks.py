@@ -69,10 +69,11 @@ def run_deck(work, name, text, temperature):
     if errors:
         raise RuntimeError(f"{name}: {errors[0].strip()}")
 
-    # A .temp in the deck must win over the header's.
-    found = parse_figures(output, ["temp_c"])["temp_c"]
-    if abs(found - temperature) > 1e-6:
-        raise RuntimeError(f"{name} ran at {found} C, not {temperature} C")
+    # A .temp in the deck must win over the header's, in every analysis.
+    found = [parse_figures(output, ["temp_c"])["temp_c"]]
+    found += [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", output)]
+    if len(found) < 2 or any(abs(value - temperature) > 1e-6 for value in found):
+        raise RuntimeError(f"{name} ran at {sorted(set(found))} C, not {temperature} C")
     return folder, output
 
 
