@@ -15,8 +15,8 @@ vreset reset_s 0 pwl(0 0 5n 0 {5n+edge} {vdd})
 rreset reset_s reset_r 50
 xresetbuf rst_n reset_r vdd 0 sg13g2_buf_1
 
-* Eight ones and then eight zeros, so every falling edge from the first
-* moves exactly one tap, first towards VREFN and then back.
+* Eight ones and then eight zeros enter the register, and each of the 16
+* falling edges that take them moves exactly one tap.
 vdata data_s 0 pwl(0 0 {tfirst+0.7*period} 0 {tfirst+0.7*period+edge} {vdd}
 + {tfirst+8.7*period} {vdd} {tfirst+8.7*period+edge} 0)
 rdata data_s data_r 50

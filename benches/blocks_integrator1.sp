@@ -7,7 +7,8 @@ Integrator 1 with its DAC taps and integrator 2 as load, OTA1 gain and input noi
 .include @ROOT@/benches/blocks_common.sp
 
 * INPUT
-* Noiseless source resistors, so that the noise figure holds integrator 1 alone
+* The source resistors are noiseless because the noise figure is integrator 1's
+* alone.
 vdiff diff 0 dc 0 ac 1
 binp inp_s 0 v=@INPUT_CM@ + v(diff) / 2
 binn inn_s 0 v=@INPUT_CM@ - v(diff) / 2
@@ -33,7 +34,8 @@ vvg2n vg2n 0 @VG2@
 @WIRES@
 
 * RPPD NOISE CHECK
-* R1 alone, once open for .noise and once into an ammeter for its value
+* R1's own instance, once open for .noise and once into an ammeter that gives
+* its value
 vrchk rchk_a 0 dc 0.1 ac 1
 @RCHECK_OPEN@
 rchk_load rchk_b 0 1e12 noisy=0
