@@ -1,0 +1,70 @@
+"""Agreement bench: the model and the transistor loop at 0.5 of full scale, same corner, same code."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from benches import loop_post, model_blocks, model_run  # noqa: E402
+
+FRACTION = loop_post.INPUT_FS
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def loop_deck(code):
+    """The loop bench's deck with the code written through code_in, in a command bench's run folder."""
+    lines = (ROOT / "benches" / "loop.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if sum(line.startswith(".param code_b") for line in lines) != 1:
+        raise RuntimeError("benches/loop.sp: expected one .param line of the code bits")
+    bits = " ".join(f"code_b{index}={code >> index & 1}" for index in range(4, -1, -1))
+    body = [f".param {bits}" if line.startswith(".param code_b") else line for line in lines[1:]]
+    header = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return "\n".join(header + body) + "\n"
+
+
+def transistor_mean(work, code, vdd):
+    folder = work / "loop"
+    folder.mkdir(exist_ok=True)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = [f"osdi {kit / f'{name}.osdi'}" for name in OSDI] + ["set num_threads=1"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "loop.sp").write_text(loop_deck(code))
+    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "loop.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on the transistor loop with exit code {result.returncode}, see loop/loop.log")
+    return loop_post.loop_mean(str(folder), vdd)
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    model_blocks.measure_blocks()
+    model_run.prepare(str(work))
+    code = model_run.trim(str(work), seed)
+    log(f"model's code: {code}")
+    model_mean = model_run.dc_weighted_mean(str(work), FRACTION, code)
+    log(f"model: weighted mean {model_mean:.5f} of full scale")
+    transistors = transistor_mean(work, code, vdd)
+    log(f"transistors: weighted mean {transistors:.5f} of full scale")
+
+    print(f"code = {code}")
+    print(f"model_mean_fs = {model_mean:.5f}")
+    print(f"transistor_mean_fs = {transistors:.5f}")
+    print(f"error_pct = {100 * (model_mean - transistors):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as failure:
+        log(f"agreement bench failed: {failure}")
+        sys.exit(1)
