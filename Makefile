@@ -32,12 +32,14 @@ signoff: setup all
 loop-study:
 	python3 model/loop_study.py --write model/coefficients.txt
 
-# the trim plot reads a trim bench run folder, by default that of the last sign-off run
+# The trim and spectrum plots read run folders, by default those of the last
+# sign-off run: the trim search at tt and the model at its worst corner.
 TRIM_RUN ?= build/signoff/ctdsm/spec/trim/tt_1p20V_27C_temp_27
+MODEL_RUN ?= build/signoff/ctdsm/spec/model/ss_1p08V_125C
 
 plots:
 	python3 -m pip install -q matplotlib
-	python3 model/plots.py --trim-run $(TRIM_RUN)
+	python3 model/plots.py --trim-run $(TRIM_RUN) --model-run $(MODEL_RUN)
 
 # outside CI: the loop's recovery after a 1.2 FS step, on transistors
 recovery: all

@@ -35,7 +35,10 @@ def transistor_mean(work, code, vdd):
     init = [f"osdi {kit / f'{name}.osdi'}" for name in OSDI] + ["set num_threads=1"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "loop.sp").write_text(loop_deck(code))
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
+    # the fixture names the engine's Icarus build through $ROOT
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment)
     (folder / "loop.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on the transistor loop with exit code {result.returncode}, see loop/loop.log")

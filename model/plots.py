@@ -71,13 +71,43 @@ def trim_plot(run_dir):
     figure.savefig(os.path.join(OUT, "trim_search.png"))
 
 
+def spectrum_plot(run_dir, label):
+    """Output spectrum of the model bench's -6 dBFS records, with and without jitter."""
+    sys.path.insert(0, os.path.join(os.path.dirname(OUT), "..", "benches"))
+    import model_run
+    figure, axis = plt.subplots(figsize=(8, 3.4), dpi=90)
+    for name, caption in (("model_sine_jitter", "100 ps rms jitter"), ("model_sine", "no jitter")):
+        bits = np.array(model_run.read_bits(os.path.join(run_dir, f"{name}_bits.txt"), model_run.RECORD))
+        window = np.hanning(bits.size)
+        power = np.abs(np.fft.rfft(bits * window)) ** 2
+        # full-scale sine at 0 dB, so the -6 dBFS tone reads -6 dB
+        reference = (bits.size * window.mean() / 2) ** 2
+        frequency = np.arange(power.size) / (bits.size * study.TS)
+        sndr = bitstream.in_band_sndr(bits, model_run.CYCLES, model_run.RECORD // (2 * study.OSR))
+        axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / reference), linewidth=0.6,
+                      label=f"{caption}, SNDR {sndr:.1f} dB")
+    axis.axvline(100e3, color="grey", linestyle=":")
+    axis.set_xlim(frequency[1], frequency[-1])
+    axis.set_ylim(-160, 10)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS (Hann, 65536 points)")
+    axis.set_title(label, fontsize=9)
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "model_spectrum.png"))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trim-run", help="run folder of a trim bench run (search_waves.txt)")
+    parser.add_argument("--model-run", help="run folder of a model bench run (its bit records)")
     args = parser.parse_args()
     loop_study_plot()
     if args.trim_run:
         trim_plot(args.trim_run)
+    if args.model_run:
+        spectrum_plot(args.model_run, f"model, {os.path.basename(os.path.normpath(args.model_run))}")
     return 0
 
 

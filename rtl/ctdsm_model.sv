@@ -393,10 +393,15 @@ module ctdsm_model #(
     return hold ? {f7, f6, f5, f4, f3, f2, f1, f0} : stages;
   endfunction
 
+  // A negative delay would wrap round to a huge one and lose the edge. Where
+  // an early draw exceeds the taps' own delay (at ff about one edge in 1600),
+  // the change is held at the clock edge itself.
   task automatic schedule_taps(input real jitter);
     logic [7:0] pattern = tap_pattern();
-    fir_next <= #((FIR_DELAY + jitter) * Nanoseconds) pattern;
-    nrz_next <= #((NRZ_DELAY + jitter) * Nanoseconds) pattern[0];
+    real fir_delay = FIR_DELAY + jitter > 0.0 ? FIR_DELAY + jitter : 0.0;
+    real nrz_delay = NRZ_DELAY + jitter > 0.0 ? NRZ_DELAY + jitter : 0.0;
+    fir_next <= #(fir_delay * Nanoseconds) pattern;
+    nrz_next <= #(nrz_delay * Nanoseconds) pattern[0];
   endtask
 
   always @(negedge clk or negedge en) begin
