@@ -175,3 +175,38 @@ Modulator
   loop stopped with 'timestep too small' on a rising clock edge. A 0.5 ns limit
   passed the same sample (about 10% more run time), and so did reltol 1e-4 at
   twice the run time. The loop bench uses the 0.5 ns limit.
+
+Model and flow
+--------------
+
+* At ff_1p32V_m40C the model gave 59.6 dB with 100 ps of jitter against 76.9 dB
+  without. The taps there follow the falling edge within 0.33 ns, so about one
+  jitter draw in 1600 asked for a negative delay, which Verilog wraps round to
+  a huge one, and that tap change never came. A draw earlier than the taps' own
+  delay is now held at the clock edge, which gives 74.4 dB with jitter.
+* The model bench was first written as benches/model.py. Python puts the
+  script's own folder first on its path, so `from model import params` found
+  the bench itself and the bench stopped at import. It is now
+  benches/model_bench.py.
+* The first slips tried for the model-moving fault hardly moved the model.
+  OTA1's fixed loads at 0.13 um or at a tenth of their area, its pair at a
+  tenth of its width and its Miller capacitors at ten times their area left
+  the SNDR between 70.7 and 75.6 dB, because the loop keeps its noise shaping
+  down to about 16 dB of OTA1 gain. The pair at a hundredth of its width
+  stopped the block run instead ("too close to the DC gain for a pole"),
+  because the one-pole figure is read at 1 MHz and that OTA's pole lies above
+  it, so such a slip fails the bench without an SNDR figure. The planted
+  fault is a slip in cap_bank2, whose effect on C2 the trim does not correct.
+* The kit's rppd model lumps a resistor's capacitance at its two ends, so the
+  block run's FIR_DELAY (0.34 to 0.80 ns) holds only the register, driver and
+  reference switch. The taps' distributed lag of about 8 ns is not in the
+  model or in the transistor loop. The loop study carries it, at 0.75 of a
+  period after the sampling edge.
+* In the trim engine's flow, `report_worst_slack -corner` stopped with STA-0562
+  in this OpenROAD, whose timer works in scenes. The flow script writes one
+  slack report for each corner and check from a hook in the finish step, with
+  `report_checks -scenes`.
+* $FLOW_HOME is writable here, so without WORK_HOME the flow would have
+  written its results into the installed flow. The script always sets
+  WORK_HOME under build/ and empties it first, so that make never reuses a
+  stale stage.
