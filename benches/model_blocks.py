@@ -100,6 +100,17 @@ def wire_loads(names):
     return "\n".join(lines)
 
 
+def ota_and_noise(folder, ac_name, noise_name):
+    """One-pole gain and unity, the 0 dB crossing, and the fitted noise densities of an integrator deck."""
+    ac = table(folder, ac_name, "frequency", ["ota_re", "ota_im"])
+    response = ac["ota_re"] + 1j * ac["ota_im"]
+    gain, unity = blocks.single_pole(ac["frequency"], response, UNITY_AT)
+    crossing = blocks.unity_crossing(ac["frequency"], response)
+    noise = table(folder, noise_name, "frequency", ["density"])
+    white, flicker, error_db = blocks.noise_fit(noise["frequency"], noise["density"], *NOISE_BAND)
+    return gain, unity, crossing, white, flicker, error_db
+
+
 # INTEGRATOR 2
 def integrator2(work, temp):
     values = common_values()
@@ -109,11 +120,7 @@ def integrator2(work, temp):
     levels = parse_figures(output, ["balance_v", "vg2_cm_v", "o2_cm_v", "o2_diff_v", "o1_cm_v"])
     if abs(levels["o2_diff_v"]) > 0.05:
         raise RuntimeError(f"integrator 2 did not balance: {levels['o2_diff_v']} V at its output")
-    ac = table(folder, "ota2_ac.txt", "frequency", ["ota_re", "ota_im"])
-    gain, unity = blocks.single_pole(ac["frequency"], ac["ota_re"] + 1j * ac["ota_im"], UNITY_AT)
-    crossing = blocks.unity_crossing(ac["frequency"], ac["ota_re"] + 1j * ac["ota_im"])
-    noise = table(folder, "noise2.txt", "frequency", ["density"])
-    white, flicker, error_db = blocks.noise_fit(noise["frequency"], noise["density"], *NOISE_BAND)
+    gain, unity, crossing, white, flicker, error_db = ota_and_noise(folder, "ota2_ac.txt", "noise2.txt")
     log(f"integrator 2: balanced at {levels['balance_v'] * 1e3:.2f} mV, VG2 {levels['vg2_cm_v']:.4f} V, "
         f"OTA2 {gain:.1f}, one-pole unity {unity / 1e6:.1f} MHz, 0 dB at "
         f"{crossing / 1e6 if crossing else float('nan'):.1f} MHz")
@@ -139,11 +146,7 @@ def integrator1(work, temp, levels2):
         raise RuntimeError(f"integrator 1 did not balance: {levels['o1_diff_v']} V at its output")
     if not 0.9 <= levels["rppd_noise_ratio"] <= 1.1:
         raise RuntimeError(f"rppd noise is {levels['rppd_noise_ratio']:.3f} of 4kTR, .noise can't be trusted")
-    ac = table(folder, "ota1_ac.txt", "frequency", ["ota_re", "ota_im"])
-    gain, unity = blocks.single_pole(ac["frequency"], ac["ota_re"] + 1j * ac["ota_im"], UNITY_AT)
-    crossing = blocks.unity_crossing(ac["frequency"], ac["ota_re"] + 1j * ac["ota_im"])
-    noise = table(folder, "noise1.txt", "frequency", ["density"])
-    white, flicker, error_db = blocks.noise_fit(noise["frequency"], noise["density"], *NOISE_BAND)
+    gain, unity, crossing, white, flicker, error_db = ota_and_noise(folder, "ota1_ac.txt", "noise1.txt")
     log(f"integrator 1: balanced at {levels['balance_v'] * 1e3:.3f} mV, VG1 {levels['vg1_cm_v']:.4f} V, OTA1 {gain:.1f}, one-pole unity {unity / 1e6:.1f} MHz, "
         f"0 dB at {crossing / 1e6 if crossing else float('nan'):.1f} MHz, rppd noise ratio "
         f"{levels['rppd_noise_ratio']:.4f}")

@@ -14,8 +14,9 @@ Every figure below names the run that made it and whether it comes from the
 schematic, an extracted layout or the model. The StrongARM, its SR latch and
 the reference switch are drawn, and every bench simulates them as Magic's
 extraction. The other blocks are simulated from their schematics with the
-kit's junction areas and estimated wire loads. The real-number model is not
-built yet.
+kit's junction areas and estimated wire loads. The SNDR rows come from the
+real-number model, whose parameters are measured on those circuits at the
+same corner in the same run.
 
 Pins
 ----
@@ -98,81 +99,123 @@ Operating conditions are 1.08 to 1.32 V, -40 to 125 C, VREFP = 0.9 V,
 VREFN = 0.1 V and 10 uA of bench bias current. The corners are tt at 1.2 V and
 27 C, ss at 1.08 V and -40 C and at 1.08 V and 125 C (wcs passives), and ff at
 1.32 V and -40 C (bcs passives). Figures are the worst over the row's corners
-from the CI run of this design (`signoff run` of signoff/core.toml and
-signoff/ctdsm.toml). A figure marked "with the extracted core" comes from a
-bench whose comparator, latch and reference switches are extracted while the
-rest is schematic.
+from the CI run of this design (`.ci/run` in a clean clone, which runs
+`signoff run` on signoff/core.toml and signoff/ctdsm.toml). "Schematic with
+the extracted core" marks a bench whose comparator, latch and reference
+switches are Magic's extraction while the rest is schematic. "Model" marks a
+figure of rtl/ctdsm_model.sv whose parameters the same bench measured on those
+circuits at that corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - parameter
+   * - row
      - limit
-     - figure
+     - figure, worst corner
      - source
-   * - comparator decision, 1 mV overdrive
+   * - comparator decision, 1 mV overdrive, slow at 1.08 V, both ends
+       (comparator_decision, core_decision)
      - ≤ 5 ns
      - 3.34 ns (ss_1p08V_m40C), 1.94 ns (ss_1p08V_125C)
      - extracted core
-   * - OTA1 phase margin in integrator 1, code 31
+   * - OTA1 phase margin in integrator 1, code 31 (ota1_phase_margin)
      - ≥ 55 deg
      - 63.6 deg (ff_1p32V_m40C)
      - schematic
-   * - OTA1 CMFB phase margin
+   * - OTA1 CMFB phase margin (ota1_cmfb_phase_margin)
      - ≥ 45 deg
-     - 68.2 deg
+     - 68.2 deg (ff_1p32V_m40C)
      - schematic
-   * - OTA2 phase margin in integrator 2, code 31
+   * - OTA2 phase margin in integrator 2, code 31 (ota2_phase_margin)
      - ≥ 55 deg
-     - 74.3 deg
+     - 74.3 deg (ff_1p32V_m40C)
      - schematic
-   * - OTA2 CMFB phase margin
+   * - OTA2 CMFB phase margin (ota2_cmfb_phase_margin)
      - ≥ 45 deg
-     - 74.4 deg
+     - 74.4 deg (ff_1p32V_m40C)
      - schematic
-   * - RC after the 27 C search
+   * - RC after the 27 C search (trim_rc_error)
      - within ±5%
-     - -0.45% (tt, code 15), -0.61% (ss, code 6), +1.11% (ff, code 28);
-       -0.66% to +1.33% over three mismatch samples at tt
+     - -0.45% (tt, code 15), -0.61% (ss_1p08V_m40C, code 6), +1.11%
+       (ff_1p32V_m40C, code 28)
      - schematic with the extracted core
-   * - RC at code 16 before the search
+   * - RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch)
+     - within ±5%
+     - -0.66%, +1.33% and +1.16%
+     - schematic with the extracted core
+   * - RC at code 16 before the search (trim_untrimmed_spread)
      - reported
-     - +1.5% (tt), +22.8% (ss), -17.7% (ff)
-     - schematic
+     - +1.5% (tt), +22.8% (ss_1p08V_m40C), -17.7% (ff_1p32V_m40C)
+     - schematic with the extracted core
    * - RC drift with the code held, 27 C to -40 C and to 125 C
+       (trim_drift_cold, trim_drift_hot)
      - reported
-     - -1.08% to -1.11%, +2.31% to +2.45%
+     - -1.08% to -1.11% cold, +2.31% to +2.45% hot
      - schematic
-   * - loop at 0.5 FS DC, triangle-weighted mean, tt
+   * - loop at 0.5 FS DC, triangle-weighted mean, tt (loop_dc_typical)
      - within ±2% of FS
-     - +0.048% at tt_1p20V_27C
+     - +0.048% (tt_1p20V_27C)
      - schematic with the extracted core
-   * - loop at 0.5 FS DC, every corner, 3 mismatch samples
+   * - loop at 0.5 FS DC, every corner, 3 mismatch samples (loop_dc_corners)
      - within ±2% of FS
-     - -0.288% to +0.096% over 12 runs
+     - -0.288% (ss_1p08V_m40C, sample 2); -0.288% to +0.096% over the
+       12 runs
      - schematic with the extracted core
-   * - supply current, analog and digital, 1.2 V, 27 C
+   * - supply current, analog and digital, 1.2 V, 27 C (supply_current)
      - ≤ 1000 uA
      - 567 uA
      - schematic with the extracted core; the trim engine (Icarus) is not
        included
-   * - in-band SNDR, -6 dBFS, on the model
+   * - in-band SNDR, -6 dBFS sine, after the 27 C trim with the code held
+       (sndr_model)
      - ≥ 68 dB
-     - not measured
-     - model not built yet
-   * - model against transistors
+     - 72.9 dB (ss_1p08V_125C); 75.8 dB at tt, 76.0 dB at ss_1p08V_m40C,
+       76.9 dB at ff_1p32V_m40C
+     - model
+   * - model against transistors, weighted mean at 0.5 FS (model_agreement)
      - within ±1% of FS
-     - not measured
-     - model not built yet
-   * - SNDR with 100 ps rms jitter (stretch)
+     - +0.096% (tt and ss_1p08V_m40C), 0.000% at the other two
+     - model against schematic with the extracted core
+   * - SNDR with 100 ps rms jitter (sndr_jitter, stretch)
      - ≥ 66 dB
-     - not measured
-     - model not built yet
-   * - input noise, 100 Hz to 100 kHz, 125 C (stretch)
+     - 71.3 dB (ss_1p08V_125C); 73.9 dB at tt, 73.0 dB at ss_1p08V_m40C,
+       74.4 dB at ff_1p32V_m40C
+     - model
+   * - input noise, 100 Hz to 100 kHz, 125 C (input_noise, stretch)
      - ≤ 40 uV rms
-     - 21.8 uV (ss_1p08V_m40C at 125 C)
+     - 21.8 uV (ss corners at 125 C)
      - schematic, estimate from .noise of integrator 1 with its DAC
        resistors, since ngspice has no periodic noise analysis
+   * - trim engine bench around the model, RC -30% to +30% and overload
+       (logic_bench)
+     - 0 failures
+     - 0 failures over eleven RC spreads
+     - Icarus, engine RTL with the model at nominal design values
+   * - reset test, unknown outputs (logic_reset)
+     - 0
+     - 0
+     - Icarus, engine RTL
+   * - trim engine flow, worst setup and hold slack at slow and fast with 5%
+       derate (flow_setup_slack, flow_hold_slack)
+     - ≥ 0 ns
+     - setup +18.47 ns (slow), hold +0.131 ns (fast)
+     - OpenROAD flow, routed trim engine
+   * - trim engine flow, routing violations (flow_violations)
+     - 0
+     - 0
+     - OpenROAD flow, after detailed routing
+
+The project adds rows of its own, all met in the same run: OTA tail margins
+(+170 mV and +119 mV at ss_1p08V_m40C), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after a
+trial reset (0.22 mV worst, at ss_1p08V_m40C), the reference switch's Ron (1.05 kohm worst, at ss_1p08V_125C, extracted), the FIR DAC's
+balanced pattern at every corner and its 5:3, NRZ and Rth currents at tt
+(balanced within 2e-8 % of a tap, then -0.18%, -0.95% and -0.27%), the bias block (33 uA) and the rppd noise check.
+
+.. figure:: plots/model_spectrum.png
+
+   Output spectrum of the model at its worst corner, -6 dBFS sine at 26.2 kHz,
+   with and without 100 ps rms jitter (model bench of the CI run at
+   ss_1p08V_125C; written by model/plots.py, `make plots`).
 
 The input common mode is 0.25 V, which sets the first virtual ground at 0.346 V.
 Both OTAs hold their outputs at 0.45 V, from a divider of the reference.
@@ -226,6 +269,140 @@ code_in and load, and the register resets to 16.
 
 During conversion a run of 16 equal bits asserts ovf, resets both integrators
 for two clocks with the taps balanced, and releases them on one edge.
+
+The search takes 5 x 25 clocks plus the two reset clocks of Finish, so done
+rises 133 clocks (5.2 us) after start. The engine's RTL sets the counts
+(RAMP_CLOCKS = 16, COMPARE_CLOCKS = 4, RESET_CLOCKS = 2, RUN_LIMIT = 16), and
+the trim bench and the model read them from there.
+
+.. figure:: plots/trim_search.png
+
+   A trim search on transistors at tt_1p20V_27C: integrator 1 ramps for 16
+   clocks in each trial and holds, and integrator 2 moves with the sign of
+   Vo1 - Vth while trim_th is on (trim bench of the CI run at tt_1p20V_27C,
+   schematic with the extracted core, code 15; written by model/plots.py,
+   `make plots`).
+
+Model
+-----
+
+The chip-level model (rtl/ctdsm_model.sv) is a real-number SystemVerilog
+module with the pins of the ctdsm subcircuit, the analog pins as reals. It
+runs in Icarus with the trim engine's own RTL in its loop. Each integrator
+has two states, the bank voltage and the OTA output, and each OTA is a single
+pole from its measured DC gain and unity-gain frequency. The virtual ground
+follows from the node equation, so finite gain leaks the integrator and finite
+bandwidth adds its lag. With the inputs held over a piece, each integrator is
+a linear pair of equations, and the model solves every piece exactly. It
+steps at 16 fixed sub-steps a clock, and clock edges, tap changes and control
+changes cut extra pieces. With tests/cases/model_params_tt.txt and the noise
+off, the mean SNDR of three tones moved by 0.02 dB from 16 to 32 and 64
+sub-steps, and by 0.4 dB at 8.
+
+* The comparator samples integrator 2 on the rising edge, and the latch shows
+  the bit after the measured decision time. The register takes it on the
+  falling edge.
+* Each FIR tap and the NRZ tap switch after their measured delay from the
+  falling edge, with their measured conductances times VREFP - VREFN. With
+  hold high the taps follow f0 to f7.
+* Noise enters each integrator's input as S(f) = white + flicker / f. White
+  noise is drawn once a sub-step, and the 1/f part is a sum of eight
+  first-order processes one decade apart. Jitter moves every register edge by
+  a normal draw. Every draw comes from $dist_normal with a seed derived from
+  the bench's seed.
+* For the search at 27 C every resistance is scaled by R1 at 27 C over R1 at
+  the corner, and the banks take their 27 C values. The conversion then holds
+  that code at the corner's temperature, so the SNDR includes the held-code
+  drift.
+
+The model bench (benches/model_bench.py) first runs the blocks at the corner
+(benches/model_blocks.py) and writes their figures into model_params.txt in
+its run folder. No figure is typed in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block run
+   * - OTA1_GAIN, OTA1_UNITY, OTA2_GAIN, OTA2_UNITY
+     - each OTA in its closed integrator at code 16 with its real loads (the
+       FIR DAC, integrator 2's R2 or the StrongARM), AC gain from input to
+       output differential; the unity frequency is the one-pole equivalent
+       from the gain at 1 MHz
+   * - COMPARATOR_DELAY
+     - StrongARM and SR latch at 1 mV overdrive, the slower sign
+   * - TAP0 to TAP7, NRZ, FIR_DELAY, NRZ_DELAY
+     - shift register and FIR DAC clocked through eight ones and eight zeros,
+       the virtual grounds held at their levels; conductance from each step,
+       delay from the falling clock edge to half the step
+   * - RTH
+     - integrator 2 in reset with trim_th switched on
+   * - R1_TRIM, R1_RUN, R2, RZ
+     - the design's own resistor instances (R1 with its dummy switch) swept
+       at DC, at 27 C and at the corner's temperature
+   * - C1_FIXED, C1_BIT0 to C1_BIT4, C2_..., and the run ratios
+     - every one of the 32 codes of each bank from an AC current, fitted to
+       a fixed part and five bits, at 27 C and at the corner's temperature
+   * - NOISE1_WHITE, NOISE1_FLICKER, NOISE2_...
+     - .noise of each integrator with its taps in place, referred to its
+       input and fitted from 100 Hz to 100 kHz (within 0.01 dB)
+
+The CI run's model benches measured these figures and gave these results
+(block runs on the schematic with the extracted core, SNDR from the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA1 gain, unity
+     - OTA2 gain, unity
+     - comparator
+     - integrator 1 white noise
+     - code found
+     - SNDR, with 100 ps jitter
+   * - tt_1p20V_27C
+     - 57.6 dB, 90 MHz
+     - 53.5 dB, 85 MHz
+     - 1.05 ns
+     - 47.8 nV/rtHz
+     - 15
+     - 75.8 dB, 73.9 dB
+   * - ss_1p08V_m40C
+     - 59.7 dB, 97 MHz
+     - 55.7 dB, 89 MHz
+     - 3.33 ns
+     - 43.8 nV/rtHz
+     - 7
+     - 76.0 dB, 73.0 dB
+   * - ss_1p08V_125C
+     - 55.2 dB, 61 MHz
+     - 51.1 dB, 59 MHz
+     - 1.94 ns
+     - 58.8 nV/rtHz
+     - 6
+     - 72.9 dB, 71.3 dB
+   * - ff_1p32V_m40C
+     - 58.9 dB, 130 MHz
+     - 55.2 dB, 119 MHz
+     - 0.61 ns
+     - 39.6 nV/rtHz
+     - 28
+     - 76.9 dB, 74.4 dB
+
+The agreement bench (benches/agreement.py) runs the same block runs and the
+model's own search, then the model and the transistor loop at 0.5 FS DC with
+that code written through code_in. Both are read over the loop bench's window
+(64 clocks to settle, 128 weighted). The model runs without noise there,
+because the transistor transient has none. In the CI run the model's means
+were 0.50192, 0.50096, 0.50048 and 0.50144 of full scale against the
+transistors' 0.50096, 0.50000, 0.50048 and 0.50144 (tt, ss_1p08V_m40C,
+ss_1p08V_125C, ff_1p32V_m40C).
+
+Note that the kit's rppd model lumps a resistor's capacitance at its two
+ends. The block run's FIR_DELAY (0.34 to 0.80 ns) therefore holds only the
+register, driver and reference switch, and neither the model nor the
+transistor loop sees the taps' distributed lag of about 8 ns. The loop study
+carries that lag at 0.75 of a period after the sampling edge.
 
 Loop coefficients
 -----------------

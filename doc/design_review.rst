@@ -7,6 +7,7 @@ added cases R2-1 and R2-2, and R3 was found while the blocks were designed. A
 second review then read the landed first cut with the plan and found cases 12
 to 18, whose fixes rebuilt the trim: the threshold now enters integrator 2, and
 the comparator decides every trial against zero with its ordinary input pair.
+Cases 19 to 21 were found while the model and its benches were built.
 Each row gives the failing case, its severity, the fix taken (or the reason for
 none) and the test or run that covers it now.
 
@@ -25,7 +26,7 @@ none) and the test or run that covers it now.
        went unstable one step beyond.
      - high
      - Series rppd Rz with the C2 bank puts a zero in the loop filter.
-     - The loop study (`make loop-study`): 74.8 dB worst with RC within 5%, against the 80 dB the plan asks (listed as unmet), and stable with RC ±30%. The model bench's SNDR is not built yet.
+     - The loop study (`make loop-study`): 74.8 dB worst with RC within 5%, against the 80 dB the plan asks (listed as unmet), and stable with RC ±30%. The model bench's SNDR after trim: 72.9 dB worst, at ss_1p08V_125C (CI run, model).
    * - 2
      - VG2 near 0.45 V from integrator 1's outputs leaves OTA2's PMOS tail
        with no headroom at ss, 1.08 V, -40 C.
@@ -87,12 +88,12 @@ none) and the test or run that covers it now.
      - high
      - Loop runs load a code and weight 128 clocks after 64 to settle, and the
        search runs only in the trim bench.
-     - CPU table in the README: 2.9 to 3.5 s a clock, 9.5 to 11.5 minutes a loop run, and the whole of CI in 22.9 minutes on 8 cores (CI run). On a 2-core machine CI would take about 90 minutes.
+     - CPU table in the README: 10.7 to 14.0 minutes a loop run with eight runs sharing the machine, and the whole of CI with the model and agreement benches in 39.1 minutes on 8 cores (CI run).
    * - 11
      - The noise table had jitter, quantization and the resistors too low.
      - medium
      - Table corrected: 28 uV without jitter, 34 uV with.
-     - Not yet: the model bench with and without jitter.
+     - The model bench with the .noise densities of each corner: 72.9 dB without jitter and 71.3 dB with 100 ps rms, worst at ss_1p08V_125C (CI run, model), so the margins are 4.9 dB and 5.3 dB.
    * - R2-1
      - The trim path and OTA2 drive the same comparator inputs. OTA2 stays
        powered during the search and holds those nodes, so the comparator sees
@@ -179,7 +180,37 @@ none) and the test or run that covers it now.
      - medium
      - The agreement gets a bench of its own, and the model-moving fault aims
        at the model bench.
-     - Not yet: the model and its benches are not built (signoff/pending).
+     - The agreement bench runs once at each corner (11.0 to 13.5 minutes), and the planted fault cap_bank2_bit2_multiplier reruns only the model bench (3.5 minutes for all three faults in the CI run).
+   * - 19
+     - The kit's rppd model lumps each resistor's capacitance at its ends, so
+       the block runs measure FIR_DELAY at 0.34 to 0.80 ns, and neither the
+       model nor the transistor loop sees the taps' distributed lag of about
+       8 ns.
+     - medium
+     - None in the circuit. The loop study carries the lag (FIR taps 0.75 of a
+       period after the sampling edge) and reached 74.8 dB with RC within 5%.
+       The datasheet states the limit of the model.
+     - The loop study (`make loop-study`); the agreement bench compares the
+       model with the transistors, which share the lumped model.
+   * - 20
+     - A jitter draw earlier than the taps' own delay gave the model a
+       negative delay, which Verilog wraps round, so that tap change was lost
+       (59.6 dB with jitter at ff_1p32V_m40C).
+     - medium
+     - Such a draw holds the change at the clock edge.
+     - sndr_jitter at ff_1p32V_m40C: 74.4 dB (CI run, model).
+   * - 21
+     - The SNDR hardly moves with OTA1 faults: its fixed loads at 0.13 um,
+       its pair at a tenth of its width or its Miller capacitors ten times too
+       large left 70.7 to 75.6 dB, because the loop keeps its noise shaping
+       down to about 16 dB of OTA1 gain. A slip that the trim does not see is
+       needed to move the model's row.
+     - low
+     - The planted model fault is cap_bank2's bit 2 capacitor typed m=40 for
+       m=4, which integrator 1's search can't correct.
+     - The fault cap_bank2_bit2_multiplier fails sndr_model: 64.1 dB at
+       ss_1p08V_125C, 62.4 dB at ss_1p08V_m40C and 64.9 dB at ff_1p32V_m40C
+       (model bench with the patch, `signoff sim`); caught in the CI run.
 
 Crossing runs
 -------------

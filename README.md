@@ -29,8 +29,9 @@ value over the row's corners. The StrongARM, its SR latch and the reference
 switch are drawn in Magic and simulated as Magic's extraction in every bench,
 the other blocks from their schematics with estimated wire loads. signoff
 labels a row "schematic" whenever any cell of its bench has no layout, which
-includes the kit's standard cells. The real-number model is not built yet, so
-there are no model figures.
+includes the kit's standard cells. The SNDR rows come from the real-number
+model (rtl/ctdsm_model.sv), whose parameters the same bench measures on those
+circuits at the same corner.
 
 | row | limit | figure | source |
 |---|---|---|---|
@@ -46,11 +47,12 @@ there are no model figures.
 | loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | +0.048% at tt_1p20V_27C | schematic with the extracted core |
 | loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.288% to +0.096% over 12 runs | schematic with the extracted core |
 | supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 567 uA | schematic with the extracted core; the trim engine runs in Icarus and is not counted |
-| SNDR on the model (sndr_model), model agreement | ≥ 68 dB, ±1% | not measured | model not built yet |
-| SNDR with 100 ps jitter (stretch) | ≥ 66 dB | not measured | model not built yet |
-| input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.8 uV at ss_1p08V_m40C | schematic, estimate from .noise |
-| trim engine bench, reset test | 0 failures, 0 unknown | 0 and 0 | Icarus, bench with a behavioural integrator pair |
-| trim engine flow slack and violations | ≥ 0 ns, 0 | not measured | flow script not built yet |
+| SNDR, -6 dBFS, after the 27 C trim with the code held (sndr_model) | ≥ 68 dB | 72.9 dB at ss_1p08V_125C (75.8 to 76.9 dB at the others) | model |
+| model against transistors, weighted mean at 0.5 FS (model_agreement) | within ±1% of FS | +0.096% at tt and ss_1p08V_m40C, 0.000% at the others | model against schematic with the extracted core |
+| SNDR with 100 ps rms jitter (sndr_jitter, stretch) | ≥ 66 dB | 71.3 dB at ss_1p08V_125C | model |
+| input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.8 uV at the ss corners | schematic, estimate from .noise |
+| trim engine bench around the model, RC -30% to +30%, overload (logic_bench), reset test (logic_reset) | 0 failures, 0 unknown | 0 and 0 | Icarus, engine RTL with the model |
+| trim engine flow: setup and hold slack at slow and fast with 5% derate, routing violations | ≥ 0 ns, 0 | +18.47 ns, +0.131 ns, 0 | OpenROAD flow, routed trim engine |
 
 The project's own rows are met: OTA tail margins at ss_1p08V_m40C (+170 mV and
 +119 mV), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after
@@ -96,7 +98,8 @@ Other targets:
 |---|---|
 | `make loop-study` | runs the numpy loop study and rewrites `model/coefficients.txt` |
 | `make netlist` | xschem netlists of the leaf cells in `build/xschem/` |
-| `make plots` | the datasheet's loop-study plot, `doc/plots/loop_study.png` |
+| `make plots` | the datasheet's plots of the loop study, a trim search and the model's spectrum (`doc/plots/`), the last two from the run folders of a sign-off run (`TRIM_RUN`, `MODEL_RUN`) |
+| `make trim-flow` | the trim engine through the kit's stock OpenROAD flow (`flow/`, into `build/flow/`), as the bench trim_flow runs it |
 | `make layout` | draws the strongarm, sr_latch and ref_switch cells in Magic from `layout/*.tcl` into `build/layout/` |
 | `make layout-plot` | the datasheet's layout plot, `doc/plots/core_layout.png` |
 | `make recovery` | the recovery run after a 1.2 FS step at ss_1p08V_m40C, outside CI |
@@ -110,23 +113,31 @@ the trim engine in Icarus through d_cosim, with the trapezoidal rule at reltol
 1e-3 and a 0.5 ns step limit. The macro has about 580 transistors, 372 of
 them in the shift register, and the bench adds about 100 in kit buffers. Most
 of the run goes into the device evaluations, at about 180 accepted time points
-a clock. The trim bench runs its
-five-trial search (about 133 clocks) at reltol 2e-3 with a 2 ns step, and four
-short R1 C1 decks. Figures from the CI run of this design, with eight runs
-sharing the 8-core machine:
+a clock. The agreement bench runs the same deck once at each corner, with the
+code that the model's search found. The trim bench runs its five-trial search
+(about 133 clocks) at reltol 2e-3 with a 2 ns step, and four short R1 C1
+decks. The model bench's block runs take under a minute (two decks at a time),
+and the model's trim and two 65536-clock records take about 55 s of CPU in
+Icarus. Figures from the CI run of this design, with eight runs sharing the
+8-core machine:
 
-| bench | runs | minutes a run (wall) | seconds a clock |
-|---|---|---|---|
-| loop (1 typical + 12 mismatch) | 13 | 9.5 to 11.5 | 2.9 (tt) to 3.5 (ss_1p08V_m40C) |
-| trim (search at 27 C, three corners + 3 mismatch samples at tt) | 6 | 4.6 to 5.3 | |
-| stability, noise, comparator, bias, reset_residual, ref_switch_ron, fir_dac | 27 | under 1 | |
-| drawn core (DRC, LVS, extraction, two benches, layout fault) | 1 | 0.6 | |
-| planted circuit and logic faults | 2 | under 1 | |
-| whole CI | | 22.9 | |
+| bench | runs | minutes a run (wall) |
+|---|---|---|
+| loop (1 typical + 12 mismatch) | 13 | 10.7 to 14.0 |
+| agreement (block runs, model, transistor loop) | 4 | 11.0 to 13.5 |
+| trim (search at 27 C, three corners + 3 mismatch samples at tt) | 6 | 4.9 to 6.2 |
+| model (block runs, trim and two sine records on the model) | 4 | 1.9 to 2.3 |
+| stability, noise, comparator, bias, reset_residual, ref_switch_ron, fir_dac | 27 | under 1 |
+| trim_logic (Icarus), trim_flow (OpenROAD, about 65 s) | 2 | under 1.5 |
+| drawn core (DRC, LVS, extraction, two benches, layout fault) | 1 | 0.6 |
+| planted faults: OTA1 Miller capacitor, cap_bank2 bit 2 (model bench at four corners), trim engine ramp | 3 | 3.5 in all |
+| whole CI | | 39.1 |
 
-CI took 22.9 minutes on 8 cores (170 CPU minutes). On a 2-core machine it
-would take about 90 minutes, because the loop rows alone need 13 runs of about
-10 minutes.
+CI took 39.1 minutes on 8 cores, of which the ctdsm rows took 34.8 and the
+three faults 3.5. The loop-length runs (13 loop, 4 agreement) hold most of
+it, and the agreement runs start last because signoff takes the rows in the
+order of the locked limits. This is over the 30-minute aim and within the
+45-minute limit.
 
 ## Repository
 
@@ -135,11 +146,12 @@ would take about 90 minutes, because the loop rows alone need 13 runs of about
 | `xschem/` | leaf cells (OTAs, capacitor banks, comparator, latch, reference and trim switches, bias) |
 | `layout/` | Magic Tcl scripts of the drawn core cells, and the layout plot |
 | `spice/` | hand-written levels above the leaves: integrators, FIR DAC, shift register, the modulator |
-| `rtl/` | trim engine in SystemVerilog |
-| `tb/` | Icarus benches of the trim engine |
+| `rtl/` | trim engine and the real-number model of the modulator in SystemVerilog |
+| `flow/` | the trim engine's OpenROAD flow script, configuration and constraints |
+| `tb/` | Icarus benches of the trim engine and the model |
 | `benches/` | ngspice benches and their post-processing |
-| `measure/` | measurement code (bitstream mean, SNDR, phase margin, trim read-out) |
-| `model/` | loop study |
+| `measure/` | measurement code (bitstream mean, SNDR, phase margin, trim read-out, block-run fits, flow reports) |
+| `model/` | loop study, the model's parameter files and the datasheet plots |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `runs/` | configuration of the runs outside CI (recovery, crossings) |
 | `tests/` | tests of the measurement code, planted faults |
