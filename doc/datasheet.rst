@@ -340,10 +340,10 @@ its run folder. No figure is typed in.
    * - R1_TRIM, R1_RUN, R2, RZ
      - the design's own resistor instances (R1 with its dummy switch) swept
        at DC, at 27 C and at the corner's temperature
-   * - C1_FIXED, C1_BIT0 to C1_BIT4, C2_..., and the run ratios
+   * - C1_FIXED and C1_BIT0 to C1_BIT4, the same for C2, and the run ratios
      - every one of the 32 codes of each bank from an AC current, fitted to
        a fixed part and five bits, at 27 C and at the corner's temperature
-   * - NOISE1_WHITE, NOISE1_FLICKER, NOISE2_...
+   * - NOISE1_WHITE, NOISE1_FLICKER, NOISE2_WHITE, NOISE2_FLICKER
      - .noise of each integrator with its taps in place, referred to its
        input and fitted from 100 Hz to 100 kHz (within 0.01 dB)
 

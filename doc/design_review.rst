@@ -34,7 +34,7 @@ none) and the test or run that covers it now.
      - rppd pull-down resistors from each VG2 to ground.
      - integrator2_stability prints OTA2's tail margin; row ota2_tail_margin (+132 mV at ss_1p08V_m40C, schematic).
    * - 3
-     - VREFP = 0.6 V leaves the PMOS reference switch with |Vgs| near |Vth| at
+     - VREFP = 0.6 V leaves the PMOS reference switch with the magnitude of Vgs near that of Vth at
        ss, -40 C, and its Ron breaks the DC row.
      - high
      - VREFP = 0.9 V, VREFN = 0.1 V, Rdac = 1.6 R1, Rtap = 512 kohm.
@@ -48,7 +48,7 @@ none) and the test or run that covers it now.
        threshold from the reference divider.
      - Superseded by cases 13 and 14: integrator 2 subtracts the threshold, so the decision is differential and against zero. Trim bench, trim_rc_error at three corners and trim_rc_error_mismatch.
    * - 5
-     - VTN + |VTP| exceeds 1.08 V at ss, -40 C, so mid-supply transmission gates
+     - VTN + \|VTP\| exceeds 1.08 V at ss, -40 C, so mid-supply transmission gates
        and an NMOS StrongARM pair near 0.54 V barely conduct.
      - high
      - No series switch between OTA2 and the comparator. Both OTA outputs sit
