@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from benches import loop_post, model_blocks, model_run  # noqa: E402
 
 FRACTION = loop_post.INPUT_FS
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 def log(message):
@@ -30,7 +31,9 @@ def loop_deck(code):
 def transistor_mean(work, code, vdd):
     folder = work / "loop"
     folder.mkdir(exist_ok=True)
-    model_blocks.write_spiceinit(folder)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = [f"osdi {kit / f'{name}.osdi'}" for name in OSDI] + ["set num_threads=1"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "loop.sp").write_text(loop_deck(code))
     # the fixture names the engine's Icarus build through $ROOT
     environment = dict(os.environ, ROOT=str(ROOT))

@@ -11,8 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import model_blocks as blocks  # noqa: E402
-from measure.stability import first_crossing, read_table  # noqa: E402
-from model.params import format_params  # noqa: E402
+from measure.stability import read_table  # noqa: E402
 from measure.trim import parse_figures, read_coefficients  # noqa: E402
 
 PERIOD = 39.0625e-9
@@ -48,19 +47,14 @@ def fill(template, values):
     return text
 
 
-def write_spiceinit(folder):
-    """The kit's device models and one thread, for an ngspice run in folder."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    init = [f"osdi {kit / f'{model}.osdi'}" for model in OSDI] + ["set num_threads=1"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
-
 def run_deck(work, name, text, temperature):
     """Run one deck in its own folder and return its log, checking errors and temperature."""
     folder = work / "blocks" / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    write_spiceinit(folder)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = [f"osdi {kit / f'{model}.osdi'}" for model in OSDI] + ["set num_threads=1"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / f"{name}.sp").write_text(text)
 
     start = time.monotonic()
@@ -111,7 +105,7 @@ def ota_and_noise(folder, ac_name, noise_name):
     ac = table(folder, ac_name, "frequency", ["ota_re", "ota_im"])
     response = ac["ota_re"] + 1j * ac["ota_im"]
     gain, unity = blocks.single_pole(ac["frequency"], response, UNITY_AT)
-    crossing = first_crossing(ac["frequency"], response)
+    crossing = blocks.unity_crossing(ac["frequency"], response)
     noise = table(folder, noise_name, "frequency", ["density"])
     white, flicker, error_db = blocks.noise_fit(noise["frequency"], noise["density"], *NOISE_BAND)
     return gain, unity, crossing, white, flicker, error_db
@@ -345,7 +339,7 @@ def measure_blocks():
 
     (work / "model_params.txt").write_text(
         f"# block runs at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, "
-        f"written by benches/model_blocks.py\n" + format_params(params))
+        f"written by benches/model_blocks.py\n" + blocks.format_params(params))
     log(f"block runs: {time.monotonic() - start:.1f} s wall")
     params.update(extra)
     return params

@@ -3,7 +3,16 @@ import re
 
 import numpy as np
 
-from measure.stability import checked_response
+# Names of the model's parameter file, in the order they are written
+CONTRACT_NAMES = (
+    ["OTA1_GAIN", "OTA2_GAIN", "OTA1_UNITY", "OTA2_UNITY", "COMPARATOR_DELAY"]
+    + [f"TAP{index}" for index in range(8)]
+    + ["NRZ", "RTH", "FIR_DELAY", "NRZ_DELAY", "R1_TRIM", "R1_RUN"]
+    + ["C1_FIXED"] + [f"C1_BIT{index}" for index in range(5)] + ["C1_RUN_RATIO"]
+    + ["R2", "RZ"]
+    + ["C2_FIXED"] + [f"C2_BIT{index}" for index in range(5)] + ["C2_RUN_RATIO"]
+    + ["NOISE1_WHITE", "NOISE1_FLICKER", "NOISE2_WHITE", "NOISE2_FLICKER"]
+)
 
 _TOKEN = re.compile(r"\S+")
 
@@ -72,7 +81,14 @@ def single_pole(frequency, gain, at):
     magnitude at `at`. A gain that is not positive at DC means an inverted
     loop and raises ValueError.
     """
-    frequency, gain = checked_response(frequency, gain, "gain")
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
+        raise ValueError("frequency and gain must be matching vectors of three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise ValueError("the gain holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("frequency must be positive and rising")
     if not frequency[0] < at < frequency[-1]:
         raise ValueError(f"{at} Hz lies outside the sweep")
     dc = gain[0]
@@ -84,6 +100,18 @@ def single_pole(frequency, gain, at):
         raise ValueError(f"{at} Hz is too close to the DC gain for a pole")
     pole = at / math.sqrt(ratio ** 2 - 1)
     return float(abs(dc)), float(abs(dc) * pole)
+
+
+def unity_crossing(frequency, gain):
+    """Lowest frequency where |gain| falls through one, or None if it never does inside the sweep."""
+    magnitude = np.log(np.abs(np.asarray(gain, dtype=complex)))
+    falling = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if falling.size == 0:
+        return None
+    k = falling[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    log_f = np.log(np.asarray(frequency, dtype=float))
+    return float(np.exp(log_f[k] + share * (log_f[k + 1] - log_f[k])))
 
 
 # NOISE
@@ -236,3 +264,16 @@ def nrz_conductance(levels, vref):
 
 
 # PARAMETER FILE
+def format_params(params):
+    """The parameter file's text, one 'NAME value' a line, every contract name exactly once."""
+    missing = [name for name in CONTRACT_NAMES if name not in params]
+    extra = [name for name in params if name not in CONTRACT_NAMES]
+    if missing or extra:
+        raise ValueError(f"missing {missing}, unknown {extra}")
+    lines = []
+    for name in CONTRACT_NAMES:
+        value = float(params[name])
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        lines.append(f"{name} {value:.6e}")
+    return "\n".join(lines) + "\n"

@@ -19,43 +19,33 @@ def middlebrook(voltage_ratio, current_ratio):
     return (tv * ti - 1.0) / denominator
 
 
-def checked_response(frequency, response, name='loop gain'):
-    """Frequency and a complex response as arrays, once they are matching, finite and rising in frequency."""
+def _check(frequency, loop):
     frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3:
-        raise ValueError(f'frequency and {name} must be matching vectors of three points or more')
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise ValueError(f'{name} holds a value that is not finite')
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop.shape or frequency.size < 3:
+        raise ValueError('frequency and loop gain must be matching vectors of three points or more')
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise ValueError('loop gain holds a value that is not finite')
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ValueError('frequency must be positive and rising')
-    return frequency, response
+    return frequency, loop
 
 
 def _falling_crossings(frequency, loop):
     """Index and fraction of every point where the magnitude falls through one."""
     magnitude = np.log(np.abs(loop))
     falling = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if falling.size == 0:
+        raise ValueError('loop gain never falls through unity inside the sweep')
     return [(k, magnitude[k] / (magnitude[k] - magnitude[k + 1])) for k in falling]
-
-
-def first_crossing(frequency, response, name='gain'):
-    """Lowest frequency where the magnitude falls through one, or None if it never does inside the sweep."""
-    frequency, response = checked_response(frequency, response, name)
-    crossings = _falling_crossings(frequency, response)
-    if not crossings:
-        return None
-    k, share = crossings[0]
-    log_f = np.log(frequency)
-    return float(np.exp(log_f[k] + share * (log_f[k + 1] - log_f[k])))
 
 
 def crossover(frequency, loop):
     """Lowest frequency where the loop gain magnitude falls through one."""
-    found = first_crossing(frequency, loop, 'loop gain')
-    if found is None:
-        raise ValueError('loop gain never falls through unity inside the sweep')
-    return found
+    frequency, loop = _check(frequency, loop)
+    k, share = _falling_crossings(frequency, loop)[0]
+    log_f = np.log(frequency)
+    return float(np.exp(log_f[k] + share * (log_f[k + 1] - log_f[k])))
 
 
 def _closed_loop_stable(loop):
@@ -77,12 +67,9 @@ def phase_margin(frequency, loop):
     at random. Parasitic paths can lift the gain above one again near a
     gigahertz, and every falling crossing is judged.
     """
-    frequency, loop = checked_response(frequency, loop)
-    crossings = _falling_crossings(frequency, loop)
-    if not crossings:
-        raise ValueError('loop gain never falls through unity inside the sweep')
+    frequency, loop = _check(frequency, loop)
     margins = []
-    for k, share in crossings:
+    for k, share in _falling_crossings(frequency, loop):
         at_crossing = loop[k] + share * (loop[k + 1] - loop[k])
         margins.append(180.0 - abs(np.degrees(np.angle(at_crossing))))
     margin = float(min(margins))

@@ -60,26 +60,12 @@ def read_params(path):
     return values
 
 
-def format_params(values):
-    """The parameter file's text, one 'NAME value' a line, every contract name exactly once."""
-    missing = [name for name in NAMES if name not in values]
-    extra = [name for name in values if name not in NAMES]
-    if missing or extra:
-        raise ValueError(f"missing {missing}, unknown {extra}")
-    lines = []
-    for name in NAMES:
-        value = float(values[name])
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        lines.append(f"{name} {value:.6e}")
-    return "\n".join(lines) + "\n"
-
-
 def write_params(values, path, heading=None):
     with open(path, "w") as handle:
         if heading:
             handle.write(f"# {heading}\n")
-        handle.write(format_params(values))
+        for name in NAMES:
+            handle.write(f"{name} {values[name]:.9g}\n")
 
 
 def spice_number(text):

@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from measure import model_blocks as blocks
-from measure.stability import first_crossing
 
 INTEGRATOR = """.param int1_r1 = 40k         ; R1 per side
 .subckt integrator1 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
@@ -47,8 +46,8 @@ def test_single_pole_garbled_input_fails():
 
 def test_unity_crossing():
     frequency = np.logspace(0, 9, 181)
-    assert first_crossing(frequency, one_pole(1000.0, 1e5, frequency)) == pytest.approx(1e8, rel=1e-3)
-    assert first_crossing(frequency, one_pole(1000.0, 1e9, frequency)) is None
+    assert blocks.unity_crossing(frequency, one_pole(1000.0, 1e5, frequency)) == pytest.approx(1e8, rel=1e-3)
+    assert blocks.unity_crossing(frequency, one_pole(1000.0, 1e9, frequency)) is None
 
 
 # NOISE
@@ -234,3 +233,21 @@ def test_spice_numbers():
         blocks.spice_number("4x4")
     with pytest.raises(ValueError):
         blocks.spice_parameter(".param int2_rz = 23.44k\n", "int2_rth")
+
+
+# PARAMETER FILE
+def test_format_params_every_name_once():
+    params = {name: 1.0 + index for index, name in enumerate(blocks.CONTRACT_NAMES)}
+    lines = blocks.format_params(params).splitlines()
+    assert len(lines) == len(blocks.CONTRACT_NAMES) == len(set(blocks.CONTRACT_NAMES))
+    assert lines[0] == "OTA1_GAIN 1.000000e+00"
+
+
+def test_format_params_missing_extra_or_not_finite_fails():
+    params = {name: 1.0 for name in blocks.CONTRACT_NAMES}
+    with pytest.raises(ValueError):
+        blocks.format_params({name: value for name, value in params.items() if name != "RTH"})
+    with pytest.raises(ValueError):
+        blocks.format_params(dict(params, TAP8=1.0))
+    with pytest.raises(ValueError):
+        blocks.format_params(dict(params, NRZ=math.inf))

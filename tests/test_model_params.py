@@ -1,4 +1,3 @@
-import math
 import os
 
 import pytest
@@ -90,21 +89,3 @@ def test_nominal_design_values():
 def test_case_file_is_complete():
     values = params.read_params(CASE)
     assert values["OTA1_GAIN"] == pytest.approx(1000)
-
-
-# PARAMETER FILE
-def test_format_params_every_name_once():
-    values = {name: 1.0 + index for index, name in enumerate(params.NAMES)}
-    lines = params.format_params(values).splitlines()
-    assert len(lines) == len(params.NAMES) == len(set(params.NAMES))
-    assert lines[0] == "OTA1_GAIN 1.000000e+00"
-
-
-def test_format_params_missing_extra_or_not_finite_fails():
-    values = {name: 1.0 for name in params.NAMES}
-    with pytest.raises(ValueError):
-        params.format_params({name: value for name, value in values.items() if name != "RTH"})
-    with pytest.raises(ValueError):
-        params.format_params(dict(values, TAP8=1.0))
-    with pytest.raises(ValueError):
-        params.format_params(dict(values, NRZ=math.inf))
