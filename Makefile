@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist test signoff loop-study plots recovery crossings clean
+.PHONY: all setup netlist test signoff loop-study plots recovery large-input sine crossings clean
 
 all: netlist
 
@@ -44,6 +44,15 @@ plots:
 # outside CI: the loop's recovery after a 1.2 FS step, on transistors
 recovery: all
 	signoff sim runs/outside_ci.toml recovery --corner ss_1p08V_m40C
+
+# outside CI: the transistor loop at 0.85 FS DC, at the corner of the longest runs
+LARGE_INPUT_CORNER ?= ss_1p08V_m40C
+large-input: all
+	signoff sim runs/outside_ci.toml large_input --corner $(LARGE_INPUT_CORNER)
+
+# outside CI: a -6 dBFS sine through the transistor loop and the model at tt
+sine: all
+	signoff sim runs/outside_ci.toml sine --corner tt_1p20V_27C
 
 # outside CI: each block's shortest bench once at the three crossing corners
 CROSSING_BENCHES := bias integrator1_stability integrator2_stability reset_residual comparator ref_switch_ron fir_dac

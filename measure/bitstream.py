@@ -58,21 +58,38 @@ def read_wrdata(path, columns):
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def in_band_sndr(bits, signal_bin, band_bins):
-    """SNDR in dB over bins 3..band_bins, Hann window, signal in the five bins around `signal_bin`.
+def in_band_sndr(bits, signal_bin, band_bins, signal_halfwidth=2, first_noise_bin=3):
+    """SNDR in dB over bins first_noise_bin..band_bins, Hann window, signal in the bins around `signal_bin`.
 
-    Bins 0 to 2 hold DC and its window leakage, so they are left out of the noise.
+    The signal takes signal_halfwidth bins each side of its own. Bins below
+    first_noise_bin hold DC and its window leakage, so they are left out of the
+    noise. A coherent tone in a short record keeps to one bin each side under
+    the Hann window, so signal_halfwidth=1 and first_noise_bin=2 serve there.
     """
     bits = np.asarray(bits, dtype=float)
-    if bits.size < 4 * band_bins or not 4 < signal_bin < band_bins - 2:
-        raise ValueError("signal bin must lie inside the band, and the record must be long enough")
+    low = signal_bin - signal_halfwidth
+    high = signal_bin + signal_halfwidth
+    if signal_halfwidth < 1 or first_noise_bin < 2:
+        raise ValueError("the Hann window needs a signal half-width of 1 and two DC bins at least")
+    if bits.size < 4 * band_bins or low < first_noise_bin or high >= band_bins:
+        raise ValueError("signal bins must lie inside the band, and the record must be long enough")
     window = np.hanning(bits.size)
     power = np.abs(np.fft.rfft(bits * window)) ** 2
-    signal = power[signal_bin - 2:signal_bin + 3].sum()
-    noise = power[3:band_bins + 1].sum() - signal
+    signal = power[low:high + 1].sum()
+    noise = power[first_noise_bin:band_bins + 1].sum() - signal
     if noise <= 0:
         raise ValueError("no noise in band: the record is not a bitstream")
     return float(10 * np.log10(signal / noise))
+
+
+def longest_run(bits):
+    """Length of the longest run of equal values in a sequence."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise ValueError("a run needs a 1-D sequence of at least one bit")
+    changes = np.flatnonzero(bits[1:] != bits[:-1])
+    edges = np.concatenate(([-1], changes, [bits.size - 1]))
+    return int(np.diff(edges).max())
 
 
 def settled_from(bits, start, target, tolerance, window=32):

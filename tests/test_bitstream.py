@@ -85,6 +85,43 @@ def test_in_band_sndr_known_answer():
         bitstream.in_band_sndr(tone, 3, band)
 
 
+def test_in_band_sndr_short_coherent_record():
+    count, signal_bin, band = 2048, 3, 8
+    time = np.arange(count)
+    short = dict(signal_halfwidth=1, first_noise_bin=2)
+
+    def tone(amplitude, cycles):
+        return amplitude * np.sin(2 * np.pi * cycles * time / count)
+
+    # coherent tones under the Hann window keep to one bin each side, so a
+    # tone at bin 7 (bins 6..8) and the second harmonic (bins 5..7) are read whole
+    signal = tone(0.5, signal_bin)
+    assert bitstream.in_band_sndr(signal + tone(0.005, 7), signal_bin, band, **short) == pytest.approx(40.0, abs=0.05)
+    assert bitstream.in_band_sndr(signal + tone(0.01, 7), signal_bin, band, **short) == pytest.approx(33.98, abs=0.05)
+    assert bitstream.in_band_sndr(signal + tone(0.005, 6), signal_bin, band, **short) == pytest.approx(40.0, abs=0.05)
+    # the signal's own bins never count as noise, and DC stays out
+    assert bitstream.in_band_sndr(signal + tone(0.005, 7) + 0.2, signal_bin, band, **short) == pytest.approx(
+        40.0, abs=0.01)
+    with pytest.raises(ValueError):
+        bitstream.in_band_sndr(signal, 2, band, **short)
+    with pytest.raises(ValueError):
+        bitstream.in_band_sndr(signal, 7, band, **short)
+    with pytest.raises(ValueError):
+        bitstream.in_band_sndr(signal, signal_bin, band, signal_halfwidth=0, first_noise_bin=2)
+
+
+def test_longest_run():
+    assert bitstream.longest_run([1, 1, 0, 0, 0, 1]) == 3
+    assert bitstream.longest_run([0, 0, 0, 1, 1, 0]) == 3
+    assert bitstream.longest_run([1, 0, 0, 0, 0, 1, 1]) == 4
+    assert bitstream.longest_run([-1, -1, 1, 1, 1, 1, 1]) == 5
+    assert bitstream.longest_run([1]) == 1
+    with pytest.raises(ValueError):
+        bitstream.longest_run([])
+    with pytest.raises(ValueError):
+        bitstream.longest_run([[0, 1], [1, 0]])
+
+
 def test_settled_from_finds_the_end_of_a_disturbance():
     steady = pattern(0.5, 200)
     disturbed = steady.copy()
