@@ -30,7 +30,7 @@ signoff: setup all
 	signoff run signoff/ctdsm.toml
 
 loop-study:
-	python3 model/loop_study.py --write model/coefficients.txt
+	python3 model/loop_study.py --search --report model/loop_study.txt --write model/coefficients.txt
 
 # The trim and spectrum plots read run folders, by default those of the last
 # sign-off run: the trim search at tt and the model at its worst corner.

@@ -21,15 +21,16 @@ OUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 
 
 
 def loop_study_plot():
-    coef = (study.K1, study.K2, study.KC, study.Z)
+    coef = study.int2_scaled((study.K1, study.K2, study.KC, study.Z), study.INT2_SCALE)
     poly = study.loop_polynomial(*coef, study.DELAY)
+    gain = study.simulate(study.sine_rows(0.5, 8192, 512), *coef, clip=study.clip_fs(), settle=512)["gain"].mean()
     freqs = np.logspace(-5, np.log10(0.5), 400)
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
 
     # NTF AGAINST QUANTIZER GAIN
-    for gain in (0.5, 1, 2):
-        response = np.abs(study.ntf_response(poly, gain, freqs))
-        left.semilogx(freqs / study.TS, 20 * np.log10(response), label=f"gain {gain}")
+    for relative in (0.25, 0.5, 1, 2):
+        response = np.abs(study.ntf_response(poly, relative * gain, freqs))
+        left.semilogx(freqs / study.TS, 20 * np.log10(response), label=f"gain x {relative}")
     left.axvline(100e3, color="grey", linestyle=":")
     left.set_xlabel("frequency (Hz)")
     left.set_ylabel("|NTF| (dB)")
@@ -38,9 +39,11 @@ def loop_study_plot():
 
     # SQNR AGAINST INPUT LEVEL
     levels = np.arange(-40, 0.1, 4)
-    for scale in (0.95, 1.0, 1.05):
-        sqnr = [study.sine_test(coef, scale, 10 ** (level / 20), 8192, 5, study.DELAY, 512)[0]
-                for level in levels]
+    rows = np.vstack([study.sine_rows(10 ** (level / 20), 8192, 512, (5,)) for level in levels])
+    scales = (0.95, 1.0, 1.05)
+    result = study.batch(coef, rows, scales, study.clip_fs(), settle=512)
+    for index, scale in enumerate(scales):
+        sqnr = [bitstream.in_band_sndr(bits[512:], 5, 8192 // (2 * study.OSR)) for bits in result["bits"][0, index]]
         right.plot(levels, sqnr, marker=".", label=f"RC x {scale}")
     right.set_xlabel("input (dBFS)")
     right.set_ylabel("SQNR (dB)")

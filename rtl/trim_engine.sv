@@ -2,10 +2,10 @@
 `timescale 1ns / 1ps
 
 module trim_engine #(
-    parameter int RAMP_CLOCKS    = 16,  // N: ramp length of one trial
-    parameter int COMPARE_CLOCKS = 4,   // M: integrator 2 free before the decision edge
+    parameter int RAMP_CLOCKS    = 9,   // N: ramp length of one trial
+    parameter int COMPARE_CLOCKS = 17,  // M: integrator 2 free before the decision edge
     parameter int RESET_CLOCKS   = 2,
-    parameter int RUN_LIMIT      = 16   // equal bits that count as overload
+    parameter int RUN_LIMIT      = 48   // equal bits that count as overload
 ) (
     input  logic       clk,
     input  logic       rst_n,          // enable, active low reset

@@ -2,7 +2,7 @@
 * Lengths follow from the rppd of 0.5 um width, 509.5 ohm/um with about 250 ohm
 * of heads and bends.
 .param fir_rtap = 512k       ; Rtap = 8 Rdac per tap and side, five bends
-.param fir_rc = 78.13k       ; Rc of the NRZ tap per side, one bend
+.param fir_rc = 59.87k       ; Rc of the NRZ tap per side, one bend
 
 .subckt fir_dac vdd vss q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vrefp vrefn outp outn nrzp nrzn
 

@@ -1,6 +1,6 @@
 * LOOP STUDY VALUES
 .param int1_r1 = 40k         ; R1 per side, rppd 1 um wide
-.param int1_c1 = 5.744p      ; C1 per side at mid code; cap_bank1 holds it in its unit sizes
+.param int1_c1 = 3.181p      ; C1 per side at mid code; cap_bank1 holds it in its unit sizes
 
 .subckt integrator1 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
 

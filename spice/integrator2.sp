@@ -1,17 +1,17 @@
 * LOOP STUDY VALUES
 .param int2_r2 = 44.39k        ; R2 per side, rppd 1 um wide
-.param int2_rz = 23.44k        ; Rz in series with each C2 bank
-.param int2_rpd = 96k         ; pull-down from each virtual ground to vss
-.param int2_c2 = 1.0p        ; C2 per side at mid code; cap_bank2 holds it in its unit sizes
+.param int2_rz = 2.618k        ; Rz in series with each C2 bank
+.param int2_rpd = 84.22k      ; pull-down from each virtual ground to vss
+.param int2_c2 = 3.7p        ; C2 per side at mid code; cap_bank2 holds it in its unit sizes
 
 * TRIM THRESHOLD
 * Rth is 0.5 um wide like Rc, so the threshold Vth = 0.8 V R2 (1/Rc - 1/Rth)
 * rests on the ratio Rc/Rth, and R1 Rc / (R2 Rtap) cancels the width bias.
-* The trip point is Vo1 = 1.6 V N Ts / (Rtap C1) with N = 16 and C1 half an
-* LSB above nominal. With the NRZ switch's Ron that gives about 312k; integrator
-* 1 holds about 1.4 % less than the ideal ramp at tt (finite OTA gain and
-* switch resistance), so Rth is drawn at 300k to keep the trip point there.
-.param int2_rth = 300k
+* The trip point is Vo1 = 1.6 V N Ts / (Rtap C1) with N = 9 and C1 half an
+* LSB above nominal. Rth allows for the NRZ switch's Ron (about 0.68k) and for
+* integrator 1 holding about 1.4 % less than the ideal ramp at tt (finite OTA
+* gain and switch resistance); model/loop_study.py works it out.
+.param int2_rth = 142.5k
 
 .subckt integrator2 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
 + vrefp vrefn trim_th

@@ -73,12 +73,12 @@ def test_nominal_design_values():
     values = params.nominal()
     assert values["R1_RUN"] == pytest.approx(40e3)
     assert values["TAP3"] == pytest.approx(1 / 512e3)
-    assert values["NRZ"] == pytest.approx(1 / 78.13e3)
+    assert values["NRZ"] == pytest.approx(1 / 59.87e3)
     assert values["R2"] == pytest.approx(44.39e3)
     assert values["NRZ_DELAY"] == pytest.approx(0.04 * 39.0625e-9)
     assert values["FIR_DELAY"] == pytest.approx(0.25 * 39.0625e-9)
     # banks: binary bits, and the mid code at the loop study's C
-    for bank, mid in ((1, 5.744e-12), (2, 1.0e-12)):
+    for bank, mid in ((1, 3.181e-12), (2, 3.7e-12)):
         bit0 = values[f"C{bank}_BIT0"]
         assert values[f"C{bank}_BIT4"] == pytest.approx(16 * bit0)
         assert values[f"C{bank}_FIXED"] + 15.5 * bit0 == pytest.approx(mid, rel=0.01)
