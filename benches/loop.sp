@@ -33,6 +33,8 @@ meas tran swing1_high max out1 from=$&t_start to=$&t_stop
 meas tran swing1_low min out1 from=$&t_start to=$&t_stop
 meas tran swing2_high max out2 from=$&t_start to=$&t_stop
 meas tran swing2_low min out2 from=$&t_start to=$&t_stop
+let out2_size = abs(out2)
+meas tran int2_swing_v max out2_size from=$&t_start to=$&t_stop
 print supply_ua ovf_peak swing1_high swing1_low swing2_high swing2_low
 wrdata loop_bits.txt v(dout) v(clk)
 .endc

@@ -19,7 +19,7 @@ OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 # input step of the R1 C1 measurement
 RELEASE = 60e-9
 STEP_ON = 90e-9
-STEP_CLOCKS = 8
+STEP_CLOCKS = 4
 SETTLE = 20e-9
 
 

@@ -12,6 +12,23 @@ Loop study
   quantizer held them. The search now requires pole radii below 0.995 at
   quantizer gains 0.5 to 2 and a bounded time-domain run at 0.8 FS with RC at
   0.7, 1.0 and 1.3.
+* With each integrator clipped at its OTA's output range (0.923 V and
+  0.914 V differential, benches/ota_range.sp at tt), the first cut's
+  coefficients fell from 75.8 dB to 55 dB at -6 dBFS. Integrator 2 reached
+  about 1.0 V including the step that each NRZ edge puts across Rz, so OTA2
+  clipped at every large excursion. C2 was raised and Rz lowered by one
+  factor (3.7 for the searched point), which leaves the bits unchanged and
+  keeps integrator 2 within 0.31 V at 0.5 FS and 0.82 V at the largest
+  inputs.
+* With the NTF pole radius checked at fixed quantizer gains, the search
+  moved k2 and kc up together to the edge of its box, because a common scale
+  of the two only shifts the gain axis and so eased the check. The gains are
+  now referred to the quantizer's effective gain at -6 dBFS, k2 is held
+  while kc is searched, and the scale of integrator 2 is set after the
+  search from its swing.
+* The search's SQNR moved by up to 1.5 dB when a point was rounded to three
+  digits, so the best of the quick 8192-clock measure was partly chance. The
+  finalists are rounded first and then measured on 16384 clocks.
 
 OTAs and integrators
 --------------------
