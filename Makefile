@@ -46,7 +46,7 @@ recovery: all
 	signoff sim runs/outside_ci.toml recovery --corner ss_1p08V_m40C
 
 # outside CI: the transistor loop at 0.85 FS DC, at the corner of the longest runs
-LARGE_INPUT_CORNER ?= ss_1p08V_m40C
+LARGE_INPUT_CORNER ?= ff_1p32V_m40C
 large-input: all
 	signoff sim runs/outside_ci.toml large_input --corner $(LARGE_INPUT_CORNER)
 
