@@ -5,7 +5,7 @@ module trim_engine #(
     parameter int RAMP_CLOCKS    = 16,  // N: ramp length of one trial
     parameter int COMPARE_CLOCKS = 4,   // M: integrator 2 free before the decision edge
     parameter int RESET_CLOCKS   = 2,
-    parameter int RUN_LIMIT      = 16   // equal bits that count as overload
+    parameter int RUN_LIMIT      = 48   // equal bits that count as overload
 ) (
     input  logic       clk,
     input  logic       rst_n,          // enable, active low reset
@@ -47,13 +47,23 @@ module trim_engine #(
     Finish
   } state_t;
 
-  state_t     state, state_next;
-  logic [4:0] count, count_next;
-  logic [2:0] bit_index, bit_index_next;
-  logic [4:0] code_next;
-  logic       done_next;
-  logic       last_bit;
-  logic [4:0] run_length, run_length_next;
+  // COUNTER WIDTHS
+  // run_length counts to RUN_LIMIT - 1, count to the longest phase less one
+  localparam int RunWidth = $clog2(RUN_LIMIT);
+  localparam int LongestPhase = RAMP_CLOCKS > COMPARE_CLOCKS
+                              ? (RAMP_CLOCKS > RESET_CLOCKS ? RAMP_CLOCKS : RESET_CLOCKS)
+                              : (COMPARE_CLOCKS > RESET_CLOCKS ? COMPARE_CLOCKS : RESET_CLOCKS);
+  localparam int CountWidth = LongestPhase > 2 ? $clog2(LongestPhase) : 1;
+
+  state_t                state, state_next;
+  logic [CountWidth-1:0] count, count_next;
+  logic [2:0]            bit_index, bit_index_next;
+  logic [4:0]            code_next;
+  logic                  done_next;
+  logic                  last_bit;
+  logic [RunWidth-1:0]   run_length, run_length_next;
+  logic                  start_last;                   // start one clock earlier
+  wire                   start_rise = start && !start_last;
 
   function automatic logic searching(state_t s);
     searching = s == TrialReset || s == Release || s == Ramp || s == Settle ||
@@ -63,15 +73,15 @@ module trim_engine #(
   // NEXT STATE
   always_comb begin
     state_next      = state;
-    count_next      = count + 5'd1;
+    count_next      = count + 1'b1;
     bit_index_next  = bit_index;
     code_next       = code;
     done_next       = done;
     run_length_next = run_length;
 
-    if (!searching(state) && start) begin
+    if (!searching(state) && start_rise) begin
       state_next     = TrialReset;
-      count_next     = 5'd0;
+      count_next     = '0;
       bit_index_next = 3'd4;
       code_next      = 5'b10000;
       done_next      = 1'b0;
@@ -83,20 +93,20 @@ module trim_engine #(
         Wake, Overload:
           if (count == RESET_CLOCKS - 1) begin
             state_next      = Convert;
-            run_length_next = 5'd0;
+            run_length_next = '0;
           end
 
         // run_length counts equal samples of cmp, the first one included
         Convert:
-          if (run_length != 5'd0 && cmp == last_bit) begin
+          if (run_length != '0 && cmp == last_bit) begin
             if (run_length == RUN_LIMIT - 1) begin
               state_next = Overload;
-              count_next = 5'd0;
+              count_next = '0;
             end else begin
-              run_length_next = run_length + 5'd1;
+              run_length_next = run_length + 1'b1;
             end
           end else begin
-            run_length_next = 5'd1;
+            run_length_next = RunWidth'(1);
           end
 
         TrialReset:
@@ -104,7 +114,7 @@ module trim_engine #(
 
         Release: begin
           state_next = Ramp;
-          count_next = 5'd0;
+          count_next = '0;
         end
 
         Ramp:
@@ -112,7 +122,7 @@ module trim_engine #(
 
         Settle: begin
           state_next = Compare;
-          count_next = 5'd0;
+          count_next = '0;
         end
 
         Compare:
@@ -120,7 +130,7 @@ module trim_engine #(
 
         // cmp now holds the decision taken on the edge that entered Decide
         Decide: begin
-          count_next = 5'd0;
+          count_next = '0;
           if (!cmp) code_next[bit_index] = 1'b0;
           if (bit_index == 3'd0) begin
             state_next = Finish;
@@ -135,7 +145,7 @@ module trim_engine #(
           if (count == RESET_CLOCKS - 1) begin
             state_next      = Convert;
             done_next       = 1'b1;
-            run_length_next = 5'd0;
+            run_length_next = '0;
           end
 
         default: state_next = Wake;
@@ -199,12 +209,13 @@ module trim_engine #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= Wake;
-      count      <= 5'd0;
+      count      <= '0;
       bit_index  <= 3'd4;
       code       <= CodeReset;
       done       <= 1'b0;
       last_bit   <= 1'b0;
-      run_length <= 5'd0;
+      run_length <= '0;
+      start_last <= 1'b0;
       controls   <= decode(Wake);
       busy       <= 1'b0;
     end else begin
@@ -215,6 +226,7 @@ module trim_engine #(
       done       <= done_next;
       last_bit   <= cmp;
       run_length <= run_length_next;
+      start_last <= start;
       controls   <= decode(state_next);
       busy       <= searching(state_next);
     end

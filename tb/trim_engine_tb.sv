@@ -191,6 +191,43 @@ module trim_engine_tb #(
     $display("rc %0.3f  code %0d  error %0.2f %%  lsb %0.2f %%", rc, code, error_pct, lsb_pct);
   endtask
 
+  // START HELD HIGH
+  // A start that stays high runs one search: done stays high and the code
+  // holds until start falls and rises again.
+  task automatic held_start();
+    int search_clocks, searches, done_low, code_moved;
+    bit last_busy;
+    logic [4:0] found;
+    search_clocks = 5 * (dut.RESET_CLOCKS + dut.RAMP_CLOCKS + dut.COMPARE_CLOCKS + 3) + dut.RESET_CLOCKS;
+    searches = 0;
+    last_busy = 1'b0;
+    @(posedge clk);
+    start <= 1'b1;
+    repeat (search_clocks + 8) begin
+      @(posedge clk);
+      #1;
+      if (busy && !last_busy) searches++;
+      last_busy = busy;
+    end
+    check(!busy && done, "search over with start held high");
+    found = code;
+    done_low = 0;
+    code_moved = 0;
+    repeat (4 * search_clocks) begin
+      @(posedge clk);
+      #1;
+      if (busy && !last_busy) searches++;
+      last_busy = busy;
+      if (!done) done_low++;
+      if (code !== found) code_moved++;
+    end
+    start <= 1'b0;
+    check(searches == 1, $sformatf("%0d searches with start held high", searches));
+    check(done_low == 0, $sformatf("done low for %0d clocks with start held high", done_low));
+    check(code_moved == 0, $sformatf("code moved in %0d clocks with start held high", code_moved));
+    @(posedge clk);
+  endtask
+
   // OVERLOAD RUN
   task automatic overload(input int run_bits, input int expected_events);
     int events = 0;
@@ -289,6 +326,7 @@ module trim_engine_tb #(
     check(code == 5'd7, "code_in loaded");
 
     search(RC_SCALE);
+    held_start();
 
     // load is ignored while busy
     code_in <= 5'd3;
@@ -304,9 +342,10 @@ module trim_engine_tb #(
     wait (!busy);
     @(posedge clk);
 
-    overload(15, 0);
-    overload(16, 1);
-    overload(40, 2);
+    // runs at the limit less one and at the limit
+    overload(dut.RUN_LIMIT - 1, 0);
+    overload(dut.RUN_LIMIT, 1);
+    overload(2 * dut.RUN_LIMIT + 8, 2);
     input_overload();
 
     // enable low during a search
