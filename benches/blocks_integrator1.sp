@@ -65,6 +65,10 @@ let out1 = v(o1p) - v(o1n)
 meas dc balance_v when out1=0 rise=1
 echo "balance_v = $&balance_v"
 alter vdiff dc = $&balance_v
+let range_from = balance_v - @RANGE_SPAN@
+let range_to = balance_v + @RANGE_SPAN@
+set range_from_text = "$&range_from"
+set range_to_text = "$&range_to"
 
 * LEVELS
 op
@@ -99,5 +103,11 @@ noise v(o1p, o1n) vdiff dec 10 10 1meg
 setplot previous
 let density = inoise_spectrum^2
 wrdata noise1.txt density
+
+* OUTPUT RANGE
+* A fine sweep through the balance carries OTA1 into both of its limits.
+dc vdiff $range_from_text $range_to_text @RANGE_STEP@
+let out1 = v(o1p) - v(o1n)
+wrdata range1.txt out1
 .endc
 .end

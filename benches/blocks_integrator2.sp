@@ -54,6 +54,10 @@ let out2 = v(o2p) - v(o2n)
 meas dc balance_v when out2=0 rise=1
 echo "balance_v = $&balance_v"
 alter vdiff dc = $&balance_v
+let range_from = balance_v - @RANGE_SPAN@
+let range_to = balance_v + @RANGE_SPAN@
+set range_from_text = "$&range_from"
+set range_to_text = "$&range_to"
 
 * LEVELS
 op
@@ -80,5 +84,11 @@ noise v(o2p, o2n) vdiff dec 10 10 1meg
 setplot previous
 let density = inoise_spectrum^2
 wrdata noise2.txt density
+
+* OUTPUT RANGE
+* A fine sweep through the balance carries OTA2 into both of its limits.
+dc vdiff $range_from_text $range_to_text @RANGE_STEP@
+let out2 = v(o2p) - v(o2n)
+wrdata range2.txt out2
 .endc
 .end

@@ -22,6 +22,9 @@ OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 UNITY_AT = 1e6               # inside the one-pole region of both OTAs
 NOISE_BAND = (100, 100e3)
 NOISE_LIMIT_DB = 1.0
+RANGE_SPAN = 20e-3           # drive either side of the balance, V
+RANGE_STEP = 25e-6
+RANGE_GAIN_FRACTION = 0.1    # an OTA's output stops where its gain falls to this share
 BANK_FREQUENCY = 1e6
 R1_SWING = 0.25              # per side at full scale
 R2_SWING = 0.3               # per side at the largest integrator 1 swing
@@ -100,6 +103,15 @@ def wire_loads(names):
     return "\n".join(lines)
 
 
+def range_values():
+    return {"RANGE_SPAN": f"{RANGE_SPAN:.4e}", "RANGE_STEP": f"{RANGE_STEP:.4e}"}
+
+
+def output_range(folder, name, column):
+    data = table(folder, name, "v-sweep", [column])
+    return blocks.output_range(data["v-sweep"], data[column], RANGE_GAIN_FRACTION)
+
+
 def ota_and_noise(folder, ac_name, noise_name):
     """One-pole gain and unity, the 0 dB crossing, and the fitted noise densities of an integrator deck."""
     ac = table(folder, ac_name, "frequency", ["ota_re", "ota_im"])
@@ -116,16 +128,18 @@ def integrator2(work, temp):
     values = common_values()
     values["WIRES"] = wire_loads({"CwO1P": "o1p", "CwO1N": "o1n", "CwG2P": "vg2p", "CwG2N": "vg2n",
                                   "CwO2P": "o2p", "CwO2N": "o2n"})
+    values.update(range_values())
     folder, output = run_deck(work, "integrator2", fill("blocks_integrator2.sp", values), temp)
     levels = parse_figures(output, ["balance_v", "vg2_cm_v", "o2_cm_v", "o2_diff_v", "o1_cm_v"])
     if abs(levels["o2_diff_v"]) > 0.05:
         raise RuntimeError(f"integrator 2 did not balance: {levels['o2_diff_v']} V at its output")
     gain, unity, crossing, white, flicker, error_db = ota_and_noise(folder, "ota2_ac.txt", "noise2.txt")
+    limit = output_range(folder, "range2.txt", "out2")
     log(f"integrator 2: balanced at {levels['balance_v'] * 1e3:.2f} mV, VG2 {levels['vg2_cm_v']:.4f} V, "
         f"OTA2 {gain:.1f}, one-pole unity {unity / 1e6:.1f} MHz, 0 dB at "
-        f"{crossing / 1e6 if crossing else float('nan'):.1f} MHz")
-    return levels, {"OTA2_GAIN": gain, "OTA2_UNITY": unity, "NOISE2_WHITE": white, "NOISE2_FLICKER": flicker,
-                    "noise2_fit_worst_db": error_db}
+        f"{crossing / 1e6 if crossing else float('nan'):.1f} MHz, range {limit:.3f} V")
+    return levels, {"OTA2_GAIN": gain, "OTA2_UNITY": unity, "OTA2_RANGE": limit, "NOISE2_WHITE": white,
+                    "NOISE2_FLICKER": flicker, "noise2_fit_worst_db": error_db}
 
 
 # INTEGRATOR 1
@@ -140,6 +154,7 @@ def integrator1(work, temp, levels2):
         "RCHECK_SHORT": blocks.instance_line(design, "XR1P", "xrchk_short",
                                              {"inp": "rchk_a", "r1p": "rchk_c", "vss": "0"}),
     })
+    values.update(range_values())
     folder, output = run_deck(work, "integrator1", fill("blocks_integrator1.sp", values), temp)
     levels = parse_figures(output, ["balance_v", "vg1_cm_v", "o1_cm_v", "o1_diff_v", "rppd_noise_ratio"])
     if abs(levels["o1_diff_v"]) > 0.05:
@@ -147,10 +162,12 @@ def integrator1(work, temp, levels2):
     if not 0.9 <= levels["rppd_noise_ratio"] <= 1.1:
         raise RuntimeError(f"rppd noise is {levels['rppd_noise_ratio']:.3f} of 4kTR, .noise can't be trusted")
     gain, unity, crossing, white, flicker, error_db = ota_and_noise(folder, "ota1_ac.txt", "noise1.txt")
+    limit = output_range(folder, "range1.txt", "out1")
     log(f"integrator 1: balanced at {levels['balance_v'] * 1e3:.3f} mV, VG1 {levels['vg1_cm_v']:.4f} V, OTA1 {gain:.1f}, one-pole unity {unity / 1e6:.1f} MHz, "
-        f"0 dB at {crossing / 1e6 if crossing else float('nan'):.1f} MHz, rppd noise ratio "
+        f"0 dB at {crossing / 1e6 if crossing else float('nan'):.1f} MHz, range {limit:.3f} V, rppd noise ratio "
         f"{levels['rppd_noise_ratio']:.4f}")
-    return levels, {"OTA1_GAIN": gain, "OTA1_UNITY": unity, "NOISE1_WHITE": white, "NOISE1_FLICKER": flicker,
+    return levels, {"OTA1_GAIN": gain, "OTA1_UNITY": unity, "OTA1_RANGE": limit, "NOISE1_WHITE": white,
+                    "NOISE1_FLICKER": flicker,
                     "noise1_fit_worst_db": error_db, "rppd_noise_ratio": levels["rppd_noise_ratio"]}
 
 

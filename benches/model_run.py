@@ -1,4 +1,4 @@
-"""Model bench: the trim search at 27 C, then a -6 dBFS sine with and without clock jitter."""
+"""Model bench: the trim search at 27 C, a -6 dBFS sine with and without clock jitter, then 0.85 FS DC and a 0.9 FS sine."""
 import argparse
 import os
 import re
@@ -22,8 +22,19 @@ OSR = 128
 RECORD = 65536
 SETTLE = 1024
 CYCLES = 67
+FULL_SCALE = 0.5      # V differential
 AMPLITUDE = 0.25      # V differential, -6 dBFS
 JITTER = 100e-12
+
+# LARGEST INPUT
+# The DC record is long enough to hold many of the longest runs of equal
+# bits that a limit cycle near full scale makes. Overload resets are counted
+# from enable, settling included.
+DC_LARGE = 0.85
+SINE_LARGE = 0.9
+DC_RECORD = 8192
+DC_SWEEP = [round(0.75 + 0.01 * step, 2) for step in range(26)]
+SINE_SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(21)]
 
 
 def loop_bench_settings(root=ROOT):
@@ -35,6 +46,10 @@ def loop_bench_settings(root=ROOT):
     if not common_mode or not all(window.values()):
         raise ValueError("benches/loop.sp: input common mode or window not found")
     return float(common_mode.group(1)), {name: int(match.group(1)) for name, match in window.items()}
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
 
 
 def cpu_seconds():
@@ -108,9 +123,10 @@ def convert(run_dir, name, code, source, first, count, jitter=0.0, noise=True, s
     return read_bits(bits_path, count), printed(output, "overload")
 
 
-def sine_sndr(run_dir, code, jitter=0.0, noise=True, seed=1, substeps=16, cycles=CYCLES, name="model_sine"):
-    """In-band SNDR (dB) of the -6 dBFS sine, and the overload resets in the record."""
-    source = ["source=sine", f"amplitude={AMPLITUDE}", f"cycles={cycles}"]
+def sine_sndr(run_dir, code, jitter=0.0, noise=True, seed=1, substeps=16, cycles=CYCLES, name="model_sine",
+              amplitude=AMPLITUDE):
+    """In-band SNDR (dB) of a sine (-6 dBFS unless asked), and the overload resets from enable on."""
+    source = ["source=sine", f"amplitude={amplitude!r}", f"cycles={cycles}"]
     bits, overloads = convert(run_dir, name, code, source, SETTLE, RECORD, jitter, noise, seed, substeps)
     return in_band_sndr(bits, cycles, RECORD // (2 * OSR)), overloads
 
@@ -123,11 +139,54 @@ def dc_weighted_mean(run_dir, fraction, code, noise=False, seed=1, substeps=16):
     asked, because the transistor transient has none.
     """
     _, window = loop_bench_settings()
-    full_scale = 0.5
-    source = ["source=dc", f"vin={fraction * full_scale!r}"]
+    source = ["source=dc", f"vin={fraction * FULL_SCALE!r}"]
     bits, _ = convert(run_dir, "model_dc", code, source, window["first"] + window["settle"],
                       window["weighted"], noise=noise, seed=seed, substeps=substeps)
     return weighted_mean(bits)
+
+
+def dc_long(run_dir, fraction, code, noise=True, seed=1, substeps=16, name="model_dc_long"):
+    """Weighted mean (full-scale units) over the long DC record, and the overload resets from enable on."""
+    source = ["source=dc", f"vin={fraction * FULL_SCALE!r}"]
+    bits, overloads = convert(run_dir, name, code, source, SETTLE, DC_RECORD, noise=noise, seed=seed,
+                              substeps=substeps)
+    return weighted_mean(bits), overloads
+
+
+def largest_passing(levels, passes):
+    """The highest of the rising levels up to the first that fails, or None when the first fails.
+
+    passes is called on each level in turn and the sweep stops at its first
+    failure, so a level above a failure never counts.
+    """
+    if not levels or any(high <= low for low, high in zip(levels, levels[1:])):
+        raise ValueError("the sweep needs rising levels")
+    largest = None
+    for level in levels:
+        if not passes(level):
+            break
+        largest = level
+    return largest
+
+
+def sweep(run_dir, code, noise, seed, substeps):
+    """Largest DC and sine inputs with no overload reset, each found by a rising sweep."""
+    def dc_passes(level):
+        _, overloads = dc_long(run_dir, level, code, noise, seed, substeps, name="sweep_dc")
+        log(f"DC {level:.2f} FS: {overloads} overload resets")
+        return overloads == 0
+
+    def sine_passes(level):
+        sndr, overloads = sine_sndr(run_dir, code, 0.0, noise, seed, substeps, name="sweep_sine",
+                                    amplitude=level * FULL_SCALE)
+        log(f"sine {level:.2f} FS: {overloads} overload resets, SNDR {sndr:.2f} dB")
+        return overloads == 0
+
+    return largest_passing(DC_SWEEP, dc_passes), largest_passing(SINE_SWEEP, sine_passes)
+
+
+def level_text(level):
+    return "none" if level is None else f"{level:.2f}"
 
 
 def main():
@@ -138,22 +197,37 @@ def main():
     # 32 and 64, and 8 moves it by 0.4 dB.
     parser.add_argument("--substeps", type=int, default=16)
     parser.add_argument("--no-noise", action="store_true", help="turn the noise sources off")
+    parser.add_argument("--largest", action="store_true",
+                        help="sweep for the largest DC and sine inputs with no overload reset instead")
     args = parser.parse_args()
     if not args.run_dir:
         parser.error("no run folder: give one or set SIGNOFF_DIR")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     noise = not args.no_noise
+    run_dir = args.run_dir
 
     try:
-        prepare(args.run_dir)
+        prepare(run_dir)
         start = cpu_seconds()
-        code = trim(args.run_dir, seed, noise, args.substeps)
-        trim_cpu = cpu_seconds() - start
-        sndr, overloads = sine_sndr(args.run_dir, code, 0.0, noise, seed, args.substeps)
-        sine_cpu = cpu_seconds() - start - trim_cpu
-        sndr_jitter, overloads_jitter = sine_sndr(args.run_dir, code, JITTER, noise, seed, args.substeps,
+        code = trim(run_dir, seed, noise, args.substeps)
+        if args.largest:
+            largest_dc, largest_sine = sweep(run_dir, code, noise, seed, args.substeps)
+            print(f"code = {code}")
+            print(f"largest_dc_fs = {level_text(largest_dc)}")
+            print(f"largest_sine_fs = {level_text(largest_sine)}")
+            print(f"sweep run in {os.path.abspath(run_dir)}, {cpu_seconds() - start:.1f} CPU seconds")
+            return 0
+        cpu = {"trim": cpu_seconds() - start}
+        sndr, overloads = sine_sndr(run_dir, code, 0.0, noise, seed, args.substeps)
+        cpu["sine"] = cpu_seconds() - start - sum(cpu.values())
+        sndr_jitter, overloads_jitter = sine_sndr(run_dir, code, JITTER, noise, seed, args.substeps,
                                                   name="model_sine_jitter")
-        jitter_cpu = cpu_seconds() - start - trim_cpu - sine_cpu
+        cpu["sine with jitter"] = cpu_seconds() - start - sum(cpu.values())
+        dc_mean, dc_overloads = dc_long(run_dir, DC_LARGE, code, noise, seed, args.substeps)
+        cpu[f"{DC_LARGE} FS DC"] = cpu_seconds() - start - sum(cpu.values())
+        large_sndr, large_overloads = sine_sndr(run_dir, code, 0.0, noise, seed, args.substeps,
+                                                name="model_sine_large", amplitude=SINE_LARGE * FULL_SCALE)
+        cpu[f"{SINE_LARGE} FS sine"] = cpu_seconds() - start - sum(cpu.values())
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -162,7 +236,12 @@ def main():
     print(f"sndr_db = {sndr:.2f}")
     print(f"sndr_jitter_db = {sndr_jitter:.2f}")
     print(f"overload resets in the records: {overloads} without jitter, {overloads_jitter} with")
-    print(f"CPU seconds: trim {trim_cpu:.1f}, sine {sine_cpu:.1f}, sine with jitter {jitter_cpu:.1f}")
+    print(f"dc_large_resets = {dc_overloads}")
+    print(f"dc_large_mean_fs = {dc_mean:.5f}")
+    print(f"dc_large_error_pct = {100 * (dc_mean - DC_LARGE):.3f}")
+    print(f"sine_large_resets = {large_overloads}")
+    print(f"sine_large_sndr_db = {large_sndr:.2f}")
+    print("CPU seconds: " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))
     return 0
 
 

@@ -5,7 +5,7 @@ import numpy as np
 
 # Names of the model's parameter file, in the order they are written
 CONTRACT_NAMES = (
-    ["OTA1_GAIN", "OTA2_GAIN", "OTA1_UNITY", "OTA2_UNITY", "COMPARATOR_DELAY"]
+    ["OTA1_GAIN", "OTA2_GAIN", "OTA1_UNITY", "OTA2_UNITY", "OTA1_RANGE", "OTA2_RANGE", "COMPARATOR_DELAY"]
     + [f"TAP{index}" for index in range(8)]
     + ["NRZ", "RTH", "FIR_DELAY", "NRZ_DELAY", "R1_TRIM", "R1_RUN"]
     + ["C1_FIXED"] + [f"C1_BIT{index}" for index in range(5)] + ["C1_RUN_RATIO"]
@@ -112,6 +112,47 @@ def unity_crossing(frequency, gain):
     share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
     log_f = np.log(np.asarray(frequency, dtype=float))
     return float(np.exp(log_f[k] + share * (log_f[k + 1] - log_f[k])))
+
+
+# OTA OUTPUT RANGE
+def output_range(drive, output, fraction):
+    """Differential output range of an OTA from a DC sweep through its linear region.
+
+    Each limit is the output where the incremental gain, walking outward from
+    its peak, first falls to `fraction` of the peak. The range is the smaller
+    magnitude of the two limits. A sweep that ends before either limit, or
+    whose limits do not lie either side of zero, raises ValueError.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.ndim != 1 or drive.shape != output.shape or drive.size < 5:
+        raise ValueError("drive and output must be matching vectors of five points or more")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
+        raise ValueError("the sweep holds a value that is not finite")
+    if np.any(np.diff(drive) <= 0):
+        raise ValueError("the drive must rise")
+    if not 0 < fraction < 1:
+        raise ValueError(f"the gain fraction must lie between 0 and 1, got {fraction}")
+    gain = np.gradient(output, drive)
+    peak = int(np.argmax(gain))
+    if not gain[peak] > 0:
+        raise ValueError("the output never rises with the drive")
+    level = fraction * gain[peak]
+
+    def limit(indices):
+        previous = peak
+        for k in indices:
+            if gain[k] <= level:
+                share = (gain[previous] - level) / (gain[previous] - gain[k])
+                return float(output[previous] + share * (output[k] - output[previous]))
+            previous = k
+        raise ValueError("the sweep ends before the OTA reaches its limit")
+
+    low = limit(range(peak - 1, -1, -1))
+    high = limit(range(peak + 1, drive.size))
+    if not low < 0 < high:
+        raise ValueError(f"the limits {low:.4f} and {high:.4f} V do not lie either side of zero")
+    return min(-low, high)
 
 
 # NOISE

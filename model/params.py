@@ -11,7 +11,7 @@ sys.path.insert(0, ROOT)
 from model import loop_study  # noqa: E402
 
 NAMES = (
-    ["OTA1_GAIN", "OTA2_GAIN", "OTA1_UNITY", "OTA2_UNITY", "COMPARATOR_DELAY"]
+    ["OTA1_GAIN", "OTA2_GAIN", "OTA1_UNITY", "OTA2_UNITY", "OTA1_RANGE", "OTA2_RANGE", "COMPARATOR_DELAY"]
     + [f"TAP{k}" for k in range(8)]
     + ["NRZ", "RTH", "FIR_DELAY", "NRZ_DELAY", "R1_TRIM", "R1_RUN"]
     + ["C1_FIXED"] + [f"C1_BIT{k}" for k in range(5)] + ["C1_RUN_RATIO"]
@@ -23,10 +23,12 @@ NAMES = (
 # NOMINAL CHOICES
 # A bench with no corner needs OTAs and a comparator that stay out of the
 # way. 100 dB and 10 GHz keep each integrator within 0.1% of ideal, and 1 ns
-# leaves the register 18 ns of margin.
+# leaves the register 18 ns of margin. The outputs clip at the integrators'
+# swing allowance at 1.08 V.
 IDEAL_GAIN = 1e5
 IDEAL_UNITY = 10e9
 FAST_COMPARATOR = 1e-9
+SWING_ALLOWANCE = 0.6   # V differential
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -157,6 +159,7 @@ def nominal(root=ROOT, pdk_root=None):
     values = {
         "OTA1_GAIN": IDEAL_GAIN, "OTA2_GAIN": IDEAL_GAIN,
         "OTA1_UNITY": IDEAL_UNITY, "OTA2_UNITY": IDEAL_UNITY,
+        "OTA1_RANGE": SWING_ALLOWANCE, "OTA2_RANGE": SWING_ALLOWANCE,
         "COMPARATOR_DELAY": FAST_COMPARATOR,
         "NRZ": 1 / rc, "RTH": 1 / design_value(spice, "int2_rth"),
         "NRZ_DELAY": (loop_study.DELAY[0] - 0.5) * loop_study.TS,

@@ -9,6 +9,8 @@ module ctdsm_model #(
     parameter real OTA2_GAIN = 0.0,
     parameter real OTA1_UNITY = 0.0,
     parameter real OTA2_UNITY = 0.0,
+    parameter real OTA1_RANGE = 0.0,   // differential output limit, V
+    parameter real OTA2_RANGE = 0.0,
     parameter real COMPARATOR_DELAY = 0.0,
     parameter real TAP0 = 0.0,
     parameter real TAP1 = 0.0,
@@ -224,6 +226,7 @@ module ctdsm_model #(
   // LOOP STATE
   real        v1c = 0.0, v1o = 0.0;     // integrator 1 bank and output
   real        v2c = 0.0, v2o = 0.0;     // integrator 2 bank and output
+  int         clip1 = 0, clip2 = 0;     // sign of the limit an OTA sits at, 0 when free
   real        last_time = 0.0;          // ns
   real        next_tick = StepNs;       // ns
   real        last_input = 0.0;
@@ -278,6 +281,7 @@ module ctdsm_model #(
     ok &= positive(OTA2_GAIN - 1.0, "OTA2_GAIN - 1");
     ok &= positive(OTA1_UNITY, "OTA1_UNITY");
     ok &= positive(OTA2_UNITY, "OTA2_UNITY");
+    ok &= positive(OTA1_RANGE, "OTA1_RANGE") & positive(OTA2_RANGE, "OTA2_RANGE");
     ok &= positive(COMPARATOR_DELAY, "COMPARATOR_DELAY");
     ok &= positive(TAP0, "TAP0") & positive(TAP1, "TAP1") & positive(TAP2, "TAP2");
     ok &= positive(TAP3, "TAP3") & positive(TAP4, "TAP4") & positive(TAP5, "TAP5");
@@ -304,11 +308,40 @@ module ctdsm_model #(
     take_controls();
   end
 
+  // OUTPUT LIMIT
+  // An OTA output that reaches its measured range stops there. The bank then
+  // keeps taking the sources' current, so the virtual ground leaves zero and
+  // drifts toward the sources' open-circuit level, as in the circuit. The
+  // output comes off its limit once the OTA's own input turns it back.
+  task automatic integrate(input int slot, input real dt, input real current, input real conductance,
+                           input real capacitance, input real zero_r, input real gain, input real limit,
+                           inout real vc, inout real vo, inout int clip);
+    real share, vg, open_level, vc_before;
+    share = 1.0 / (1.0 + zero_r * conductance);
+    if (clip != 0) begin
+      vg = share * (vc - vo + zero_r * current);
+      if (clip * (vg - vo / gain) < 0.0) clip = 0;
+    end
+
+    if (clip == 0) begin
+      vc_before = vc;
+      vc = coefficient[slot][0] * vc_before + coefficient[slot][1] * vo + coefficient[slot][2] * current;
+      vo = coefficient[slot][3] * vc_before + coefficient[slot][4] * vo + coefficient[slot][5] * current;
+      if (vo > limit || vo < -limit) begin
+        clip = vo > 0.0 ? 1 : -1;
+        vo = clip * limit;
+      end
+    end else begin
+      open_level = vo + current / conductance;
+      vc = open_level + (vc - open_level) * $exp(-conductance * share * dt / capacitance);
+    end
+  endtask
+
   // LOOP FILTER
   // Coefficients of a whole sub-step are kept until the code or trim_th
   // changes. Pieces cut by an event get their own.
   task automatic advance_piece(input real dt_ns, input real input_value);
-    real dt, reference, noise1, noise2, current1, current2, v1_before, vc;
+    real dt, reference, noise1, noise2, current1, current2, v1_before;
     int  slot1, slot2;
     dt = dt_ns / Nanoseconds;
     reference = vrefp - vrefn;
@@ -327,24 +360,22 @@ module ctdsm_model #(
     if (reset1 || !enabled) begin
       v1c = 0.0;
       v1o = 0.0;
+      clip1 = 0;
     end else begin
       current1 = (input_value + noise1) / R1 + g_fir * reference;
-      vc = v1c;
-      v1c = coefficient[slot1][0] * vc + coefficient[slot1][1] * v1o + coefficient[slot1][2] * current1;
-      v1o = coefficient[slot1][3] * vc + coefficient[slot1][4] * v1o + coefficient[slot1][5] * current1;
+      integrate(slot1, dt, current1, g1, c1, 0.0, OTA1_GAIN, OTA1_RANGE, v1c, v1o, clip1);
     end
 
     // integrator 2, fed from the mean of integrator 1's output over the piece
     if (reset2 || !enabled) begin
       v2c = 0.0;
       v2o = 0.0;
+      clip2 = 0;
     end else begin
       current2 = (0.5 * (v1_before + v1o) + noise2) / R2Used
                + (nrz_tap ? -GNrz * reference : GNrz * reference)
                + (threshold ? GThreshold * reference : 0.0);
-      vc = v2c;
-      v2c = coefficient[slot2][0] * vc + coefficient[slot2][1] * v2o + coefficient[slot2][2] * current2;
-      v2o = coefficient[slot2][3] * vc + coefficient[slot2][4] * v2o + coefficient[slot2][5] * current2;
+      integrate(slot2, dt, current2, g2, c2, RzUsed, OTA2_GAIN, OTA2_RANGE, v2c, v2o, clip2);
     end
   endtask
 

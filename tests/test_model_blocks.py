@@ -90,6 +90,48 @@ def test_worst_in_both_orders():
         blocks.worst([0.1, math.nan])
 
 
+# OUTPUT RANGE
+# A tanh stage's gain falls to a tenth of its peak where cosh^2 = 10, at
+# tanh = sqrt(0.9) of its plateau.
+TANH_TENTH = math.sqrt(0.9)
+
+
+def tanh_sweep(plateau, offset, span=20e-3, points=4001):
+    drive = np.linspace(-span, span, points)
+    return drive, plateau * np.tanh(drive / 1e-3) + offset
+
+
+def test_output_range_known_answer():
+    drive, output = tanh_sweep(0.9, 0.0)
+    assert blocks.output_range(drive, output, 0.1) == pytest.approx(0.9 * TANH_TENTH, rel=1e-3)
+    drive, output = tanh_sweep(0.45, 0.0)
+    assert blocks.output_range(drive, output, 0.1) == pytest.approx(0.45 * TANH_TENTH, rel=1e-3)
+
+
+def test_output_range_smaller_limit_in_both_orders():
+    drive, output = tanh_sweep(0.9, -0.1)
+    expected = 0.9 * TANH_TENTH - 0.1
+    assert blocks.output_range(drive, output, 0.1) == pytest.approx(expected, rel=1e-3)
+    assert blocks.output_range(-drive[::-1], -output[::-1], 0.1) == pytest.approx(expected, rel=1e-3)
+
+
+def test_output_range_garbled_input_fails():
+    drive, output = tanh_sweep(0.9, 0.0)
+    narrow_drive, narrow_output = tanh_sweep(0.9, 0.0, span=1e-3, points=201)
+    cases = [
+        (narrow_drive, narrow_output, 0.1),             # the sweep ends before the limits
+        (drive, -output, 0.1),                          # falling output
+        (drive[::-1], output[::-1], 0.1),               # falling drive
+        (drive, output + 1.0, 0.1),                     # both limits above zero
+        (drive, np.where(drive > 0.01, np.nan, output), 0.1),
+        (drive[:-1], output, 0.1),
+        (drive, output, 1.5),
+    ]
+    for case_drive, case_output, fraction in cases:
+        with pytest.raises(ValueError):
+            blocks.output_range(case_drive, case_output, fraction)
+
+
 # BANKS
 def bank(fixed, unit):
     return {code: fixed + unit * code for code in range(32)}

@@ -1,0 +1,10 @@
+# MODEL, OUTSIDE CI
+.PHONY: largest-input
+
+LARGEST_CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_125C,ff_1p32V_m40C
+LARGEST_RUN := build/signoff/largest_input
+
+# the largest DC and sine inputs with no overload reset, at each corner
+largest-input: all
+	signoff sim runs/outside_ci.toml largest_input -j 2 --corner $(LARGEST_CORNERS) --out $(LARGEST_RUN)
+	@grep -H '^largest_\|^sweep run' $(LARGEST_RUN)/spec/largest_input/*/command.log
