@@ -33,8 +33,8 @@ JITTER = 100e-12
 DC_LARGE = 0.85
 SINE_LARGE = 0.9
 DC_RECORD = 8192
-DC_SWEEP = [round(0.75 + 0.01 * step, 2) for step in range(26)]
-SINE_SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(21)]
+DC_SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(21)]
+SINE_SWEEP = [round(0.85 + 0.01 * step, 2) for step in range(16)]
 
 
 def loop_bench_settings(root=ROOT):

@@ -136,6 +136,11 @@ trim through integrator 2 replaced.
 * At ss the bias input current halved because the enable switch at the diode's
   drain barely conducted. The enable switches now sit at the sources, one
   matched switch in each branch.
+* The engine took start as a level outside the search. Held high for 600
+  clocks, it ran five searches, done was high for four clocks in all, and each
+  restart set the code back to 16. The engine now starts a search on the rising
+  edge of start, and its bench holds start high through a search and four
+  searches' time after it.
 
 Trim through integrator 2
 -------------------------
@@ -206,6 +211,16 @@ Model and flow
   in this OpenROAD, whose timer works in scenes. The flow script writes one
   slack report for each corner and check from a hook in the finish step, with
   `report_checks -scenes`.
+* With a run limit of 16 the overload reset fired inside the stated input
+  range. At 0.85 FS DC the model gave 90 resets in 2,048 clocks at tt and read
+  0.681 FS, because a stable loop makes runs of 18 equal bits there (22 with
+  RC 30% low) and 32 to 37 with a 0.9 FS sine and RC 7% to 30% low. The 5-bit
+  run counter could not hold a longer limit. The limit is now 48 and the
+  counter's width follows from it. The model also clips each integrator at
+  its OTA's output range, measured in the block runs where the OTA's gain
+  falls to a tenth, so that the largest input is judged as the circuit
+  overloads. At tt the model now shows no reset at 0.85 FS DC in 9,216 clocks
+  and reads 0.853 FS.
 * $FLOW_HOME is writable here, so without WORK_HOME the flow would have
   written its results into the installed flow. The script always sets
   WORK_HOME under build/ and empties it first, so that make never reuses a
