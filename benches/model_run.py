@@ -1,5 +1,6 @@
 """Model bench: the trim search at 27 C, a -6 dBFS sine with and without clock jitter, then 0.85 FS DC and a 0.9 FS sine."""
 import argparse
+import collections
 import os
 import re
 import resource
@@ -33,6 +34,8 @@ JITTER = 100e-12
 DC_LARGE = 0.85
 SINE_LARGE = 0.9
 DC_RECORD = 8192
+Resets = collections.namedtuple("Resets", "from_enable in_record")
+
 DC_SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(21)]
 SINE_SWEEP = [round(0.85 + 0.01 * step, 2) for step in range(16)]
 
@@ -111,7 +114,7 @@ def trim(run_dir, seed=1, noise=True, substeps=16):
 
 
 def convert(run_dir, name, code, source, first, count, jitter=0.0, noise=True, seed=1, substeps=16):
-    """Bits first .. first + count - 1 of a conversion at the run's corner, as -1/+1."""
+    """Bits first .. first + count - 1 of a conversion at the run's corner, as -1/+1, and its overload resets."""
     common_mode, _ = loop_bench_settings()
     binary = build(run_dir, name, False, jitter=jitter, noise=noise, seed=seed, substeps=substeps)
     bits_path = os.path.abspath(os.path.join(run_dir, f"{name}_bits.txt"))
@@ -120,15 +123,15 @@ def convert(run_dir, name, code, source, first, count, jitter=0.0, noise=True, s
         f"bits={bits_path}"] + source)
     if printed(output, "bits") != count:
         raise RuntimeError(f"{name}: the testbench wrote the wrong number of bits")
-    return read_bits(bits_path, count), printed(output, "overload")
+    return read_bits(bits_path, count), Resets(printed(output, "overload"), printed(output, "overload_in_record"))
 
 
 def sine_sndr(run_dir, code, jitter=0.0, noise=True, seed=1, substeps=16, cycles=CYCLES, name="model_sine",
               amplitude=AMPLITUDE):
-    """In-band SNDR (dB) of a sine (-6 dBFS unless asked), and the overload resets from enable on."""
+    """In-band SNDR (dB) of a sine (-6 dBFS unless asked), and the overload resets."""
     source = ["source=sine", f"amplitude={amplitude!r}", f"cycles={cycles}"]
-    bits, overloads = convert(run_dir, name, code, source, SETTLE, RECORD, jitter, noise, seed, substeps)
-    return in_band_sndr(bits, cycles, RECORD // (2 * OSR)), overloads
+    bits, resets = convert(run_dir, name, code, source, SETTLE, RECORD, jitter, noise, seed, substeps)
+    return in_band_sndr(bits, cycles, RECORD // (2 * OSR)), resets
 
 
 def dc_weighted_mean(run_dir, fraction, code, noise=False, seed=1, substeps=16):
@@ -146,11 +149,11 @@ def dc_weighted_mean(run_dir, fraction, code, noise=False, seed=1, substeps=16):
 
 
 def dc_long(run_dir, fraction, code, noise=True, seed=1, substeps=16, name="model_dc_long"):
-    """Weighted mean (full-scale units) over the long DC record, and the overload resets from enable on."""
+    """Weighted mean (full-scale units) over the long DC record, and the overload resets."""
     source = ["source=dc", f"vin={fraction * FULL_SCALE!r}"]
-    bits, overloads = convert(run_dir, name, code, source, SETTLE, DC_RECORD, noise=noise, seed=seed,
-                              substeps=substeps)
-    return weighted_mean(bits), overloads
+    bits, resets = convert(run_dir, name, code, source, SETTLE, DC_RECORD, noise=noise, seed=seed,
+                           substeps=substeps)
+    return weighted_mean(bits), resets
 
 
 def largest_passing(levels, passes):
@@ -169,20 +172,38 @@ def largest_passing(levels, passes):
     return largest
 
 
+def sweep_levels(levels, run):
+    """Resets of each rising level, up to the first with a reset inside its record."""
+    found = {}
+    for level in levels:
+        found[level] = run(level)
+        if found[level].in_record:
+            break
+    return found
+
+
+def largest_inputs(levels, found):
+    """Largest level with no reset from enable on, and with none inside the record."""
+    return (largest_passing(levels, lambda level: not found[level].from_enable),
+            largest_passing(levels, lambda level: not found[level].in_record))
+
+
 def sweep(run_dir, code, noise, seed, substeps):
-    """Largest DC and sine inputs with no overload reset, each found by a rising sweep."""
-    def dc_passes(level):
-        _, overloads = dc_long(run_dir, level, code, noise, seed, substeps, name="sweep_dc")
-        log(f"DC {level:.2f} FS: {overloads} overload resets")
-        return overloads == 0
+    """Largest DC and sine inputs with no overload reset, each by a rising sweep."""
+    def dc_run(level):
+        _, resets = dc_long(run_dir, level, code, noise, seed, substeps, name="sweep_dc")
+        log(f"DC {level:.2f} FS: {resets.from_enable} overload resets from enable, {resets.in_record} in the record")
+        return resets
 
-    def sine_passes(level):
-        sndr, overloads = sine_sndr(run_dir, code, 0.0, noise, seed, substeps, name="sweep_sine",
-                                    amplitude=level * FULL_SCALE)
-        log(f"sine {level:.2f} FS: {overloads} overload resets, SNDR {sndr:.2f} dB")
-        return overloads == 0
+    def sine_run(level):
+        sndr, resets = sine_sndr(run_dir, code, 0.0, noise, seed, substeps, name="sweep_sine",
+                                 amplitude=level * FULL_SCALE)
+        log(f"sine {level:.2f} FS: {resets.from_enable} overload resets from enable, {resets.in_record} in the "
+            f"record, SNDR {sndr:.2f} dB")
+        return resets
 
-    return largest_passing(DC_SWEEP, dc_passes), largest_passing(SINE_SWEEP, sine_passes)
+    return (largest_inputs(DC_SWEEP, sweep_levels(DC_SWEEP, dc_run)),
+            largest_inputs(SINE_SWEEP, sweep_levels(SINE_SWEEP, sine_run)))
 
 
 def level_text(level):
@@ -213,19 +234,21 @@ def main():
         if args.largest:
             largest_dc, largest_sine = sweep(run_dir, code, noise, seed, args.substeps)
             print(f"code = {code}")
-            print(f"largest_dc_fs = {level_text(largest_dc)}")
-            print(f"largest_sine_fs = {level_text(largest_sine)}")
+            print(f"largest_dc_fs = {level_text(largest_dc[0])}")
+            print(f"largest_dc_settled_fs = {level_text(largest_dc[1])}")
+            print(f"largest_sine_fs = {level_text(largest_sine[0])}")
+            print(f"largest_sine_settled_fs = {level_text(largest_sine[1])}")
             print(f"sweep run in {os.path.abspath(run_dir)}, {cpu_seconds() - start:.1f} CPU seconds")
             return 0
         cpu = {"trim": cpu_seconds() - start}
-        sndr, overloads = sine_sndr(run_dir, code, 0.0, noise, seed, args.substeps)
+        sndr, resets = sine_sndr(run_dir, code, 0.0, noise, seed, args.substeps)
         cpu["sine"] = cpu_seconds() - start - sum(cpu.values())
-        sndr_jitter, overloads_jitter = sine_sndr(run_dir, code, JITTER, noise, seed, args.substeps,
+        sndr_jitter, resets_jitter = sine_sndr(run_dir, code, JITTER, noise, seed, args.substeps,
                                                   name="model_sine_jitter")
         cpu["sine with jitter"] = cpu_seconds() - start - sum(cpu.values())
-        dc_mean, dc_overloads = dc_long(run_dir, DC_LARGE, code, noise, seed, args.substeps)
+        dc_mean, dc_resets = dc_long(run_dir, DC_LARGE, code, noise, seed, args.substeps)
         cpu[f"{DC_LARGE} FS DC"] = cpu_seconds() - start - sum(cpu.values())
-        large_sndr, large_overloads = sine_sndr(run_dir, code, 0.0, noise, seed, args.substeps,
+        large_sndr, large_resets = sine_sndr(run_dir, code, 0.0, noise, seed, args.substeps,
                                                 name="model_sine_large", amplitude=SINE_LARGE * FULL_SCALE)
         cpu[f"{SINE_LARGE} FS sine"] = cpu_seconds() - start - sum(cpu.values())
     except (OSError, ValueError, RuntimeError) as error:
@@ -235,11 +258,13 @@ def main():
     print(f"code = {code}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"sndr_jitter_db = {sndr_jitter:.2f}")
-    print(f"overload resets in the records: {overloads} without jitter, {overloads_jitter} with")
-    print(f"dc_large_resets = {dc_overloads}")
+    print(f"overload resets from enable: {resets.from_enable} without jitter, {resets_jitter.from_enable} with")
+    print(f"dc_large_resets = {dc_resets.from_enable}")
+    print(f"dc_large_settled_resets = {dc_resets.in_record}")
     print(f"dc_large_mean_fs = {dc_mean:.5f}")
     print(f"dc_large_error_pct = {100 * (dc_mean - DC_LARGE):.3f}")
-    print(f"sine_large_resets = {large_overloads}")
+    print(f"sine_large_resets = {large_resets.from_enable}")
+    print(f"sine_large_settled_resets = {large_resets.in_record}")
     print(f"sine_large_sndr_db = {large_sndr:.2f}")
     print("CPU seconds: " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))
     return 0

@@ -114,8 +114,12 @@ module ctdsm_model_tb #(
   int bits_file;
   int clock_index = 0;
   int overloads = 0;
+  int record_overloads = 0;
 
-  always @(posedge ovf) overloads++;
+  always @(posedge ovf) begin
+    overloads++;
+    if (clock_index >= first) record_overloads++;
+  end
 
   always @(negedge clk) begin
     if (mode == "convert" && clock_index >= first && clock_index < first + count)
@@ -182,6 +186,7 @@ module ctdsm_model_tb #(
     $fclose(bits_file);
     $display("bits = %0d", count);
     $display("overload = %0d", overloads);
+    $display("overload_in_record = %0d", record_overloads);
     $finish;
   end
 
