@@ -27,15 +27,16 @@ FULL_SCALE = 0.5      # V differential
 AMPLITUDE = 0.25      # V differential, -6 dBFS
 JITTER = 100e-12
 
+Resets = collections.namedtuple("Resets", "from_enable in_record")
+
 # LARGEST INPUT
 # The DC record is long enough to hold many of the longest runs of equal
 # bits that a limit cycle near full scale makes. Overload resets are counted
-# from enable, settling included.
+# from enable, which takes in the long first run of an input present at
+# enable, and again inside the record alone.
 DC_LARGE = 0.85
 SINE_LARGE = 0.9
 DC_RECORD = 8192
-Resets = collections.namedtuple("Resets", "from_enable in_record")
-
 DC_SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(21)]
 SINE_SWEEP = [round(0.85 + 0.01 * step, 2) for step in range(16)]
 
