@@ -38,7 +38,9 @@ xenbuf en en_r vdd 0 sg13g2_buf_1
 * TRIM ENGINE
 * It loads the code given by code_b4..code_b0 through code_in and load at
 * power-up and watches the bitstream for overload while the loop runs.
-.model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
+* One threshold: a band between in_low and in_high gives the engine an unknown
+* clock level on every edge, and Icarus counts 0-x-1 as two rising edges.
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p input_load=1f
 .model engine d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim/trim_engine.vvp"] delay=200p
 xtiehi one vdd 0 sg13g2_tiehi
