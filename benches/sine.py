@@ -67,14 +67,16 @@ def transistor_record(work, text, code, settings, vdd):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on the sine deck with exit code {result.returncode}, see sine/sine.log")
 
-    time, dout, o1p, o1n, o2p, o2n = bitstream.read_wrdata(str(folder / "sine_bits.txt"), 5)
+    time, dout, ovf, o1p, o1n, o2p, o2n = bitstream.read_wrdata(str(folder / "sine_bits.txt"), 6)
     period = loop_post.PERIOD
     # rising edges fall on (k + 0.5) periods, and the register takes bit k half a period later
     first = (settings["first"] + settings["settle"] + 1) * period
     bits = bitstream.sample_bits(time, dout, period, first, settings["record"], vdd / 2)
+    flags = bitstream.sample_bits(time, ovf, period, period, int(time[-1] / period) - 1, vdd / 2)
+    resets = int(np.sum(np.diff(flags) == 1))
     inside = time >= first - period
     swings = (float(np.abs(o1p - o1n)[inside].max()), float(np.abs(o2p - o2n)[inside].max()))
-    return 2 * bits - 1, swings
+    return 2 * bits - 1, swings, resets
 
 
 def main():
@@ -95,7 +97,7 @@ def main():
     model_bits, overloads = model_run.convert(str(work), "model_sine_record", code, source,
                                               settings["first"] + settings["settle"], settings["record"],
                                               noise=False)
-    transistor_bits, swings = transistor_record(work, text, code, settings, vdd)
+    transistor_bits, swings, resets = transistor_record(work, text, code, settings, vdd)
 
     short = dict(signal_halfwidth=1, first_noise_bin=2)
     model_sndr = bitstream.in_band_sndr(model_bits, settings["cycles"], band, **short)
@@ -109,6 +111,7 @@ def main():
     print(f"difference_db = {model_sndr - transistor_sndr:.2f}")
     print(f"differing_bits = {differing}")
     print(f"model_overload_resets = {overloads}")
+    print(f"transistor_overload_resets = {resets}")
     print(f"int1_swing_v = {swings[0]:.3f}")
     print(f"int2_swing_v = {swings[1]:.3f}")
 

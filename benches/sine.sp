@@ -10,7 +10,7 @@ vinp inp_s 0 sin({vin_cm} {amplitude/2} {cycles/(record*period)} 0 0 0)
 vinn inn_s 0 sin({vin_cm} {-amplitude/2} {cycles/(record*period)} 0 0 0)
 
 .control
-save v(clk) v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+save v(clk) v(dout) v(ovf) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 let first = 4
 let settle = 64
 let record = 2048
@@ -18,6 +18,6 @@ let t_end = (first + settle + record + 1) * 39.0625e-9
 * the loop bench's settings, whose bitstream matched reltol 1e-4
 option reltol=1e-3 method=trap
 tran 0.5n $&t_end 0 0.5n
-wrdata sine_bits.txt v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+wrdata sine_bits.txt v(dout) v(ovf) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .endc
 .end
