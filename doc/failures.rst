@@ -220,7 +220,9 @@ Model and flow
   its OTA's output range, measured in the block runs where the OTA's gain
   falls to a tenth, so that the largest input is judged as the circuit
   overloads. At tt the model now shows no reset at 0.85 FS DC in 9,216 clocks
-  and reads 0.853 FS.
+  and reads 0.853 FS. A transistor loop at 0.85 FS DC and tt (schematic, run
+  by hand) shows no reset either and reads 0.849 FS over the loop bench's
+  window. Without the clip the model tripped once after enable there.
 * $FLOW_HOME is writable here, so without WORK_HOME the flow would have
   written its results into the installed flow. The script always sets
   WORK_HOME under build/ and empties it first, so that make never reuses a
