@@ -42,14 +42,16 @@ C2_BASE = 1.0e-12          # C2 of the searched coefficients, before INT2_SCALE
 
 # TRIM AND VIRTUAL-GROUND LEVELS
 # Rth puts the trip point half an LSB above nominal C1. The NRZ switch adds
-# about 0.68 kohm to Rc, and integrator 1 holds about 1.4% less than the ideal
-# ramp at tt (finite OTA gain and switch resistance), both from the trim bench
-# on the first cut. The VG2 pull-downs keep VG2 at the first cut's 0.364 V,
-# with integrator 1's outputs at 0.455 V and the NRZ tap's mean at 0.5 V.
+# about 0.68 kohm to Rc (trim bench on the first cut). With N = 9 the trip
+# point sits 2.5% below the ideal ramp (finite OTA gain, switch resistance and
+# the kit's R1 C1 at tt), from the trim bench at tt and ss_1p08V_m40C, which
+# tripped at 0.3347 V and 0.3343 V with Rth at 142.5 kohm. The VG2 pull-downs
+# keep VG2 at the first cut's 0.364 V, with integrator 1's outputs at 0.455 V
+# and the NRZ tap's mean at 0.5 V.
 REF_V = 0.8
 HALF_LSB = 0.5 * 0.6 / 31
 NRZ_RON = 680.0
-RAMP_SHORTFALL = 0.014
+RAMP_SHORTFALL = 0.025
 VG2_V = 0.364
 INT1_CM_V = 0.455
 NRZ_MEAN_V = 0.5

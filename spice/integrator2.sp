@@ -9,9 +9,9 @@
 * rests on the ratio Rc/Rth, and R1 Rc / (R2 Rtap) cancels the width bias.
 * The trip point is Vo1 = 1.6 V N Ts / (Rtap C1) with N = 9 and C1 half an
 * LSB above nominal. Rth allows for the NRZ switch's Ron (about 0.68k) and for
-* integrator 1 holding about 1.4 % less than the ideal ramp at tt (finite OTA
-* gain and switch resistance); model/loop_study.py works it out.
-.param int2_rth = 142.5k
+* the trip point found 2.5 % below the ideal ramp by the trim bench at tt and
+* ss (finite OTA gain and switch resistance); model/loop_study.py works it out.
+.param int2_rth = 140.4k
 
 .subckt integrator2 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
 + vrefp vrefn trim_th

@@ -56,7 +56,8 @@ def test_longest_run_and_overload_reset():
     assert study.simulate(u, *FIRST_CUT, ovf_run=longest)["resets"][0] > 0
 
 
-def test_first_cut_values_come_back():
+def test_first_cut_values_come_back(monkeypatch):
+    monkeypatch.setattr(study, "RAMP_SHORTFALL", 0.014)
     values = study.components(FIRST_CUT, 1.0, 16)
     assert values["C1"] == pytest.approx(5.744e-12, rel=1e-3)
     assert values["R2"] == pytest.approx(44.39e3, rel=1e-3)
