@@ -167,6 +167,11 @@ Trim through integrator 2
   search, because integrator 1 holds about 1.4% less than the ideal ramp
   (finite OTA gain and switch resistance). Rth is drawn at 300 kohm, which
   puts the trip at a held Vo1 of about 0.330 V at tt and ff.
+* When C1 fell to 3.181 pF the ramp was cut to N = 9 clocks, and Rth
+  (142.5 kohm) was first sized with the 1.4% shortfall of the 16-clock ramp.
+  The trim then tripped at a held Vo1 of 0.3343 to 0.3350 V at tt, ss and ff,
+  about 1.2% of RC below the intended half LSB, and found codes 1.5% to 2.2%
+  low. The shorter ramp loses about 2.5%, and Rth is now 140.4 kohm.
 * The first search deck ran at reltol 1e-4 with a 1 ns step and took about
   13 CPU minutes, over its 8-minute budget. It now runs at reltol 2e-3 with a
   2 ns step, in 7.5 to 8 CPU minutes. On the first trial integrator 2's level
