@@ -14,7 +14,10 @@ all: netlist
 setup:
 	python3 -m pip install -q -r requirements.txt
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) spice/loop_values.sp
+
+spice/loop_values.sp: model/coefficients.txt model/params.py
+	python3 model/params.py spice $@
 
 # xschem exits 0 on a missing symbol, so the netlist is checked for its .subckt line
 build/xschem/%.spice: xschem/%.sch

@@ -28,10 +28,10 @@ X1 vdd 0 inp inn vgp vgn outp outn vdd vdd vdd vdd vdd 0 ibias vcm vrefp vrefn 0
 * Rc of the FIR DAC split into two 2 Rc rppd to the references per side, so
 * that no net DC current enters either virtual ground. Same width and bend
 * as in the FIR DAC.
-XRCPP vgp vrefp 0 rppd w=0.5u l={(2 * fir_rc - 250) / 509.5 * 1u / 2} m=1 b=1
-XRCPN vgp vrefn 0 rppd w=0.5u l={(2 * fir_rc - 250) / 509.5 * 1u / 2} m=1 b=1
-XRCNP vgn vrefp 0 rppd w=0.5u l={(2 * fir_rc - 250) / 509.5 * 1u / 2} m=1 b=1
-XRCNN vgn vrefn 0 rppd w=0.5u l={(2 * fir_rc - 250) / 509.5 * 1u / 2} m=1 b=1
+XRCPP vgp vrefp 0 rppd w=0.5u l={rppd_length(2 * fir_rc, 0.5u, 1)} m=1 b=1
+XRCPN vgp vrefn 0 rppd w=0.5u l={rppd_length(2 * fir_rc, 0.5u, 1)} m=1 b=1
+XRCNP vgn vrefp 0 rppd w=0.5u l={rppd_length(2 * fir_rc, 0.5u, 1)} m=1 b=1
+XRCNN vgn vrefn 0 rppd w=0.5u l={rppd_length(2 * fir_rc, 0.5u, 1)} m=1 b=1
 
 * NEXT STAGE
 * The comparator's signal pair, about 20 fF of gate per side

@@ -1,14 +1,13 @@
-* LOOP STUDY VALUES
-.param int1_r1 = 40k         ; R1 per side, rppd 1 um wide
-.param int1_c1 = 5.744p      ; C1 per side at mid code; cap_bank1 holds it in its unit sizes
+.include loop_values.sp
+.include rppd_length.sp
 
 .subckt integrator1 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
 
 * INPUT RESISTORS
 * The dummy switch sits at the virtual-ground end, where an NMOS with its gate
 * at vdd still conducts at ss, 1.08 V, -40 C; at the input end it would not.
-XR1P inp r1p vss rppd w=1u l={(int1_r1 - 70) * 1.006u / 260} m=1 b=0
-XR1N inn r1n vss rppd w=1u l={(int1_r1 - 70) * 1.006u / 260} m=1 b=0
+XR1P inp r1p vss rppd w=1u l={rppd_length(int1_r1, 1u, 0)} m=1 b=0
+XR1N inn r1n vss rppd w=1u l={rppd_length(int1_r1, 1u, 0)} m=1 b=0
 XDSP vdd vss r1p vgp dummy_switch
 XDSN vdd vss r1n vgn dummy_switch
 
