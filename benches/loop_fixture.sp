@@ -4,36 +4,8 @@
 .include $ROOT/spice/shift_register.sp
 .include $ROOT/spice/ctdsm.sp
 * Modulator with its supplies, reference, clock and trim engine, for the loop benches
-.param period=39.0625n edge=100p
-
-* SUPPLY, REFERENCE AND BENCH CURRENT
-* The reference and the bias current come from their own bench supplies, so
-* that i(vsupply) is the macro's own current.
-vsupply vdd 0 {vdd}
-vrefp_src vrefp_s 0 0.9
-rrefp vrefp_s vrefp 10
-crefp vrefp 0 100p
-vrefn_src vrefn_s 0 0.1
-rrefn vrefn_s vrefn 10
-crefn vrefn 0 100p
-vbench vbench 0 {vdd}
-iref pref 0 10u
-xmpref pref pref vbench vbench sg13_lv_pmos w=40u l=1u ng=8 m=1
-xmpout ibias pref vbench vbench sg13_lv_pmos w=40u l=1u ng=8 m=1
-
-* Input source impedance
-rinp inp_s inp 100
-rinn inn_s inn 100
-cinp inp 0 2p
-cinn inn 0 2p
-
-* CLOCK AND ENABLE
-vclk clk_s 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
-rclk clk_s clk_r 50
-xclkbuf clk clk_r vdd 0 sg13g2_buf_4
-ven en_s 0 pwl(0 0 {1.25*period} 0 {1.25*period+edge} {vdd})
-ren en_s en_r 1k
-xenbuf en en_r vdd 0 sg13g2_buf_1
+.include $ROOT/benches/fixture_sources.sp
+.param clock_on=1 clock_delay={period/2} enable_from=0 enable_at={1.25*period}
 
 * TRIM ENGINE
 * It loads the code given by code_b4..code_b0 through code_in and load at

@@ -2,9 +2,9 @@ reset residual: integrator 1 after a held trim ramp and a reset of the engine's 
 .include $ROOT/spice/integrator1.sp
 .include $ROOT/spice/integrator2.sp
 .include $ROOT/spice/fir_dac.sp
-.param period=39.0625n edge=100p tfirst=5n
-.param reset_clocks=2                 ; RESET_CLOCKS of rtl/trim_engine.sv
-.param ramp_clocks=16                 ; RAMP_CLOCKS of rtl/trim_engine.sv
+.include $ROOT/benches/fixture_sources.sp
+.include $ROOT/build/trim/engine_timing.sp
+.param tfirst=5n
 .param hold_clocks=6                  ; settle, compare and decide of one trial
 .param t_release={tfirst+4*period}
 .param t_ramp={t_release+period}
@@ -13,35 +13,18 @@ reset residual: integrator 1 after a held trim ramp and a reset of the engine's 
 .param t_free={t_reset+reset_clocks*period}
 .csparam period={period} t_reset={t_reset} t_free={t_free}
 
-* SUPPLY AND REFERENCE
-vsup vdd 0 {vdd}
-vrefp_src vrefp_s 0 0.9
-rrefp vrefp_s vrefp 10
-crefp vrefp 0 100p
-vrefn_src vrefn_s 0 0.1
-rrefn vrefn_s vrefn 10
-crefn vrefn 0 100p
+* CLOCK STOPPED, ENABLE HIGH
+* The taps below are driven directly, so nothing here is clocked.
+.param clock_on=0 clock_delay=0 enable_from=1 enable_at={period}
 
-* BIAS
-* The bench current reaches ibias_in through a PMOS mirror, its real source impedance.
-iref pref 0 10u
-xmpref pref pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 m=1
-xmpout ibias_in pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 m=1
-ven en_s 0 {vdd}
-ren en_s en_r 1k
-xenbuf en en_r vdd 0 sg13g2_buf_1
-xbias vdd 0 ibias_in en vrefp vrefn ib_ota1 ib_ota2 vcm bias
+* BIAS BLOCK
+xbias vdd 0 ibias en vrefp vrefn ib_ota1 ib_ota2 vcm bias
 
 * INPUT AT ZERO DIFFERENTIAL
-vin in_s 0 0.25
-rinp in_s inp 50
-rinn in_s inn 50
+vinp inp_s 0 0.25
+vinn inn_s 0 0.25
 
 * CODE 16 AND CONTROLS THROUGH KIT CELLS
-vhi hi_s 0 {vdd}
-rhi hi_s hi 1k
-vlo lo_s 0 0
-rlo lo_s lo 1k
 xbb0 b0 lo vdd 0 sg13g2_buf_1
 xbb1 b1 lo vdd 0 sg13g2_buf_1
 xbb2 b2 lo vdd 0 sg13g2_buf_1

@@ -7,10 +7,7 @@ R1 C1 of integrator 1 at a held code, from a differential input step through R1
 .param vd=0.25
 
 * CLOCK STOPPED, ENABLE HIGH
-vclk clk_s 0 0
-rclk clk_s clk_r 50
-xclkbuf clk clk_r vdd 0 sg13g2_buf_4
-xenbuf en hi vdd 0 sg13g2_buf_1
+.param clock_on=0 clock_delay=0 enable_from=1 enable_at={period}
 
 * INPUT STEP
 * A differential step of vd about the 0.25 V common mode, near the trim's

@@ -11,12 +11,7 @@ rinns in_s inn_s 0
 
 * CLOCK, ENABLE AND START
 * Enable rises between two clock edges, and start covers rising edge @START_EDGE@.
-vclk clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {period/2-edge} {period})
-rclk clk_s clk_r 50
-xclkbuf clk clk_r vdd 0 sg13g2_buf_4
-ven en_s 0 pwl(0 0 {tfirst+2.5*period} 0 {tfirst+2.5*period+edge} {vdd})
-ren en_s en_r 1k
-xenbuf en en_r vdd 0 sg13g2_buf_1
+.param clock_on=1 clock_delay={tfirst} enable_from=0 enable_at={tfirst+2.5*period}
 vstart start_s 0 pwl(0 0 {tfirst+(@START_EDGE@-0.5)*period} 0 {tfirst+(@START_EDGE@-0.5)*period+edge} {vdd}
 + {tfirst+(@START_EDGE@+0.5)*period} {vdd} {tfirst+(@START_EDGE@+0.5)*period+edge} 0)
 rstart start_s start_r 1k

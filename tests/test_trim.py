@@ -1,5 +1,6 @@
 import pytest
 
+from benches.engine_timing import timing_text
 from measure.trim import (code_from_levels, engine_parameters, error_pct, nominal_rc, parse_figures,
                           rc_from_step, read_coefficients)
 
@@ -93,3 +94,9 @@ def test_parse_figures_missing_or_garbled():
         parse_figures("after_v = failed\n", ["after_v"])
     with pytest.raises(ValueError):
         parse_figures("after_v = nan\n", ["after_v"])
+
+
+def test_engine_timing_include():
+    assert timing_text(ENGINE).splitlines()[1:] == [".param reset_clocks=2", ".param ramp_clocks=16"]
+    with pytest.raises(ValueError):
+        timing_text(ENGINE.replace("RESET_CLOCKS", "RESET_CYCLES"))
