@@ -8,9 +8,9 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from benches import loop_post, model_blocks, model_run  # noqa: E402
+from benches.spiceinit import write_spiceinit  # noqa: E402
 
 FRACTION = loop_post.INPUT_FS
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 def log(message):
@@ -31,9 +31,7 @@ def loop_deck(code):
 def transistor_mean(work, code, vdd):
     folder = work / "loop"
     folder.mkdir(exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    init = [f"osdi {kit / f'{name}.osdi'}" for name in OSDI] + ["set num_threads=1"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder)
     (folder / "loop.sp").write_text(loop_deck(code))
     # the fixture names the engine's Icarus build through $ROOT
     environment = dict(os.environ, ROOT=str(ROOT))

@@ -7,10 +7,9 @@ sys.path.insert(0, os.environ.get('ROOT', os.getcwd()))
 
 import numpy as np  # noqa: E402
 
+from benches.spiceinit import write_spiceinit  # noqa: E402
 from measure import stability  # noqa: E402
 
-PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
-OSDI = ['psp103', 'psp103_nqs', 'r3_cmc', 'mosvar']
 
 # The deck that signoff ran is run again with the OTA opened at two places.
 # The differential loop is broken at the input pair's gates. The common-mode
@@ -181,10 +180,7 @@ def main():
     lines.append('.end')
     with open(os.path.join(work, 'loop.sp'), 'w') as handle:
         handle.write('\n'.join(lines) + '\n')
-    with open(os.path.join(work, '.spiceinit'), 'w') as handle:
-        handle.write('set num_threads=1\n')
-        for name in OSDI:
-            handle.write(f"osdi '{PDK}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi'\n")
+    write_spiceinit(work)
 
     for name in ['dm_voltage.txt', 'dm_current.txt', 'cm_voltage.txt', 'cm_current.txt']:
         if os.path.exists(os.path.join(work, name)):

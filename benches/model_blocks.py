@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import spiceinit  # noqa: E402
 from measure import model_blocks as blocks  # noqa: E402
 from measure.stability import read_table  # noqa: E402
 from measure.trim import parse_figures, read_coefficients  # noqa: E402
@@ -17,7 +18,6 @@ from measure.trim import parse_figures, read_coefficients  # noqa: E402
 PERIOD = 39.0625e-9
 INPUT_CM = 0.25              # input common mode of the datasheet
 TRIM_TEMP = 27
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 UNITY_AT = 1e6               # inside the one-pole region of both OTAs
 NOISE_BAND = (100, 100e3)
@@ -52,9 +52,7 @@ def run_deck(work, name, text, temperature):
     folder = work / "blocks" / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    init = [f"osdi {kit / f'{model}.osdi'}" for model in OSDI] + ["set num_threads=1"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    spiceinit.write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
 
     start = time.monotonic()

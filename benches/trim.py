@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from benches.spiceinit import write_spiceinit  # noqa: E402
 from measure.trim import (code_from_levels, engine_parameters, error_pct, nominal_rc,  # noqa: E402
                           parse_figures, rc_from_step, read_coefficients)
 
@@ -14,7 +15,6 @@ PERIOD = 39.0625e-9
 START_EDGE = 4               # rising edge that sees start
 FIRST_EDGE = 5e-9
 UNTRIMMED_CODE = 16
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 # input step of the R1 C1 measurement
 RELEASE = 60e-9
@@ -53,10 +53,7 @@ def run_deck(work, name, text):
 
 
 def setup(work):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = [f"osdi {kit / f'{name}.osdi'}" for name in OSDI]
-    lines.append("set num_threads=1")
-    (work / ".spiceinit").write_text("\n".join(lines) + "\n")
+    write_spiceinit(work)
     subprocess.run(["iverilog", "-g2012", "-o", str(work / "trim_engine.vvp"), str(ROOT / "rtl" / "trim_engine.sv")],
                    check=True)
 
