@@ -1,8 +1,5 @@
-* LOOP STUDY VALUES
-.param int2_r2 = 44.39k        ; R2 per side, rppd 1 um wide
-.param int2_rz = 2.618k        ; Rz in series with each C2 bank
-.param int2_rpd = 84.22k      ; pull-down from each virtual ground to vss
-.param int2_c2 = 3.7p        ; C2 per side at mid code; cap_bank2 holds it in its unit sizes
+.include loop_values.sp
+.include rppd_length.sp
 
 * TRIM THRESHOLD
 * Rth is 0.5 um wide like Rc, so the threshold Vth = 0.8 V R2 (1/Rc - 1/Rth)
@@ -11,7 +8,6 @@
 * LSB above nominal. Rth allows for the NRZ switch's Ron (about 0.68k) and for
 * the trip point found 2.5 % below the ideal ramp by the trim bench at tt and
 * ss (finite OTA gain and switch resistance); model/loop_study.py works it out.
-.param int2_rth = 140.4k
 
 .subckt integrator2 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
 + vrefp vrefn trim_th
@@ -19,19 +15,19 @@
 * INPUT RESISTORS
 * No dummy switch here: the NRZ tap switch is about 1% of Rc and only moves
 * a loop coefficient, not the trimmed RC.
-XR2P inp vgp vss rppd w=1u l={(int2_r2 - 70) * 1.006u / 260} m=1 b=0
-XR2N inn vgn vss rppd w=1u l={(int2_r2 - 70) * 1.006u / 260} m=1 b=0
+XR2P inp vgp vss rppd w=1u l={rppd_length(int2_r2, 1u, 0)} m=1 b=0
+XR2N inn vgn vss rppd w=1u l={rppd_length(int2_r2, 1u, 0)} m=1 b=0
 
 * VIRTUAL-GROUND PULL-DOWNS
 * They move VG2 from about 0.46 V down to the level of VG1 (0.35 V), so the
 * PMOS pair of ota2 keeps its tail in saturation at ss, 1.08 V, -40 C.
-XRPP vgp vss vss rppd w=1u l={(int2_rpd - 70) * 1.006u / 260} m=1 b=0
-XRPN vgn vss vss rppd w=1u l={(int2_rpd - 70) * 1.006u / 260} m=1 b=0
+XRPP vgp vss vss rppd w=1u l={rppd_length(int2_rpd, 1u, 0)} m=1 b=0
+XRPN vgn vss vss rppd w=1u l={rppd_length(int2_rpd, 1u, 0)} m=1 b=0
 
 * OTA, ZERO RESISTORS AND FEEDBACK BANKS
 XOTA vdd vss vgp vgn outp outn ibias vcm rst ota2
-XRZP vgp zp vss rppd w=1u l={(int2_rz - 70) * 1.006u / 260} m=1 b=0
-XRZN vgn zn vss rppd w=1u l={(int2_rz - 70) * 1.006u / 260} m=1 b=0
+XRZP vgp zp vss rppd w=1u l={rppd_length(int2_rz, 1u, 0)} m=1 b=0
+XRZN vgn zn vss rppd w=1u l={rppd_length(int2_rz, 1u, 0)} m=1 b=0
 XBP outn zp b0 b1 b2 b3 b4 vdd vss cap_bank2
 XBN outp zn b0 b1 b2 b3 b4 vdd vss cap_bank2
 
@@ -40,8 +36,8 @@ XBN outp zn b0 b1 b2 b3 b4 vdd vss cap_bank2
 * current in the sense of integrator 1's held output, against the NRZ tap.
 XTSP vdd vss trim_th vss vrefp vrefn thp trim_switch
 XTSN vdd vss trim_th vdd vrefp vrefn thn trim_switch
-XRTHP thp vgp vss rppd w=0.5u l={(int2_rth - 250) / 509.5 * 1u / 4} m=1 b=3
-XRTHN thn vgn vss rppd w=0.5u l={(int2_rth - 250) / 509.5 * 1u / 4} m=1 b=3
+XRTHP thp vgp vss rppd w=0.5u l={rppd_length(int2_rth, 0.5u, 3)} m=1 b=3
+XRTHN thn vgn vss rppd w=0.5u l={rppd_length(int2_rth, 0.5u, 3)} m=1 b=3
 
 * DIFFERENTIAL RESET
 XMRG vgp rst vgn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
