@@ -17,30 +17,36 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def loop_deck(code):
-    """The loop bench's deck with the code written through code_in, in a command bench's run folder."""
-    lines = (ROOT / "benches" / "loop.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+def loop_deck(code, deck="loop.sp"):
+    """A loop deck of benches/ with the code written through code_in, in a command bench's run folder."""
+    lines = (ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
     if sum(line.startswith(".param code_b") for line in lines) != 1:
-        raise RuntimeError("benches/loop.sp: expected one .param line of the code bits")
+        raise RuntimeError(f"benches/{deck}: expected one .param line of the code bits")
     bits = " ".join(f"code_b{index}={code >> index & 1}" for index in range(4, -1, -1))
     body = [f".param {bits}" if line.startswith(".param code_b") else line for line in lines[1:]]
     header = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     return "\n".join(header + body) + "\n"
 
 
-def transistor_mean(work, code, vdd):
-    folder = work / "loop"
+def run_loop(work, code, deck="loop.sp"):
+    """Runs a loop deck with the code in its own folder of the run and returns the folder."""
+    name = deck.removesuffix(".sp")
+    folder = work / name
     folder.mkdir(exist_ok=True)
     write_spiceinit(folder)
-    (folder / "loop.sp").write_text(loop_deck(code))
+    (folder / deck).write_text(loop_deck(code, deck))
     # the fixture names the engine's Icarus build through $ROOT
     environment = dict(os.environ, ROOT=str(ROOT))
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                             env=environment)
-    (folder / "loop.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on the transistor loop with exit code {result.returncode}, see loop/loop.log")
-    return loop_post.loop_mean(str(folder), vdd)
+        raise RuntimeError(f"ngspice failed on {deck} with exit code {result.returncode}, see {name}/{name}.log")
+    return folder
+
+
+def transistor_mean(work, code, vdd):
+    return loop_post.loop_mean(str(run_loop(work, code)), vdd)
 
 
 def main():

@@ -1,7 +1,6 @@
 """Sine bench: a -6 dBFS coherent sine through the transistor loop and through the model, same record, code and corner."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,12 +9,11 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from benches import loop_post, model_blocks, model_run  # noqa: E402
+from benches import agreement, loop_post, model_blocks, model_run  # noqa: E402
 from measure import bitstream  # noqa: E402
 
 DECK = ROOT / "benches" / "sine.sp"
 OSR = 128
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 def log(message):
@@ -42,31 +40,9 @@ def deck_settings(text):
     return found
 
 
-def transistor_deck(text, code):
-    lines = text.replace("$ROOT", str(ROOT)).splitlines()
-    if sum(line.startswith(".param code_b") for line in lines) != 1:
-        raise RuntimeError("benches/sine.sp: expected one .param line of the code bits")
-    bits = " ".join(f"code_b{index}={code >> index & 1}" for index in range(4, -1, -1))
-    body = [f".param {bits}" if line.startswith(".param code_b") else line for line in lines[1:]]
-    header = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    return "\n".join(header + body) + "\n"
-
-
-def transistor_record(work, text, code, settings, vdd):
-    """Bits of the record and the integrators' largest differential swings, from the transistor loop."""
-    folder = work / "sine"
-    folder.mkdir(exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    init = [f"osdi {kit / f'{name}.osdi'}" for name in OSDI] + ["set num_threads=1"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "sine.sp").write_text(transistor_deck(text, code))
-    environment = dict(os.environ, ROOT=str(ROOT))
-    result = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    (folder / "sine.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on the sine deck with exit code {result.returncode}, see sine/sine.log")
-
+def transistor_record(work, code, settings, vdd):
+    """Bits of the record, the integrators' largest differential swings and the overload resets, on transistors."""
+    folder = agreement.run_loop(work, code, DECK.name)
     time, dout, ovf, o1p, o1n, o2p, o2n = bitstream.read_wrdata(str(folder / "sine_bits.txt"), 6)
     period = loop_post.PERIOD
     # rising edges fall on (k + 0.5) periods, and the register takes bit k half a period later
@@ -97,7 +73,7 @@ def main():
     model_bits, overloads = model_run.convert(str(work), "model_sine_record", code, source,
                                               settings["first"] + settings["settle"], settings["record"],
                                               noise=False)
-    transistor_bits, swings, resets = transistor_record(work, text, code, settings, vdd)
+    transistor_bits, swings, resets = transistor_record(work, code, settings, vdd)
 
     short = dict(signal_halfwidth=1, first_noise_bin=2)
     model_sndr = bitstream.in_band_sndr(model_bits, settings["cycles"], band, **short)
