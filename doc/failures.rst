@@ -202,6 +202,18 @@ Modulator
   loop stopped with 'timestep too small' on a rising clock edge. A 0.5 ns limit
   passed the same sample (about 10% more run time), and so did reltol 1e-4 at
   twice the run time. The loop bench uses the 0.5 ns limit.
+* The loop benches' bridge into the engine had an unknown band between 0.3 and
+  0.7 VDD, so Icarus saw each clock edge as 0 to x to 1 and counted two rising
+  edges. The trim bench already used one threshold for this reason, but the
+  loop fixture did not. It showed once the run limit rose to 48: the first
+  `make recovery` and `make large-input` runs on the new coefficients asserted
+  ovf after 24 equal bits (at 0.85 FS DC and ff, nine resets and -8.5% of full
+  scale). A short deck with a constant comparator input gave ovf after 26
+  clocks with the band and 47 with one threshold at VDD/2, which every loop
+  bench now uses. The same run showed that RUN_LIMIT = 48 with the old 5-bit
+  run counter never fired at all (a 1.2 FS step held 80 clocks gave no reset),
+  because the counter stops at 31. The counter now takes its width from the
+  limit.
 
 Model and flow
 --------------
@@ -242,9 +254,8 @@ Model and flow
   its OTA's output range, measured in the block runs where the OTA's gain
   falls to a tenth, so that the largest input is judged as the circuit
   overloads. At tt the model now shows no reset at 0.85 FS DC in 9,216 clocks
-  and reads 0.853 FS. A transistor loop at 0.85 FS DC and tt (schematic, run
-  by hand) shows no reset either and reads 0.849 FS over the loop bench's
-  window. Without the clip the model tripped once after enable there.
+  and reads 0.853 FS. Without the clip the model tripped once after enable
+  there.
 * $FLOW_HOME is writable here, so without WORK_HOME the flow would have
   written its results into the installed flow. The script always sets
   WORK_HOME under build/ and empties it first, so that make never reuses a
