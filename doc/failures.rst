@@ -208,7 +208,7 @@ Modulator
   loop fixture did not. It showed once the run limit rose to 48: the first
   `make recovery` and `make large-input` runs on the new coefficients asserted
   ovf after 24 equal bits (at 0.85 FS DC and ff, nine resets and -8.5% of full
-  scale). A short deck with a constant comparator input gave ovf after 26
+  scale). A short deck with a constant comparator input gave ovf after 27
   clocks with the band and 47 with one threshold at VDD/2, which every loop
   bench now uses. The same run showed that RUN_LIMIT = 48 with the old 5-bit
   run counter never fired at all (a 1.2 FS step held 80 clocks gave no reset),
