@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist test signoff loop-study plots recovery large-input sine crossings clean
+.PHONY: all setup netlist test signoff loop-study plots recovery loop-large-input sine crossings clean
 
 all: netlist
 
@@ -50,8 +50,8 @@ recovery: all
 
 # outside CI: the transistor loop at 0.85 FS DC, at the corner of the longest runs
 LARGE_INPUT_CORNER ?= ff_1p32V_m40C
-large-input: all
-	signoff sim runs/outside_ci.toml large_input --corner $(LARGE_INPUT_CORNER)
+loop-large-input: all
+	signoff sim runs/outside_ci.toml loop_large_input --corner $(LARGE_INPUT_CORNER)
 
 # outside CI: a -6 dBFS sine through the transistor loop and the model at tt
 sine: all
