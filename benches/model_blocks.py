@@ -297,7 +297,7 @@ def passives(work, name, temp, levels1, levels2):
 def check_nominal(params):
     """Each value against the design's own, so that a broken run can't pass as a corner."""
     coefficients = read_coefficients((ROOT / "model" / "coefficients.txt").read_text())
-    rth = blocks.spice_parameter((ROOT / "spice" / "integrator2.sp").read_text(), "int2_rth")
+    rth = blocks.spice_parameter((ROOT / "spice" / "loop_values.sp").read_text(), "int2_rth")
     mid = {bank: params[f"C{bank}_FIXED"] + params[f"C{bank}_BIT4"] for bank in (1, 2)}
     pairs = [(f"TAP{k}", params[f"TAP{k}"] * coefficients["Rtap"]) for k in range(8)]
     pairs += [

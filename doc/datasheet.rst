@@ -74,7 +74,7 @@ macro.
    * - clk, rst_n
      - clock, enable (active-low reset)
    * - start
-     - starts the search
+     - starts the search on its rising edge
    * - cmp
      - the bitstream (SR latch output)
    * - code_in[4:0], load
@@ -224,7 +224,9 @@ Trim procedure
 --------------
 
 The engine runs the search once at test, at 27 C, with the input at zero.
-Each trial takes 25 clocks, and the outputs change on rising clock edges.
+A search starts on the rising edge of start, so a start held high runs one
+search. Each trial takes 31 clocks, and the outputs change on rising clock
+edges.
 
 .. list-table::
    :header-rows: 1
@@ -240,13 +242,13 @@ Each trial takes 25 clocks, and the outputs change on rising clock edges.
      - 1
      - integrator 1 free, taps balanced
    * - ramp
-     - 16
+     - 9
      - taps 5:3, a quarter of full DAC current into integrator 1
    * - settle
      - 1
      - taps balanced again, Q0 settles while integrator 2 is still in reset
    * - compare
-     - 4
+     - 17
      - integrator 2 free with trim_th on
    * - decide
      - 1
@@ -254,30 +256,39 @@ Each trial takes 25 clocks, and the outputs change on rising clock edges.
        integrator 2 still free and trim_th on; the engine reads the latched
        result on the next edge
 
-Integrator 1 holds Vo1 = 1.6 V N Ts / (Rtap C1) after the ramp, about 0.33 V
-at nominal. In the compare clocks integrator 2 integrates Vo1 / R2 against
+Integrator 1 holds Vo1 = 1.6 V N Ts / (Rtap C1) after the ramp, about 0.35 V
+at nominal with N = 9. In the compare clocks integrator 2 integrates Vo1 / R2 against
 the NRZ tap's current (Q0 is 1 in the balanced pattern) and the Rth pair's, so
 its output moves with the sign of Vo1 - Vth, where
-Vth = 0.8 V R2 (1/Rc - 1/Rth). Rth is 300 kohm, drawn 0.5 um wide like Rc,
+Vth = 0.8 V R2 (1/Rc - 1/Rth). Rth is 140.4 kohm, drawn 0.5 um wide like Rc,
 which puts the trip point half an LSB above nominal C1, so the search rounds.
+The loop study works Rth out from the ramp that the trim bench measured at tt
+and ss (2.5% below the ideal ramp). The compare window of 17 clocks gives
+integrator 2 the same gain from Vo1 to its output as before integrator 2 was
+scaled down, so the comparator's offset keeps its share of the trim budget.
 An overshoot means RC is short, so the trial bit of the capacitor code is kept
-set. The search runs MSB first in five trials, about 133 clocks from start to
+set. The search runs MSB first in five trials, 157 clocks from start to
 done. The code is held in the register, readable at code[4:0], and drives both
 banks. Both integrators are then reset and released into conversion on one
 clock edge with trim_th off. A stored code can be written back through
 code_in and load, and the register resets to 16.
 
-During conversion a run of 16 equal bits asserts ovf, resets both integrators
-for two clocks with the taps balanced, and releases them on one edge.
+During conversion a run of 48 equal bits asserts ovf, resets both integrators
+for two clocks with the taps balanced, and releases them on one edge. The
+limit comes from the loop study with both integrators clipped: a 0.9 FS sine
+and a 0.85 FS DC input make runs of at most 37 equal bits with RC over the
+trimmed range and its drift (RC x 0.94 to 1.076), so 48 leaves 11 bits of
+margin. The run counter takes its width from the limit (6 bits).
 
-The search takes 5 x 25 clocks plus the two reset clocks of Finish, so done
-rises 133 clocks (5.2 us) after start. The engine's RTL sets the counts
-(RAMP_CLOCKS = 16, COMPARE_CLOCKS = 4, RESET_CLOCKS = 2, RUN_LIMIT = 16), and
-the trim bench and the model read them from there.
+The search takes 5 x 31 clocks plus the two reset clocks of Finish, so done
+rises 157 clocks (6.1 us) after start. The engine's RTL sets the counts
+(RAMP_CLOCKS = 9, COMPARE_CLOCKS = 17, RESET_CLOCKS = 2, RUN_LIMIT = 48), and
+the trim bench, the reset-residual deck, the recovery run and the model read
+them from there.
 
 .. figure:: plots/trim_search.png
 
-   A trim search on transistors at tt_1p20V_27C: integrator 1 ramps for 16
+   A trim search on transistors at tt_1p20V_27C: integrator 1 ramps for 9
    clocks in each trial and holds, and integrator 2 moves with the sign of
    Vo1 - Vth while trim_th is on (trim bench of the CI run at tt_1p20V_27C,
    schematic with the extracted core, code 15; written by model/plots.py,
@@ -310,6 +321,10 @@ sub-steps, and by 0.4 dB at 8.
   first-order processes one decade apart. Jitter moves every register edge by
   a normal draw. Every draw comes from $dist_normal with a seed derived from
   the bench's seed.
+* Each OTA output stops at its measured range. The bank then keeps taking the
+  sources' current, so the virtual ground leaves zero, and the output leaves
+  its limit once the OTA's own input turns it back. Overload, the largest
+  inputs and recovery are therefore judged as the circuit clips.
 * For the search at 27 C every resistance is scaled by R1 at 27 C over R1 at
   the corner, and the banks take their 27 C values. The conversion then holds
   that code at the corner's temperature, so the SNDR includes the held-code
@@ -329,6 +344,10 @@ its run folder. No figure is typed in.
        FIR DAC, integrator 2's R2 or the StrongARM), AC gain from input to
        output differential; the unity frequency is the one-pole equivalent
        from the gain at 1 MHz
+   * - OTA1_RANGE, OTA2_RANGE
+     - the same integrator decks swept at DC through the balance point; the
+       differential output where the incremental gain has fallen to a tenth
+       of its peak, the smaller side
    * - COMPARATOR_DELAY
      - StrongARM and SR latch at 1 mV overdrive, the slower sign
    * - TAP0 to TAP7, NRZ, FIR_DELAY, NRZ_DELAY
@@ -404,13 +423,104 @@ register, driver and reference switch, and neither the model nor the
 transistor loop sees the taps' distributed lag of about 8 ns. The loop study
 carries that lag at 0.75 of a period after the sampling edge.
 
+Largest input and overload
+--------------------------
+
+The overload watch must never fire inside the stated input range. The model
+bench runs two records at every corner after the model's own trim, with the
+code held, and the project's rows judge them (model_dc_large_resets,
+model_dc_large_mean, model_sine_large_resets, model_sine_large_sndr):
+
+* a 0.85 FS DC input, 1,024 clocks to settle and 8,192 weighted, with no
+  overload reset from enable on and its weighted mean within 2% of full scale;
+* a 0.9 FS sine over 65,536 clocks with no overload reset, its SNDR printed.
+
+CI_LARGE_FIGURES
+
+A bounded sweep on the model (`make largest-input`, outside CI) finds the
+largest input with no overload reset from enable at every corner: 0.86 FS DC
+(0.92 FS once the loop has settled) and 0.95 FS for a sine, where the SNDR is
+67.9 to 69.2 dB. At 0.96 FS a sine gives 51 to 95 resets. These sweep figures
+were taken on the first coefficients with the clipped model (run
+build/signoff/largest_input), before the loop coefficients below were chosen,
+and the sweep was not run again on them. The datasheet's largest input is
+therefore stated as 0.85 FS DC and 0.9 FS sine, where the CI rows hold at
+every corner.
+
+Three transistor runs outside CI, all on the schematic with the extracted
+core. They ran on commits 6169926 (sine) and 2fdaebf (recovery, large input),
+whose converting circuit is that of this datasheet. Only Rth moved later
+(142.5 to 140.4 kohm), and both trim_switch devices hold it open during
+conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner, code
+     - result
+   * - `make recovery`: 0.5 FS, a 1.2 FS step held 80 clocks (the run limit
+       plus 32), then 0.5 FS for 100 clocks
+     - ss_1p08V_m40C, code 16
+     - one overload reset during the step; integrator 1 peaks at 0.94 V
+       differential; every 32-bit mean is within 0.1 FS of the input 24
+       clocks after the step ends
+   * - `make loop-large-input`: 0.85 FS DC, 64 clocks to settle, 256
+       weighted
+     - ff_1p32V_m40C, code 16 (RC about 18% below nominal, where the loop
+       study's DC runs are longest)
+     - no overload reset; weighted mean 0.8514 FS (+0.14% of full scale);
+       longest run 35 equal bits; integrator peaks 0.895 V and 0.927 V
+   * - `make sine`: -6 dBFS sine, 3 cycles in 2,048 clocks (37.5 kHz, its
+       second harmonic at 75 kHz inside the band), 68 clocks to settle, the
+       model's code
+     - tt_1p20V_27C, code 15
+     - transistors 75.19 dB, model 76.39 dB without noise on the same
+       record, input, code and corner (difference 1.2 dB); integrator peaks
+       0.41 V
+
+Integrator 2's peak of 0.927 V at 0.85 FS DC lies past OTA2's linear range
+(0.82 V at tt), though the mean and the run lengths hold. It was taken at the
+untrimmed code, and a 0.9 FS sine on transistors was not run, so the row
+stands in signoff/pending.
+
+A 2,048-clock record resolves the SNDR coarsely. The band holds eight bins,
+the Hann window spreads the coherent tone over bins 2 to 4, and the noise and
+distortion are read in bins 5 to 8, where the shaped noise and the window's
+leakage of the noise above the band dominate. The model, run over eight
+successive 2,048-clock records of the same sine without noise, gave 73.7 to
+76.6 dB (mean 75.6 dB, standard deviation 1.2 dB), while one 16,384-clock
+record of it gave 83.9 dB with the usual measure. The 1.2 dB between the
+transistors and the model is therefore within what the record resolves, and
+no block was found missing from the model. The sine run took 89 minutes
+wall (about 2.5 s a clock). Its transistor deck ran on the engine bridge that was later found to
+count two clock edges a period (doc/failures.rst), which cannot have acted in
+the record because its longest run of equal bits is 5.
+
 Loop coefficients
 -----------------
 
 The loop study (model/loop_study.py, `make loop-study`) simulates the sampled
 loop exactly between clock edges, with the NRZ tap switching 0.54 Ts and the
 FIR taps 0.75 Ts after the sampling edge (half a period, the latch, register
-and switch, and the taps' 8 ns RC lag).
+and switch, and the taps' 8 ns RC lag). Each integrator clips at its OTA's
+saturated output, 0.923 V and 0.914 V differential from benches/ota_range.sp
+at tt on the schematic (both integrators driven into overload by a full-scale
+step). Peaks at the largest inputs must stay within 0.9 of that, about 0.83 V,
+which lies close to the model's clip at the end of the linear range (0.82 V at
+tt, where the OTA's gain has fallen to a tenth).
+
+The coefficients come from a seeded search (seed 20261223, 384 random draws,
+four local rounds, the eight finalists measured again on 16384 clocks) for
+the best worst-case SQNR at -6 dBFS with RC within 5%. A point is kept only
+if the NTF pole radius stays at or below 0.98 down to a quarter of the
+quantizer's effective gain at -6 dBFS, the loop is stable with RC at ±30%,
+and a 0.9 FS sine and a 0.85 FS DC input run with no overload reset and both
+integrators inside their ranges. k2 is held at 0.88, because with a 1-bit
+quantizer k2 and kc act only through their ratio. Integrator 2 is then scaled
+down by 3.7 (C2 up and Rz down by that factor), which leaves every decision
+unchanged and keeps its swing within 0.6 V at 0.5 FS. The whole table of
+candidates is in model/loop_study.txt, written by the study.
 
 .. list-table::
    :header-rows: 1
@@ -425,17 +535,20 @@ and switch, and the taps' 8 ns RC lag).
      - 64 kohm, 512 kohm
      - Rdac = 1.6 R1 gives ±0.5 V full scale from the 0.8 V reference
    * - C1
-     - 5.744 pF at mid code
-     - k1 = Ts/(R1 C1) = 0.17
+     - 3.181 pF at mid code
+     - k1 = Ts/(R1 C1) = 0.307
    * - R2, C2
-     - 44.39 kohm, 1.0 pF
-     - k2 = Ts/(R2 C2) = 0.88
+     - 44.39 kohm, 3.7 pF
+     - k2 = Ts/(R2 C2) = 0.88 / 3.7
    * - Rc
-     - 78.1 kohm
-     - NRZ weight 1.6 Ts/(Rc C2) = 0.8
+     - 59.87 kohm
+     - NRZ weight 1.6 Ts/(Rc C2) = 1.044 / 3.7
    * - Rz
-     - 23.44 kohm
-     - zero Rz C2 / Ts = 0.6
+     - 2.618 kohm
+     - zero Rz C2 / Ts = 0.248
+   * - Rth, Rpd
+     - 140.4 kohm, 84.22 kohm
+     - trim trip point half an LSB above nominal C1; VG2 at 0.364 V
    * - banks
      - C x (0.7 + 0.6 code/31)
      - ±30% span, code 16 at reset
@@ -443,17 +556,22 @@ and switch, and the taps' 8 ns RC lag).
 Results of `make loop-study` (time-domain loop, 16384 clocks a tone, noise
 averaged over three tones, model):
 
-* SQNR at -6 dBFS with every RC within 5%: 74.8 dB worst, 77.7 dB at nominal.
-  The plan asked 80 dB. The NRZ weight was raised from 0.545 to 0.8 for damping
-  at low quantizer gain, which cost about 3 dB (doc/failures.rst).
-* With RC 30% low or high: 78.6 dB and 69.0 dB, integrator 1 within 0.28 V
-  differential.
-* Largest input with integrator 1 inside ±0.6 V: 0.9 FS with RC 30% low, 0.95
-  FS otherwise.
-* NTF pole radius: 0.975, 0.952, 0.924 and 0.902 at quantizer gains of 0.25,
-  0.5, 1 and 2.
+* SQNR at -6 dBFS with every RC within 5%: 79.3 dB worst, at nominal RC.
+  The plan asks 80 dB, which three attempts did not reach: the hand-set first
+  point gave 74.8 dB, a draw of 24 points 78.1 dB before swings were checked,
+  and the clipped search 79.3 dB. Integrator 1's range at 0.9 FS bounds k1.
+  This stays in signoff/pending.
+* With RC 30% low or high: 82.9 dB and 77.2 dB.
+* Largest inputs (0.9 FS sine at three tones and phases, 0.85 FS DC of either
+  sign): runs of at most 37 equal bits and no overload reset with RC over the
+  trimmed range and its drift, integrator peaks 0.81 V and 0.82 V.
+* Integrator peaks at 0.5 FS: 0.375 V (integrator 1) and 0.310 V (integrator 2).
+* NTF pole radius: 0.979, 0.967, 0.954 and 0.932 at 0.25, 0.35, 0.5 and 1 of
+  the effective quantizer gain at -6 dBFS.
 * DC input at 0.5 FS: the weighted mean over clocks 64 to 191 is within 0.05%
   of full scale at RC x 0.7, 1.0 and 1.3.
+* Recovery after a 1.2 FS step with the overload reset at 48 equal bits: 39
+  clocks at worst over 48 step lengths.
 
 .. figure:: plots/loop_study.png
 

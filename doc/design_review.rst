@@ -7,7 +7,8 @@ added cases R2-1 and R2-2, and R3 was found while the blocks were designed. A
 second review then read the landed first cut with the plan and found cases 12
 to 18, whose fixes rebuilt the trim: the threshold now enters integrator 2, and
 the comparator decides every trial against zero with its ordinary input pair.
-Cases 19 to 21 were found while the model and its benches were built.
+Cases 19 to 21 were found while the model and its benches were built. A
+third review read the built macro and found cases 22 to 27.
 Each row gives the failing case, its severity, the fix taken (or the reason for
 none) and the test or run that covers it now.
 
@@ -26,7 +27,7 @@ none) and the test or run that covers it now.
        went unstable one step beyond.
      - high
      - Series rppd Rz with the C2 bank puts a zero in the loop filter.
-     - The loop study (`make loop-study`): 74.8 dB worst with RC within 5%, against the 80 dB the plan asks (listed as unmet), and stable with RC ±30%. The model bench's SNDR after trim: 72.9 dB worst, at ss_1p08V_125C (CI run, model).
+     - The loop study (`make loop-study`): 79.3 dB worst with RC within 5% after a seeded search, against the 80 dB the plan asks (listed as unmet after three recorded attempts), and stable with RC ±30%. The model bench's SNDR after trim: CI_SNDR (CI run, model).
    * - 2
      - VG2 near 0.45 V from integrator 1's outputs leaves OTA2's PMOS tail
        with no headroom at ss, 1.08 V, -40 C.
@@ -188,7 +189,7 @@ none) and the test or run that covers it now.
        8 ns.
      - medium
      - None in the circuit. The loop study carries the lag (FIR taps 0.75 of a
-       period after the sampling edge) and reached 74.8 dB with RC within 5%.
+       period after the sampling edge) and reaches 79.3 dB with RC within 5%.
        The datasheet states the limit of the model.
      - The loop study (`make loop-study`); the agreement bench compares the
        model with the transistors, which share the lumped model.
@@ -211,6 +212,69 @@ none) and the test or run that covers it now.
      - The fault cap_bank2_bit2_multiplier fails sndr_model: 64.1 dB at
        ss_1p08V_125C, 62.4 dB at ss_1p08V_m40C and 64.9 dB at ff_1p32V_m40C
        (model bench with the patch, `signoff sim`); caught in the CI run.
+   * - 22
+     - The overload watch counted 16 equal bits, but a stable loop makes 18 at
+       0.85 FS DC and 32 to 37 for a 0.9 FS sine with RC 7% to 30% low. At
+       0.85 FS DC the model gave 90 resets in 2,048 clocks at tt and read
+       0.681 FS. The 5-bit run counter could not hold a longer limit.
+     - high
+     - Run limit 48 from the clipped loop study (longest run 37 with RC over
+       the trimmed range and its drift), counter width from the limit. The
+       loop study and the model clip each integrator at its OTA's measured
+       range. The loop benches' engine bridge now has one threshold, because
+       its unknown band made Icarus count two clock edges a period.
+     - Rows model_dc_large_resets, model_dc_large_mean and
+       model_sine_large_resets at every corner (CI_ROW22); trim_logic's
+       cases at the limit less one and at the limit; `make recovery` at
+       ss_1p08V_m40C (one reset, settled 24 clocks after an 80-clock step);
+       `make loop-large-input` at ff_1p32V_m40C (no reset, +0.14% of full
+       scale).
+   * - 23
+     - start was taken as a level, so a start held high for 600 clocks ran
+       five searches and set the code back to 16 each time.
+     - medium
+     - The engine starts a search on the rising edge of start.
+     - trim_engine_tb holds start high through a search and four searches'
+       time after it: one search, done high, code held (logic_bench, 0
+       failures in the CI run).
+   * - 24
+     - supply_current read only the transistors (567 uA), while the engine is
+       clocked through conversion and its clock-gate cells are not used by
+       the kit's stock flow.
+     - medium
+     - No clock gate. The bench supply adds the routed engine's power from
+       OpenROAD at typical and 25.6 MHz, with activity from its gate netlist
+       driven through a conversion by the model's bitstream.
+     - supply_current on supply.total_ua (CI_ROW24).
+   * - 25
+     - Integrator 2 swung 0.71 to 0.92 V differential at 0.5 FS in the loop
+       bench against ±0.6 V.
+     - medium
+     - New loop coefficients from a seeded search, then C2 up and Rz down by
+       3.7, which leaves every decision unchanged. The compare window M went
+       from 4 to 17 clocks so that the comparator's offset term keeps its
+       budget, and the ramp from 16 to 9 clocks for the smaller C1, with Rth
+       re-centred at 140.4 kohm.
+     - Row int2_swing on the loop bench's runs (CI_ROW25); trim_rc_error and
+       trim_rc_error_mismatch. At 0.85 FS DC on transistors integrator 2
+       still peaks at 0.927 V (ff, untrimmed code), past OTA2's linear range,
+       which stands in signoff/pending.
+   * - 26
+     - The plan's CPU figures were a third of those measured, and each
+       extracted leaf adds nodes.
+     - medium
+     - The CPU table carries measured figures, the loop-length rows run
+       first, and every bench's time limit is at least half again its
+       slowest run in CI.
+     - The README's CPU table and the CI run's wall time (CI_ROW26).
+   * - 27
+     - Cutting a resistor into series segments changes its value through the
+       kit model's head and bend terms.
+     - low
+     - Not yet met: the resistors are not segmented in this build. The rppd
+       length is now one function (spice/rppd_length.sp), where segment
+       lengths will be solved.
+     - The fir_dac rows on the tap, NRZ and Rth currents.
 
 Crossing runs
 -------------

@@ -100,13 +100,16 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make loop-study` | runs the numpy loop study and rewrites `model/coefficients.txt` |
+| `make loop-study` | runs the numpy loop study with its seeded search, rewrites `model/loop_study.txt` and `model/coefficients.txt`; the build then regenerates `spice/loop_values.sp` |
 | `make netlist` | xschem netlists of the leaf cells in `build/xschem/` |
 | `make plots` | the datasheet's plots of the loop study, a trim search and the model's spectrum (`doc/plots/`), the last two from the run folders of a sign-off run (`TRIM_RUN`, `MODEL_RUN`) |
 | `make trim-flow` | the trim engine through the kit's stock OpenROAD flow (`flow/`, into `build/flow/`), as the bench trim_flow runs it |
 | `make layout` | draws the strongarm, sr_latch and ref_switch cells in Magic from `layout/*.tcl` into `build/layout/` |
 | `make layout-plot` | the datasheet's layout plot, `doc/plots/core_layout.png` |
-| `make recovery` | the recovery run after a 1.2 FS step at ss_1p08V_m40C, outside CI |
+| `make recovery` | the recovery run after a 1.2 FS step held for the run limit plus 32 clocks, at ss_1p08V_m40C, outside CI |
+| `make loop-large-input` | the transistor loop at 0.85 FS DC at ff_1p32V_m40C (`LARGE_INPUT_CORNER`), outside CI |
+| `make sine` | a -6 dBFS coherent sine of 2,048 clocks through the transistor loop and the model at tt, outside CI (about 90 minutes) |
+| `make largest-input` | the model's sweep for the largest DC and sine inputs with no overload reset, at each corner, outside CI |
 | `make crossings` | each block's shortest bench at the three crossing corners of `runs/outside_ci.toml`, outside CI |
 | `make trim-logic` | the trim engine's Icarus benches |
 
@@ -149,14 +152,14 @@ order of the locked limits. This is over the 30-minute aim and within the
 |---|---|
 | `xschem/` | leaf cells (OTAs, capacitor banks, comparator, latch, reference and trim switches, bias) |
 | `layout/` | Magic Tcl scripts of the drawn core cells, and the layout plot |
-| `spice/` | hand-written levels above the leaves: integrators, FIR DAC, shift register, the modulator |
+| `spice/` | hand-written levels above the leaves: integrators, FIR DAC, shift register, the modulator; the rppd length function and the loop values generated from `model/coefficients.txt` |
 | `rtl/` | trim engine and the real-number model of the modulator in SystemVerilog |
 | `flow/` | the trim engine's OpenROAD flow script, configuration and constraints |
 | `tb/` | Icarus benches of the trim engine and the model |
 | `benches/` | ngspice benches and their post-processing |
-| `measure/` | measurement code (bitstream mean, SNDR, phase margin, trim read-out, block-run fits, flow reports) |
+| `measure/` | measurement code (bitstream mean, SNDR, run lengths, phase margin, trim read-out, block-run fits, flow and power reports) |
 | `model/` | loop study, the model's parameter files and the datasheet plots |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `runs/` | configuration of the runs outside CI (recovery, crossings) |
+| `runs/` | configuration of the runs outside CI (recovery, large input, sine, largest-input sweep, crossings) |
 | `tests/` | tests of the measurement code, planted faults |
 | `doc/` | datasheet, design review, design failures |
