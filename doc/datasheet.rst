@@ -120,52 +120,59 @@ circuits at that corner.
      - extracted core
    * - OTA1 phase margin in integrator 1, code 31 (ota1_phase_margin)
      - ≥ 55 deg
-     - 63.6 deg (ff_1p32V_m40C)
+     - 74.8 deg (ff_1p32V_m40C)
      - schematic
    * - OTA1 CMFB phase margin (ota1_cmfb_phase_margin)
      - ≥ 45 deg
-     - 68.2 deg (ff_1p32V_m40C)
+     - 68.0 deg (ff_1p32V_m40C)
      - schematic
    * - OTA2 phase margin in integrator 2, code 31 (ota2_phase_margin)
      - ≥ 55 deg
-     - 74.3 deg (ff_1p32V_m40C)
+     - 90.8 deg (ss_1p08V_m40C)
      - schematic
    * - OTA2 CMFB phase margin (ota2_cmfb_phase_margin)
      - ≥ 45 deg
-     - 74.4 deg (ff_1p32V_m40C)
+     - 73.4 deg (ff_1p32V_m40C)
      - schematic
    * - RC after the 27 C search (trim_rc_error)
      - within ±5%
-     - -0.45% (tt, code 15), -0.61% (ss_1p08V_m40C, code 6), +1.11%
-       (ff_1p32V_m40C, code 28)
+     - +0.20% (tt, code 15), +0.10% to +0.20% over the three corners
+       (codes 15, 6 and 27)
      - schematic with the extracted core
    * - RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch)
      - within ±5%
-     - -0.66%, +1.33% and +1.16%
+     - +0.18% to +0.35%
      - schematic with the extracted core
    * - RC at code 16 before the search (trim_untrimmed_spread)
      - reported
-     - +1.5% (tt), +22.8% (ss_1p08V_m40C), -17.7% (ff_1p32V_m40C)
+     - +2.1% (tt), +23.5% (ss_1p08V_m40C), -17.1% (ff_1p32V_m40C)
      - schematic with the extracted core
    * - RC drift with the code held, 27 C to -40 C and to 125 C
        (trim_drift_cold, trim_drift_hot)
      - reported
-     - -1.08% to -1.11% cold, +2.31% to +2.45% hot
+     - -1.19% to -1.21% cold, +2.48% to +2.60% hot
      - schematic
    * - loop at 0.5 FS DC, triangle-weighted mean, tt (loop_dc_typical)
      - within ±2% of FS
-     - +0.048% (tt_1p20V_27C)
+     - +0.096% (tt_1p20V_27C)
      - schematic with the extracted core
    * - loop at 0.5 FS DC, every corner, 3 mismatch samples (loop_dc_corners)
      - within ±2% of FS
-     - -0.288% (ss_1p08V_m40C, sample 2); -0.288% to +0.096% over the
+     - -0.337% (ss_1p08V_m40C, sample 2); -0.337% to +0.048% over the
        12 runs
      - schematic with the extracted core
    * - supply current, analog and digital, 1.2 V, 27 C (supply_current)
      - ≤ 1000 uA
-     - 567 uA
-     - schematic with the extracted core; the trim engine (Icarus) is not
-       included
+     - 633.9 uA: 564.3 uA of transistors in a running loop at 0.5 FS and
+       69.6 uA of the routed trim engine
+     - schematic with the extracted core; the engine from OpenROAD's power
+       report at typical with activity from its gate netlist driven by the
+       model's bitstream
+   * - integrator 2's largest differential output in the loop bench at 0.5
+       FS, every corner, 3 mismatch samples (int2_swing, the project's row)
+     - ≤ 0.6 V
+     - 0.306 V (ff_1p32V_m40C, sample 1); 0.19 V to 0.31 V over the 12 runs
+     - schematic with the extracted core
    * - in-band SNDR, -6 dBFS sine, after the 27 C trim with the code held
        (sndr_model)
      - ≥ 68 dB
@@ -183,7 +190,7 @@ circuits at that corner.
      - model
    * - input noise, 100 Hz to 100 kHz, 125 C (input_noise, stretch)
      - ≤ 40 uV rms
-     - 21.8 uV (ss corners at 125 C)
+     - 21.7 uV (ss corners at 125 C)
      - schematic, estimate from .noise of integrator 1 with its DAC
        resistors, since ngspice has no periodic noise analysis
    * - trim engine bench around the model, RC -30% to +30% and overload
@@ -198,7 +205,7 @@ circuits at that corner.
    * - trim engine flow, worst setup and hold slack at slow and fast with 5%
        derate (flow_setup_slack, flow_hold_slack)
      - ≥ 0 ns
-     - setup +18.47 ns (slow), hold +0.131 ns (fast)
+     - setup +18.46 ns (slow), hold +0.125 ns (fast)
      - OpenROAD flow, routed trim engine
    * - trim engine flow, routing violations (flow_violations)
      - 0
@@ -207,9 +214,9 @@ circuits at that corner.
 
 The project adds rows of its own, all met in the same run: OTA tail margins
 (+170 mV and +119 mV at ss_1p08V_m40C), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after a
-trial reset (0.22 mV worst, at ss_1p08V_m40C), the reference switch's Ron (1.05 kohm worst, at ss_1p08V_125C, extracted), the FIR DAC's
+trial reset (0.18 mV worst, at ss_1p08V_m40C), the reference switch's Ron (1.05 kohm worst, at ss_1p08V_125C, extracted), the FIR DAC's
 balanced pattern at every corner and its 5:3, NRZ and Rth currents at tt
-(balanced within 2e-8 % of a tap, then -0.18%, -0.95% and -0.27%), the bias block (33 uA) and the rppd noise check.
+(balanced within 2e-8 % of a tap, then -0.19%, -1.33% and -0.92%), the bias block (33 uA) and the rppd noise check.
 
 .. figure:: plots/model_spectrum.png
 

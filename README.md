@@ -36,29 +36,30 @@ circuits at the same corner.
 | row | limit | figure | source |
 |---|---|---|---|
 | comparator decision, 1 mV (core_decision, comparator_decision) | ≤ 5 ns | 3.34 ns at ss_1p08V_m40C, 1.94 ns at ss_1p08V_125C | extracted core |
-| OTA1 phase margin, bank at code 31 (ota1_phase_margin) | ≥ 55 deg | 63.6 deg at ff_1p32V_m40C | schematic |
-| OTA1 CMFB phase margin | ≥ 45 deg | 68.2 deg at ff_1p32V_m40C | schematic |
-| OTA2 phase margin, bank at code 31 | ≥ 55 deg | 74.3 deg at ff_1p32V_m40C | schematic |
-| OTA2 CMFB phase margin | ≥ 45 deg | 74.4 deg at ff_1p32V_m40C | schematic |
-| RC after the 27 C search (trim_rc_error) | within ±5% | -0.45% (tt), -0.61% (ss), +1.11% (ff) | schematic with the extracted core |
-| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | -0.66% to +1.33% | schematic with the extracted core |
-| untrimmed RC at code 16 (reported) | none | -17.7% (ff) to +22.8% (ss) | schematic |
-| RC drift with the code held, to -40 C and 125 C (reported) | none | -1.11% and +2.45% worst | schematic |
-| loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | +0.048% at tt_1p20V_27C | schematic with the extracted core |
-| loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.288% to +0.096% over 12 runs | schematic with the extracted core |
-| supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 567 uA | schematic with the extracted core; the trim engine runs in Icarus and is not counted |
+| OTA1 phase margin, bank at code 31 (ota1_phase_margin) | ≥ 55 deg | 74.8 deg at ff_1p32V_m40C | schematic |
+| OTA1 CMFB phase margin | ≥ 45 deg | 68.0 deg at ff_1p32V_m40C | schematic |
+| OTA2 phase margin, bank at code 31 | ≥ 55 deg | 90.8 deg at ss_1p08V_m40C | schematic |
+| OTA2 CMFB phase margin | ≥ 45 deg | 73.4 deg at ff_1p32V_m40C | schematic |
+| RC after the 27 C search (trim_rc_error) | within ±5% | +0.20% (tt), +0.15% (ss), +0.10% (ff) | schematic with the extracted core |
+| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | +0.18% to +0.35% | schematic with the extracted core |
+| untrimmed RC at code 16 (reported) | none | -17.1% (ff) to +23.5% (ss) | schematic |
+| RC drift with the code held, to -40 C and 125 C (reported) | none | -1.21% and +2.60% worst | schematic |
+| loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | +0.096% at tt_1p20V_27C | schematic with the extracted core |
+| loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.337% to +0.048% over 12 runs | schematic with the extracted core |
+| supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 633.9 uA (564.3 uA transistors, 69.6 uA trim engine) | schematic with the extracted core; the engine from OpenROAD's power report of the routed engine at typical |
+| integrator 2 swing at 0.5 FS, every corner, 3 mismatch samples (int2_swing, own row) | ≤ 0.6 V | 0.306 V at ff_1p32V_m40C | schematic with the extracted core |
 | SNDR, -6 dBFS, after the 27 C trim with the code held (sndr_model) | ≥ 68 dB | 72.9 dB at ss_1p08V_125C (75.8 to 76.9 dB at the others) | model |
 | model against transistors, weighted mean at 0.5 FS (model_agreement) | within ±1% of FS | +0.096% at tt and ss_1p08V_m40C, 0.000% at the others | model against schematic with the extracted core |
 | SNDR with 100 ps rms jitter (sndr_jitter, stretch) | ≥ 66 dB | 71.3 dB at ss_1p08V_125C | model |
-| input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.8 uV at the ss corners | schematic, estimate from .noise |
+| input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.7 uV at the ss corners | schematic, estimate from .noise |
 | trim engine bench around the model, RC -30% to +30%, overload (logic_bench), reset test (logic_reset) | 0 failures, 0 unknown | 0 and 0 | Icarus, engine RTL with the model |
-| trim engine flow: setup and hold slack at slow and fast with 5% derate, routing violations | ≥ 0 ns, 0 | +18.47 ns, +0.131 ns, 0 | OpenROAD flow, routed trim engine |
+| trim engine flow: setup and hold slack at slow and fast with 5% derate, routing violations | ≥ 0 ns, 0 | +18.46 ns, +0.125 ns, 0 | OpenROAD flow, routed trim engine |
 
 The project's own rows are met: OTA tail margins at ss_1p08V_m40C (+170 mV and
 +119 mV), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after
-a trial reset (0.22 mV worst, at ss_1p08V_m40C), the reference switch's Ron
+a trial reset (0.18 mV worst, at ss_1p08V_m40C), the reference switch's Ron
 (1.05 kohm worst, extracted), the FIR DAC's balanced pattern (zero within
-1e-7 % of a tap), 5:3 step (-0.18%), NRZ tap (-0.95%) and Rth current (-0.27%)
+1e-7 % of a tap), 5:3 step (-0.19%), NRZ tap (-1.33%) and Rth current (-0.92%)
 against their design values at tt, the bias block (33 uA) and the rppd noise
 check. The drawn core passes DRC (the kit's KLayout deck) and LVS, and the
 planted layout fault (an input finger's gate on the wrong net) fails LVS.
