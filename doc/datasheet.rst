@@ -607,12 +607,12 @@ Blocks
      - differential reset of the virtual grounds and the outputs (48 um NMOS
        in integrator 1, 8 um in integrator 2) with the OTA's own rst;
        integrator 2 carries Rz, the VG2 pull-downs and the Rth pair
-     - residual 0.22 mV worst after a held trim ramp and two reset clocks
+     - residual 0.18 mV worst after a held trim ramp and two reset clocks
        (ss_1p08V_m40C)
    * - cap_bank1, cap_bank2
      - fixed 0.7 C plus a binary 5-bit bank of LSB 0.6 C/31, MIM top plate on
        the virtual ground, NMOS switches, an off plate held at vss
-     - C1 = 5.744 pF, LSB 111 fF; C2 = 1.0 pF, LSB 19.4 fF
+     - C1 = 3.181 pF, LSB 61.6 fF; C2 = 3.7 pF, LSB 71.6 fF
    * - dummy_switch
      - NMOS 24u/0.13u, gate at vdd, at the virtual-ground end of R1
      - Ron about 0.27% of R1
@@ -632,7 +632,7 @@ Blocks
      - Ron 1.05 kohm worst against the 5.12 kohm limit (extracted)
    * - fir_dac
      - eight 512 kohm rppd taps a side (0.5 um wide, five bends) and the NRZ
-       tap Rc = 78.1 kohm
+       tap Rc = 59.87 kohm
      - tap RC about 49 ns, current lag about 8 ns
    * - shift_register
      - eight sg13g2_dfrbpq_1 on the falling edge, a22oi force select with a
@@ -640,8 +640,8 @@ Blocks
      -
    * - trim_switch
      - as ref_switch, with a NAND and a NOR gate so that both devices are open
-       while en is low; drives the 300 kohm Rth pair into integrator 2
-     - Rth current -0.27% from 0.4 V / Rth at tt (CI run)
+       while en is low; drives the 140.4 kohm Rth pair into integrator 2
+     - Rth current -0.92% from 0.4 V / Rth at tt (CI run)
    * - bias
      - 1:1 NMOS mirror at 4/8 um, enable switches at the sources, vcm divider
        of the reference (225 and 175 kohm)

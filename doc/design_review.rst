@@ -209,9 +209,12 @@ none) and the test or run that covers it now.
      - low
      - The planted model fault is cap_bank2's bit 2 capacitor typed m=40 for
        m=4, which integrator 1's search can't correct.
-     - The fault cap_bank2_bit2_multiplier fails sndr_model: 64.1 dB at
-       ss_1p08V_125C, 62.4 dB at ss_1p08V_m40C and 64.9 dB at ff_1p32V_m40C
-       (model bench with the patch, `signoff sim`); caught in the CI run.
+     - On the first coefficients the fault cap_bank2_bit2_multiplier failed
+       sndr_model (64.1 dB at ss_1p08V_125C). On the new coefficients it
+       leaves 73.7 dB worst (model bench with the patch, `signoff sim`),
+       because integrator 2 only sets the quantizer's sign and a C2 error
+       moves only the zero. It stands in signoff/pending as a listed miss
+       until a slip that fails the row is found.
    * - 22
      - The overload watch counted 16 equal bits, but a stable loop makes 18 at
        0.85 FS DC and 32 to 37 for a 0.9 FS sine with RC 7% to 30% low. At

@@ -256,6 +256,12 @@ Model and flow
   overloads. At tt the model now shows no reset at 0.85 FS DC in 9,216 clocks
   and reads 0.853 FS. Without the clip the model tripped once after enable
   there.
+* On the new coefficients the planted model fault (cap_bank2's bit 2 typed
+  m=40) left 73.7 dB at worst, against 64.1 dB before. Integrator 2 now only
+  sets the sign that the quantizer takes, so a C2 error moves no more than
+  the zero Rz C2. Bit 3 typed m=80 left 76.7 dB. A shift register clocked on
+  the rising edge made the DAC block run stop ("a tap drives the wrong way")
+  instead of giving a figure. The fault stays in as a listed miss.
 * $FLOW_HOME is writable here, so without WORK_HOME the flow would have
   written its results into the installed flow. The script always sets
   WORK_HOME under build/ and empties it first, so that make never reuses a

@@ -63,10 +63,12 @@ a trial reset (0.18 mV worst, at ss_1p08V_m40C), the reference switch's Ron
 against their design values at tt, the bias block (33 uA) and the rppd noise
 check. The drawn core passes DRC (the kit's KLayout deck) and LVS, and the
 planted layout fault (an input finger's gate on the wrong net) fails LVS.
-The three other planted faults fail their rows in the same run: OTA1's Miller
-capacitors drawn 10 um square (ota1_phase_margin), cap_bank2's bit 2
-capacitor typed m=40 for m=4 (sndr_model, through the model) and a trim ramp
-one clock late (logic_bench).
+Two other planted faults fail their rows in the same run: OTA1's Miller
+capacitors drawn 10 um square (ota1_phase_margin) and a trim ramp one clock
+late (logic_bench). The model-moving fault, cap_bank2's bit 2 capacitor typed
+m=40 for m=4, moves the model's SNDR by about 3.4 dB but no longer fails
+sndr_model on the new coefficients, so it stands in signoff/pending as a
+listed miss.
 Each block's shortest bench was also run outside CI at three crossing corners
 (`make crossings`), and doc/design_review.rst records what each gave.
 doc/datasheet.rst has the details and doc/design_review.rst the review
