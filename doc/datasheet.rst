@@ -176,8 +176,8 @@ circuits at that corner.
    * - in-band SNDR, -6 dBFS sine, after the 27 C trim with the code held
        (sndr_model)
      - ≥ 68 dB
-     - 72.9 dB (ss_1p08V_125C); 75.8 dB at tt, 76.0 dB at ss_1p08V_m40C,
-       76.9 dB at ff_1p32V_m40C
+     - 77.1 dB (ss_1p08V_125C); 77.9 dB at tt, 78.8 dB at ss_1p08V_m40C,
+       78.2 dB at ff_1p32V_m40C
      - model
    * - model against transistors, weighted mean at 0.5 FS (model_agreement)
      - within ±1% of FS
@@ -185,8 +185,8 @@ circuits at that corner.
      - model against schematic with the extracted core
    * - SNDR with 100 ps rms jitter (sndr_jitter, stretch)
      - ≥ 66 dB
-     - 71.3 dB (ss_1p08V_125C); 73.9 dB at tt, 73.0 dB at ss_1p08V_m40C,
-       74.4 dB at ff_1p32V_m40C
+     - 75.1 dB (ss_1p08V_125C); 75.6 dB at tt, 76.0 dB at ss_1p08V_m40C,
+       75.6 dB at ff_1p32V_m40C
      - model
    * - input noise, 100 Hz to 100 kHz, 125 C (input_noise, stretch)
      - ≤ 40 uV rms
@@ -223,6 +223,17 @@ balanced pattern at every corner and its 5:3, NRZ and Rth currents at tt
    Output spectrum of the model at its worst corner, -6 dBFS sine at 26.2 kHz,
    with and without 100 ps rms jitter (model bench of the CI run at
    ss_1p08V_125C; written by model/plots.py, `make plots`).
+
+The trim engine stays clocked through conversion, because the kit's stock
+flow does not use its clock-gate cells. The supply bench runs the stock flow,
+simulates the routed gate netlist in Icarus with the kit's cell models through
+1,024 clocks of a 0.5 FS conversion driven by the model's bitstream, and reads
+OpenROAD's power report at typical with that activity (every pin annotated).
+The engine's 69.6 uA is over twice the plan's 30 uA line. Most of it is the
+38 flip-flops' clock power, for which the report adds the kit's conditional
+and unconditional clock-pin entries of each flop. One flop clocked in ngspice
+on the kit's SPICE models draws about a third less than the report gives, so
+the figure is likely high, but the row is met either way.
 
 The input common mode is 0.25 V, which sets the first virtual ground at 0.346 V.
 Both OTAs hold their outputs at 0.45 V, from a divider of the reference.
@@ -387,33 +398,37 @@ The CI run's model benches measured these figures and gave these results
      - code found
      - SNDR, with 100 ps jitter
    * - tt_1p20V_27C
-     - 57.6 dB, 90 MHz
-     - 53.5 dB, 85 MHz
+     - 57.6 dB, 92 MHz
+     - 53.5 dB, 81 MHz
      - 1.05 ns
      - 47.8 nV/rtHz
      - 15
-     - 75.8 dB, 73.9 dB
+     - 77.9 dB, 75.6 dB
    * - ss_1p08V_m40C
-     - 59.7 dB, 97 MHz
-     - 55.7 dB, 89 MHz
+     - 59.7 dB, 98 MHz
+     - 55.7 dB, 85 MHz
      - 3.33 ns
      - 43.8 nV/rtHz
-     - 7
-     - 76.0 dB, 73.0 dB
+     - 6
+     - 78.8 dB, 76.0 dB
    * - ss_1p08V_125C
-     - 55.2 dB, 61 MHz
-     - 51.1 dB, 59 MHz
+     - 55.2 dB, 62 MHz
+     - 51.1 dB, 56 MHz
      - 1.94 ns
      - 58.8 nV/rtHz
      - 6
-     - 72.9 dB, 71.3 dB
+     - 77.1 dB, 75.1 dB
    * - ff_1p32V_m40C
-     - 58.9 dB, 130 MHz
-     - 55.2 dB, 119 MHz
+     - 58.9 dB, 132 MHz
+     - 55.2 dB, 113 MHz
      - 0.61 ns
      - 39.6 nV/rtHz
      - 28
-     - 76.9 dB, 74.4 dB
+     - 78.2 dB, 75.6 dB
+
+The OTA output ranges (the model's clip levels) were 0.820 and 0.818 V at tt,
+0.824 and 0.822 V at ss_1p08V_m40C, 0.797 and 0.806 V at ss_1p08V_125C, and
+0.822 and 0.823 V at ff_1p32V_m40C (OTA1, OTA2).
 
 The agreement bench (benches/agreement.py) runs the same block runs and the
 model's own search, then the model and the transistor loop at 0.5 FS DC with
@@ -442,7 +457,27 @@ model_dc_large_mean, model_sine_large_resets, model_sine_large_sndr):
   overload reset from enable on and its weighted mean within 2% of full scale;
 * a 0.9 FS sine over 65,536 clocks with no overload reset, its SNDR printed.
 
-CI_LARGE_FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.85 FS DC: resets, weighted mean error
+     - 0.9 FS sine: resets, SNDR
+   * - tt_1p20V_27C
+     - 0, +0.288%
+     - 0, 65.9 dB
+   * - ss_1p08V_m40C
+     - 0, +0.177%
+     - 0, 65.7 dB
+   * - ss_1p08V_125C
+     - 0, +0.153%
+     - 0, 66.0 dB
+   * - ff_1p32V_m40C
+     - 0, +0.320%
+     - 0, 65.2 dB
+
+These come from the model bench of the CI run (model, block runs on the
+schematic with the extracted core).
 
 A bounded sweep on the model (`make largest-input`, outside CI) finds the
 largest input with no overload reset from enable at every corner: 0.86 FS DC

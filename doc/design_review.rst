@@ -27,7 +27,7 @@ none) and the test or run that covers it now.
        went unstable one step beyond.
      - high
      - Series rppd Rz with the C2 bank puts a zero in the loop filter.
-     - The loop study (`make loop-study`): 79.3 dB worst with RC within 5% after a seeded search, against the 80 dB the plan asks (listed as unmet after three recorded attempts), and stable with RC ±30%. The model bench's SNDR after trim: CI_SNDR (CI run, model).
+     - The loop study (`make loop-study`): 79.3 dB worst with RC within 5% after a seeded search, against the 80 dB the plan asks (listed as unmet after three recorded attempts), and stable with RC ±30%. The model bench's SNDR after trim: 77.1 dB worst, at ss_1p08V_125C (CI run, model).
    * - 2
      - VG2 near 0.45 V from integrator 1's outputs leaves OTA2's PMOS tail
        with no headroom at ss, 1.08 V, -40 C.
@@ -227,7 +227,7 @@ none) and the test or run that covers it now.
        range. The loop benches' engine bridge now has one threshold, because
        its unknown band made Icarus count two clock edges a period.
      - Rows model_dc_large_resets, model_dc_large_mean and
-       model_sine_large_resets at every corner (CI_ROW22); trim_logic's
+       model_sine_large_resets at every corner (no reset, means within +0.32% of full scale, CI run, model); trim_logic's
        cases at the limit less one and at the limit; `make recovery` at
        ss_1p08V_m40C (one reset, settled 24 clocks after an 80-clock step);
        `make loop-large-input` at ff_1p32V_m40C (no reset, +0.14% of full
@@ -248,7 +248,7 @@ none) and the test or run that covers it now.
      - No clock gate. The bench supply adds the routed engine's power from
        OpenROAD at typical and 25.6 MHz, with activity from its gate netlist
        driven through a conversion by the model's bitstream.
-     - supply_current on supply.total_ua (CI_ROW24).
+     - supply_current on supply.total_ua: 633.9 uA, of which the engine 69.6 uA (CI run).
    * - 25
      - Integrator 2 swung 0.71 to 0.92 V differential at 0.5 FS in the loop
        bench against ±0.6 V.
@@ -258,7 +258,7 @@ none) and the test or run that covers it now.
        from 4 to 17 clocks so that the comparator's offset term keeps its
        budget, and the ramp from 16 to 9 clocks for the smaller C1, with Rth
        re-centred at 140.4 kohm.
-     - Row int2_swing on the loop bench's runs (CI_ROW25); trim_rc_error and
+     - Row int2_swing on the loop bench's runs (0.306 V worst, CI run, schematic with the extracted core); trim_rc_error and
        trim_rc_error_mismatch. At 0.85 FS DC on transistors integrator 2
        still peaks at 0.927 V (ff, untrimmed code), past OTA2's linear range,
        which stands in signoff/pending.
