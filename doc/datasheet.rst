@@ -231,9 +231,9 @@ simulates the routed gate netlist in Icarus with the kit's cell models through
 OpenROAD's power report at typical with that activity (every pin annotated).
 The engine's 69.6 uA is over twice the plan's 30 uA line. Most of it is the
 38 flip-flops' clock power, for which the report adds the kit's conditional
-and unconditional clock-pin entries of each flop. One flop clocked in ngspice
-on the kit's SPICE models draws about a third less than the report gives, so
-the figure is likely high, but the row is met either way.
+and unconditional clock-pin entries of each flop. An idle flop clocked in ngspice
+on the kit's SPICE models draws 0.51 uW, against the 1.36 uW that the report
+charges it, so the figure is likely high, but the row is met either way.
 
 The input common mode is 0.25 V, which sets the first virtual ground at 0.346 V.
 Both OTAs hold their outputs at 0.45 V, from a divider of the reference.
