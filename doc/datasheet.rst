@@ -479,15 +479,12 @@ model_dc_large_mean, model_sine_large_resets, model_sine_large_sndr):
 These come from the model bench of the CI run (model, block runs on the
 schematic with the extracted core).
 
-A bounded sweep on the model (`make largest-input`, outside CI) finds the
-largest input with no overload reset from enable at every corner: 0.86 FS DC
-(0.92 FS once the loop has settled) and 0.95 FS for a sine, where the SNDR is
-67.9 to 69.2 dB. At 0.96 FS a sine gives 51 to 95 resets. These sweep figures
-were taken on the first coefficients with the clipped model (run
-build/signoff/largest_input), before the loop coefficients below were chosen,
-and the sweep was not run again on them. The datasheet's largest input is
-therefore stated as 0.85 FS DC and 0.9 FS sine, where the CI rows hold at
-every corner.
+A bounded sweep on the model (`make largest-input`, outside CI, run
+build/signoff/largest_input on this design) finds the largest input with no
+overload reset from enable at every corner: 0.89 FS DC (0.91 FS once the loop
+has settled) and 0.91 FS for a sine. The datasheet's largest input is
+therefore 0.89 FS DC and 0.91 FS sine, and the CI rows hold at 0.85 FS DC
+and 0.9 FS sine at every corner.
 
 Three transistor runs outside CI, all on the schematic with the extracted
 core. They ran on commits 6169926 (sine) and 2fdaebf (recovery, large input),

@@ -269,7 +269,7 @@ none) and the test or run that covers it now.
      - The CPU table carries measured figures, the loop-length rows run
        first, and every bench's time limit is at least half again its
        slowest run in CI.
-     - The README's CPU table and the CI run's wall time (CI_ROW26).
+     - The README's CPU table and the CI run's wall time (47.4 minutes for the clean-clone run of this design, with one model sweep sharing the machine; loop runs 8.8 to 14 minutes).
    * - 27
      - Cutting a resistor into series segments changes its value through the
        kit model's head and bend terms.

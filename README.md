@@ -141,7 +141,7 @@ Icarus. Figures from the CI run of this design, with eight runs sharing the
 | trim_logic (Icarus), trim_flow (OpenROAD, about 65 s) | 2 | under 1.5 |
 | drawn core (DRC, LVS, extraction, two benches, layout fault) | 1 | 0.6 |
 | planted faults: OTA1 Miller capacitor, cap_bank2 bit 2 (model bench at four corners), trim engine ramp | 3 | 3.5 in all |
-| whole CI | | 39.1 |
+| whole CI | | 47.4 |
 
 CI took 39.1 minutes on 8 cores, of which the ctdsm rows took 34.8 and the
 three faults 3.5. The loop-length runs (13 loop, 4 agreement) hold most of
