@@ -143,11 +143,11 @@ Icarus. Figures from the CI run of this design, with eight runs sharing the
 | planted faults: OTA1 Miller capacitor, cap_bank2 bit 2 (model bench at four corners), trim engine ramp | 3 | 3.5 in all |
 | whole CI | | 47.4 |
 
-CI took 39.1 minutes on 8 cores, of which the ctdsm rows took 34.8 and the
-three faults 3.5. The loop-length runs (13 loop, 4 agreement) hold most of
-it, and the agreement runs start last because signoff takes the rows in the
-order of the locked limits. This is over the 30-minute aim and within the
-45-minute limit.
+The clean-clone run of this design took 47.4 minutes on 8 cores, over the
+45-minute limit, with one model sweep (`make largest-input`) sharing the
+machine. The run before it, which stopped the model benches early, took 25.3
+minutes. The rows of the table above are from the CI run before the new
+coefficients and are to be measured again without other load.
 
 ## Repository
 
