@@ -1,7 +1,7 @@
 # DRAWN QUANTIZER CORE
 .PHONY: layout layout-plot
 
-LAYOUT_CELLS := strongarm sr_latch ref_switch
+LAYOUT_CELLS := strongarm sr_latch ref_switch trim_switch dummy_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: layout
@@ -21,3 +21,8 @@ build/layout/%.gds: layout/%.tcl layout/mirrored_rows.tcl
 # comes with $(PYTHON_EXE).
 layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py --gds build/layout --out doc/plots/core_layout.png
+
+# Cells whose scripts read their sizes from the schematic netlist
+build/layout/trim_switch.gds build/layout/dummy_switch.gds: layout/netlist_sizes.tcl
+build/layout/trim_switch.gds: build/xschem/trim_switch.spice
+build/layout/dummy_switch.gds: build/xschem/dummy_switch.spice

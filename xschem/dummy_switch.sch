@@ -21,21 +21,4 @@ C {devices/lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {always on; Ron / R1 equals the tap switch Ron / Rtap at tt (about 0.27%)} 40 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 0 0 0 {name=Cw_a
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l4 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 0 0 0 {name=Cw_b
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1040 -30 0 0 {name=l6 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1040 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {Cw_* are wire-load estimates} 0 -300 0 0 0.25 0.25 {}
 T {One wide NMOS rather than parallel ref_switch copies: it sits at the virtual-ground level, where a copy of the tap switch would need 13 instances and still not track} 0 -340 0 0 0.25 0.25 {}

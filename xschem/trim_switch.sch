@@ -185,25 +185,3 @@ C {devices/lab_pin.sym} 340 850 0 0 {name=l52 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 300 880 0 1 {name=l53 sig_type=std_logic lab=d_n}
 C {devices/lab_pin.sym} 340 910 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 880 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1200 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l56 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l57 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 1200 0 0 {name=Cw2
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 1170 0 0 {name=l58 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 320 1230 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 640 1200 0 0 {name=Cw3
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 1170 0 0 {name=l60 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 640 1230 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {Cw1 to Cw3 are wire-load estimates} 960 1200 0 0 0.25 0.25 {}
