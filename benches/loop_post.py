@@ -4,21 +4,21 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from benches.model_run import loop_bench_settings
 from measure import bitstream
 
 PERIOD = 39.0625e-9
-FIRST_EDGE = 4.5 * PERIOD     # clock rising edges fall on (k + 0.5) periods
-SETTLE = 64
-WEIGHTED = 128
 INPUT_FS = 0.5                # 0.25 V differential against 0.5 V full scale
 
 
 def loop_mean(run_dir, vdd):
     """Weighted mean in full-scale units of the bits that the loop deck wrote."""
+    _, window = loop_bench_settings()
     time, dout, clk = bitstream.read_wrdata(os.path.join(run_dir, "loop_bits.txt"), 2)
     # read each bit half a period after its rising edge, where the shift register takes it
-    bits = bitstream.sample_bits(time, dout, PERIOD, FIRST_EDGE + SETTLE * PERIOD + PERIOD / 2,
-                                 WEIGHTED, vdd / 2)
+    # clock rising edges fall on (k + 0.5) periods
+    start = (window["first"] + window["settle"] + 1) * PERIOD
+    bits = bitstream.sample_bits(time, dout, PERIOD, start, window["weighted"], vdd / 2)
     return bitstream.weighted_mean(bits)
 
 
