@@ -15,24 +15,24 @@ C {devices/iopin.sym} 1400 -200 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 1600 -200 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF
 model=cap_cmim
-w=41.5u
-l=41.5u
-m=1
+w=6.87u
+l=6.87u
+m=36
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l0 sig_type=std_logic lab=bot}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=top}
-T {fixed 0.7 C = 2.590 pF, MIM top plate on the virtual-ground side} 40 40 0 0 0.2 0.2 {}
+T {fixed part of 36 units = 2.588 pF, MIM top plate on the virtual-ground side} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C0
 model=cap_cmim
-w=6.86u
-l=6.86u
+w=6.87u
+l=6.87u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l2 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l3 sig_type=std_logic lab=top}
-T {1 unit(s) of 71.69 fF} 560 40 0 0 0.2 0.2 {}
+T {1 unit(s) of 71.90 fF} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MS0
 l=0.13u
 w=1.1u
@@ -87,18 +87,18 @@ C {devices/lab_pin.sym} 2620 0 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {bit inverter} 2640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C1
 model=cap_cmim
-w=6.86u
-l=6.86u
+w=6.87u
+l=6.87u
 m=2
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 290 0 0 {name=l20 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l21 sig_type=std_logic lab=top}
-T {2 unit(s) of 71.69 fF} 40 360 0 0 0.2 0.2 {}
+T {2 unit(s) of 71.90 fF} 40 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=MS1
 l=0.13u
 w=2.2u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -149,18 +149,18 @@ C {devices/lab_pin.sym} 2100 320 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {bit inverter} 2120 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 320 0 0 {name=C2
 model=cap_cmim
-w=6.86u
-l=6.86u
+w=6.87u
+l=6.87u
 m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2600 290 0 0 {name=l38 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 2600 350 0 0 {name=l39 sig_type=std_logic lab=top}
-T {4 unit(s) of 71.69 fF} 2640 360 0 0 0.2 0.2 {}
+T {4 unit(s) of 71.90 fF} 2640 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MS2
 l=0.13u
 w=4.4u
-ng=4
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -211,18 +211,18 @@ C {devices/lab_pin.sym} 1580 640 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {bit inverter} 1600 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 640 0 0 {name=C3
 model=cap_cmim
-w=6.86u
-l=6.86u
+w=6.87u
+l=6.87u
 m=8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2080 610 0 0 {name=l56 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 2080 670 0 0 {name=l57 sig_type=std_logic lab=top}
-T {8 unit(s) of 71.69 fF} 2120 680 0 0 0.2 0.2 {}
+T {8 unit(s) of 71.90 fF} 2120 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 640 0 0 {name=MS3
 l=0.13u
 w=8.8u
-ng=8
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -273,18 +273,18 @@ C {devices/lab_pin.sym} 1060 960 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {bit inverter} 1080 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 960 0 0 {name=C4
 model=cap_cmim
-w=6.86u
-l=6.86u
+w=6.87u
+l=6.87u
 m=16
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1560 930 0 0 {name=l74 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 1560 990 0 0 {name=l75 sig_type=std_logic lab=top}
-T {16 unit(s) of 71.69 fF} 1600 1000 0 0 0.2 0.2 {}
+T {16 unit(s) of 71.90 fF} 1600 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 960 0 0 {name=MS4
 l=0.13u
 w=17.6u
-ng=16
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -333,61 +333,4 @@ C {devices/lab_pin.sym} 500 1280 0 1 {name=l89 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 540 1310 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1280 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {bit inverter} 560 1320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1280 0 0 {name=Cw_top
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1040 1250 0 0 {name=l92 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 1040 1310 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1560 1280 0 0 {name=Cw_bot
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1560 1250 0 0 {name=l94 sig_type=std_logic lab=bot}
-C {devices/lab_pin.sym} 1560 1310 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2080 1280 0 0 {name=Cw_n0
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2080 1250 0 0 {name=l96 sig_type=std_logic lab=n0}
-C {devices/lab_pin.sym} 2080 1310 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2600 1280 0 0 {name=Cw_n1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2600 1250 0 0 {name=l98 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 2600 1310 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1600 0 0 {name=Cw_n2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l100 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 520 1600 0 0 {name=Cw_n3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 520 1570 0 0 {name=l102 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 520 1630 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 1600 0 0 {name=Cw_n4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1040 1570 0 0 {name=l104 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 1040 1630 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {Cw_* are wire-load estimates} 0 -300 0 0 0.25 0.25 {}
-T {C(code) = C (0.7 + 0.6 code / 31), C = 3.7 pF, b4 the MSB} 0 -340 0 0 0.25 0.25 {}
+T {C(code) = (36 + code) C / 51.5, C = 3.7 pF at mid code, b4 the MSB} 0 -340 0 0 0.25 0.25 {}
