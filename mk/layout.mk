@@ -1,5 +1,5 @@
 # DRAWN QUANTIZER CORE
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot extracted
 
 LAYOUT_CELLS := strongarm sr_latch ref_switch trim_switch dummy_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -26,3 +26,16 @@ layout-plot: layout
 build/layout/trim_switch.gds build/layout/dummy_switch.gds: layout/netlist_sizes.tcl
 build/layout/trim_switch.gds: build/xschem/trim_switch.spice
 build/layout/dummy_switch.gds: build/xschem/dummy_switch.spice
+
+# MERGED EXTRACTIONS
+# Magic extracts every finger and unit as a device of its own. The merged
+# netlist has the schematic's devices again, with Magic's junction areas and
+# every wiring capacitance, and drops units shorted on one net, so a loop run
+# costs what the schematic costs plus the wiring.
+extracted: build/extracted/trim_switch.merged.spice build/extracted/dummy_switch.merged.spice
+
+all: extracted
+
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice layout/merge_parallel.py
+	signoff extract signoff/drawn.toml $* > /dev/null
+	python3 layout/merge_parallel.py build/extracted/$*.spice $@

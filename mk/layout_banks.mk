@@ -12,3 +12,5 @@ build/layout/cap_bank2_switches.gds: build/xschem/cap_bank2.spice
 $(BANK_CELLS:%=build/layout/%.gds): layout/cap_array.tcl layout/bank_netlist.tcl
 build/layout/cap_bank1.gds: build/xschem/cap_bank1.spice build/layout/cap_bank1_switches.gds
 build/layout/cap_bank2.gds: build/xschem/cap_bank2.spice build/layout/cap_bank2_switches.gds
+
+extracted: $(BANK_CELLS:%=build/extracted/%.merged.spice)

@@ -1,0 +1,155 @@
+"""Merges the parallel fingers and units of a Magic extraction into the schematic's devices."""
+import argparse
+import re
+import sys
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MIM_MODELS = ("cap_cmim",)
+KEPT_MODELS = ("rppd",)
+UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+
+
+def value(text):
+    """A SPICE number with an optional scale letter."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * UNIT[match.group(2)]
+
+
+def joined_lines(text):
+    """The netlist's lines with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def split_instance(line):
+    """Name, nets, model and parameters of an X line."""
+    words = line.split()
+    nets = []
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, text = word.split("=", 1)
+            params[key] = text
+        else:
+            nets.append(word)
+    if len(nets) < 2:
+        raise ValueError(f"no model on: {line}")
+    return words[0], nets[:-1], nets[-1], params
+
+
+def merge(text):
+    """The merged netlist, and counts of devices read, merged away and dropped."""
+    out = []
+    groups = {}
+    order = []
+    counts = {"read": 0, "dropped": 0, "written": 0}
+    in_subckt = False
+    for line in joined_lines(text):
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if lowered.startswith(".subckt"):
+            in_subckt = True
+            out.append(line)
+            continue
+        if lowered.startswith(".ends"):
+            if not in_subckt:
+                raise ValueError(".ends without .subckt")
+            for key in order:
+                out.append(written(key, groups[key]))
+                counts["written"] += 1
+            groups.clear()
+            order.clear()
+            in_subckt = False
+            out.append(line)
+            continue
+        if not stripped.lower().startswith("x"):
+            if stripped and not stripped.startswith("*") and stripped[0].lower() not in "cr.":
+                raise ValueError(f"unexpected line: {line}")
+            out.append(line)
+            continue
+
+        name, nets, model, params = split_instance(stripped)
+        counts["read"] += 1
+        if model in KEPT_MODELS:
+            out.append(line)
+            counts["written"] += 1
+            continue
+        if model not in MOS_MODELS + MIM_MODELS:
+            raise ValueError(f"unknown model {model} on: {line}")
+
+        # A device with every terminal on one net carries nothing.
+        if len(set(nets)) == 1:
+            counts["dropped"] += 1
+            continue
+
+        if model in MOS_MODELS:
+            if len(nets) != 4:
+                raise ValueError(f"a MOS needs four nets: {line}")
+            drain, gate, source, body = nets
+            flipped = source < drain
+            if flipped:
+                drain, source = source, drain
+            rest = tuple(sorted((k, v) for k, v in params.items() if k not in ("w", "ad", "as", "pd", "ps", "ng")))
+            key = (model, drain, gate, source, body, rest)
+            geometry = {k: value(params[k]) for k in ("w", "ad", "as", "pd", "ps")}
+            geometry["ng"] = int(params.get("ng", "1"))
+            if flipped:
+                geometry["ad"], geometry["as"] = geometry["as"], geometry["ad"]
+                geometry["pd"], geometry["ps"] = geometry["ps"], geometry["pd"]
+        else:
+            if len(nets) != 2:
+                raise ValueError(f"a MIM needs two nets: {line}")
+            rest = tuple(sorted((k, v) for k, v in params.items() if k != "m"))
+            key = (model, nets[0], nets[1], rest)
+            geometry = {"m": int(params.get("m", "1"))}
+        if key not in groups:
+            groups[key] = {"name": name, **{k: 0 for k in geometry}}
+            order.append(key)
+        for k, v in geometry.items():
+            groups[key][k] += v
+    if in_subckt:
+        raise ValueError("no .ends")
+    return "\n".join(out) + "\n", counts
+
+
+def written(key, group):
+    """One merged device line."""
+    model = key[0]
+    if model in MOS_MODELS:
+        _, drain, gate, source, body, rest = key
+        extra = " ".join(f"{k}={v}" for k, v in rest)
+        return (f"{group['name']} {drain} {gate} {source} {body} {model} "
+                f"ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g} "
+                f"w={group['w']:.6g} ng={group['ng']} {extra}").rstrip()
+    _, plus, minus, rest = key
+    extra = " ".join(f"{k}={v}" for k, v in rest)
+    return f"{group['name']} {plus} {minus} {model} {extra} m={group['m']}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("source")
+    parser.add_argument("target")
+    args = parser.parse_args()
+    with open(args.source) as handle:
+        text, counts = merge(handle.read())
+    if counts["read"] == 0:
+        sys.exit(f"{args.source}: no devices")
+    with open(args.target, "w") as handle:
+        handle.write(f"* merged from {args.source} by layout/merge_parallel.py\n" + text)
+    print(f"{args.target}: {counts['read']} devices read, {counts['dropped']} shorted dropped, "
+          f"{counts['written']} written")
+
+
+if __name__ == "__main__":
+    main()

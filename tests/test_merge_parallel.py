@@ -1,0 +1,72 @@
+import pytest
+
+from layout.merge_parallel import merge, value
+
+CASE = "tests/cases/merge_fingers.spice"
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def params(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def test_fingers_merge_into_one_device_with_summed_geometry():
+    text, counts = merge(open(CASE).read())
+    pair = [words for words in devices(text) if params(words).get("l") == "1u"]
+    assert len(pair) == 1
+    found = params(pair[0])
+    assert value(found["w"]) == pytest.approx(6e-6)
+    assert found["ng"] == "3"
+    # the flipped finger's drain is the others' source
+    assert value(found["ad"]) == pytest.approx(1e-12 + 5e-12 + 1e-12)
+    assert value(found["as"]) == pytest.approx(2e-12 + 3e-12 + 2e-12)
+    assert value(found["pd"]) == pytest.approx(4e-6 + 10e-6 + 4e-6)
+    assert counts == {"read": 9, "dropped": 2, "written": 4}
+
+
+def test_a_device_of_other_length_stays_apart_with_its_drain_area_on_its_drain():
+    text, _ = merge(open(CASE).read())
+    short = [words for words in devices(text) if params(words).get("l") == "0.5u"]
+    assert len(short) == 1
+    assert short[0][1:5] == ["a", "g", "b", "vdd"]
+    found = params(short[0])
+    assert value(found["w"]) == pytest.approx(3e-6)
+    assert value(found["ad"]) == pytest.approx(1e-12)
+    assert value(found["as"]) == pytest.approx(4e-12)
+
+
+def test_units_merge_and_shorted_units_drop():
+    text, _ = merge(open(CASE).read())
+    mims = [words for words in devices(text) if "cap_cmim" in words]
+    assert len(mims) == 1
+    assert mims[0][1:3] == ["a", "b"]
+    assert params(mims[0])["m"] == "2"
+
+
+def test_resistors_and_wiring_pass_through():
+    text, _ = merge(open(CASE).read())
+    assert "X7 a b vss rppd l=10u w=0.5u" in text
+    assert "C0 a b 1.5f" in text and "C1 g vss 0.2f" in text
+    assert text.count(".subckt") == 1 and text.count(".ends") == 1
+
+
+def test_an_unknown_model_fails():
+    with pytest.raises(ValueError, match="unknown model"):
+        merge(".subckt c a b\nX0 a b npn13G2 le=1u\n.ends\n")
+
+
+def test_a_garbled_line_fails():
+    with pytest.raises(ValueError):
+        merge(".subckt c a b\nX0 a b a b sg13_lv_nmos w=2q l=1u\n.ends\n")
+    with pytest.raises(ValueError, match="unexpected line"):
+        merge(".subckt c a b\nM0 a b a b nmos\n.ends\n")
+    with pytest.raises(ValueError, match="no .ends"):
+        merge(".subckt c a b\nX0 a b cap_cmim l=6u w=6u\n")
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        merge(open(tmp_path / "absent.spice").read())
