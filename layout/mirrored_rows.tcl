@@ -1,8 +1,22 @@
 # GEOMETRY (um)
-set finger 0.51      ;# stripe pitch of the kit generator at l = 0.13
 set gap 0.4          ;# diffusion to diffusion between devices
 set track 0.55       ;# metal2 track pitch
 set column 0.6       ;# metal3 column pitch
+set well_gap 1.8     ;# between n-wells on different nets
+
+# OPTIONS
+# A device may carry its gate length as a fifth field (default 0.13).
+# wells lists {first-row net} for each n-well from the top; a row past
+# the first of a well gets that net's tie above it. substrate_tie adds a
+# vss tie under the wells for tall NMOS rows (LU.b).
+foreach {name value} {wells {0 vdd} more_columns {} guard_ring 0 substrate_tie 0} {
+    if {![info exists $name]} { set $name $value }
+}
+proc gate_length {device} {
+    if {[llength $device] > 4} { return [lindex $device 4] }
+    return 0.13
+}
+proc pitch {device} { expr {[gate_length $device] + 0.38} }
 
 proc snap {v} {expr {round($v * 200.0) / 200.0}}
 proc rect {layer x1 y1 x2 y2} {
@@ -31,7 +45,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         lassign $device name width stripes gate
         set nets {}
         foreach net [lreverse $stripes] { lappend nets [twin $net] }
-        lappend right [list ${name}_m $width $nets [twin $gate]]
+        lappend right [list ${name}_m $width $nets [twin $gate] {*}[lrange $device 4 end]]
     }
     set devices $left
     if {[llength $centre]} { lappend devices $centre }
@@ -46,7 +60,7 @@ set widest 0
 foreach devices $placed {
     set w [expr {-$gap}]
     foreach device $devices {
-        set w [expr {$w + 0.3 + ([llength [lindex $device 2]] - 1) * $finger + $gap}]
+        set w [expr {$w + 0.3 + ([llength [lindex $device 2]] - 1) * [pitch $device] + $gap}]
     }
     lappend rowwidth $w
     set widest [expr {max($widest, $w)}]
@@ -58,6 +72,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     foreach device [lindex $placed $r] {
         lassign $device name width stripes gate
         set nf [expr {[llength $stripes] - 1}]
+        set finger [pitch $device]
         set xc [expr {$x + 0.15 + $nf * $finger / 2.0}]
         lappend centres($r) $xc
         for {set k 0} {$k <= $nf} {incr k} {
@@ -92,7 +107,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set slots($c) [concat [lsearch -all -inline -index 0 $slots($c) sd] \
         [lsearch -all -inline -index 0 $slots($c) g]]
 }
-set slots(0) [linsert $slots(0) 0 {rail vdd}]
+set slots(0) [linsert $slots(0) 0 [list rail [lindex $wells 1]]]
 lappend slots($nrows) {rail vss}
 
 # The n-well ends below the source and drain tracks of the last PMOS row.
@@ -100,17 +115,29 @@ lappend slots($nrows) {rail vss}
 set lastp 0
 for {set r 0} {$r < $nrows} {incr r} { if {[lindex $rows $r 0] eq "pmos"} { set lastp [expr {$r + 1}] } }
 set nsd [llength [lsearch -all -index 0 $slots($lastp) sd]]
-if {$lower_tie} { set slots($lastp) [linsert $slots($lastp) $nsd {rail vdd}] }
+if {$lower_tie} { set slots($lastp) [linsert $slots($lastp) $nsd [list rail [lindex $wells end]]] }
+if {$substrate_tie} { set slots($lastp) [linsert $slots($lastp) [expr {$nsd + $lower_tie}] {tie vss}] }
+foreach {first net} [lrange $wells 2 end] {
+    set n [llength [lsearch -all -index 0 $slots($first) sd]]
+    set slots($first) [linsert $slots($first) $n [list well $net]]
+}
 
 # VERTICAL PLAN
 set y 0.0
+set welltops {0.55}
+set wellbottoms {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set ty($c) {}
     foreach slot $slots($c) {
-        set rail [expr {[lindex $slot 0] eq "rail"}]
-        if {$rail && $y < 0} { set y [expr {$y - 0.15}] }
+        set rail [expr {[lindex $slot 0] in {rail well tie}}]
+        if {[lindex $slot 0] eq "tie"} { set y [expr {$y - 0.5}] }
+        if {[lindex $slot 0] eq "well"} {
+            lappend wellbottoms [expr {$y + $track - 0.4}]
+            set y [expr {$y + $track - 0.4 - $well_gap - 0.55}]
+            lappend welltops [expr {$y + 0.55}]
+        } elseif {$rail && $y < 0} { set y [expr {$y - 0.15}] }
         lappend ty($c) $y
-        if {$rail && $c == $lastp} { set ywell [expr {$y - 0.55}] }
+        if {[lindex $slot 0] eq "rail" && $c == $lastp} { set ywell [expr {$y - 0.55}] }
         if {!$lower_tie && $c == $lastp && [llength $ty($c)] == $nsd} { set ywell [expr {$y - 0.4}] }
         set y [expr {$y - $track - 0.15 * $rail}]
     }
@@ -133,7 +160,8 @@ foreach c [array names slots] {
 set leftcolumns {}
 foreach net [concat $order $ports [lsort [array names uses]]] {
     if {[lsearch $leftcolumns $net] >= 0 || ![info exists uses($net)]} { continue }
-    if {[llength $uses($net)] > 1 || [lsearch $ports $net] >= 0 || [info exists uses([twin $net])]} {
+    if {[llength $uses($net)] > 1 || [lsearch $ports $net] >= 0 || [info exists uses([twin $net])]
+            || [lsearch $more_columns $net] >= 0} {
         lappend leftcolumns $net
     }
 }
@@ -160,7 +188,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         set nf [expr {[llength $stripes] - 1}]
         set yc [expr {$rowtop($r) + 0.095 - $width / 2.0}]
         box 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_$model $name w $width l 0.13 nf $nf guard 0 \
+        magic::gencell sg13g2::sg13_lv_$model $name w $width l [gate_length $device] nf $nf guard 0 \
             botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
         set def [instance list celldef $name]
         load $def
@@ -201,8 +229,8 @@ proc stub {kind xs r width yt} {
 foreach c [lsort -integer [array names slots]] {
     foreach slot $slots($c) yt $ty($c) {
         lassign $slot kind net
-        if {$kind eq "rail"} {
-            if {$net eq "vdd"} { set diff nsd; set cont nsc } else { set diff psd; set cont psc }
+        if {$kind in {rail well tie}} {
+            if {$net ne "vss"} { set diff nsd; set cont nsc } else { set diff psd; set cont psc }
             rect $diff [expr {-$xedge + 0.3}] [expr {$yt - 0.25}] [expr {$xedge - 0.3}] [expr {$yt + 0.25}]
             rect $cont [expr {-$xedge + 0.45}] [expr {$yt - 0.08}] [expr {$xedge - 0.45}] [expr {$yt + 0.08}]
             rect metal1 [expr {-$xedge + 0.4}] [expr {$yt - 0.15}] [expr {$xedge - 0.4}] [expr {$yt + 0.15}]
@@ -270,6 +298,11 @@ foreach {net r offset} $bridges {
     }
 }
 
+# PASSIVES
+# A cell may draw more devices in a proc named extras, which can extend
+# columns through colspan.
+if {[llength [info procs extras]]} { extras }
+
 foreach net $leftcolumns {
     foreach side {left right} name [list $net [twin $net]] {
         if {![info exists colspan($name,$side)]} { continue }
@@ -287,8 +320,35 @@ foreach net $leftcolumns {
     }
 }
 
-# WELL
-rect nwell [expr {-$xedge}] $ywell $xedge 0.55
+# WELLS
+lappend wellbottoms $ywell
+foreach top $welltops bottom $wellbottoms {
+    rect nwell [expr {-$xedge}] $bottom $xedge $top
+}
+
+# GUARD RING
+# A substrate ring around the whole cell, joined to every vss rail at
+# both ends.
+if {$guard_ring} {
+    select top cell
+    lassign [box values] gx1 gy1 gx2 gy2
+    set gx1 [expr {$gx1 - 1.5}]; set gy1 [expr {$gy1 - 1.5}]
+    set gx2 [expr {$gx2 + 1.5}]; set gy2 [expr {$gy2 + 1.5}]
+    foreach layer {psd psc metal1} inset {0 0.17 0.1} {
+        set a [expr {0.25 - $inset}]
+        rect $layer [expr {$gx1 - $a}] [expr {$gy1 - $a}] [expr {$gx2 + $a}] [expr {$gy1 + $a}]
+        rect $layer [expr {$gx1 - $a}] [expr {$gy2 - $a}] [expr {$gx2 + $a}] [expr {$gy2 + $a}]
+        rect $layer [expr {$gx1 - $a}] [expr {$gy1 - $a}] [expr {$gx1 + $a}] [expr {$gy2 + $a}]
+        rect $layer [expr {$gx2 - $a}] [expr {$gy1 - $a}] [expr {$gx2 + $a}] [expr {$gy2 + $a}]
+    }
+    foreach c [array names slots] {
+        foreach slot $slots($c) yt $ty($c) {
+            if {[lindex $slot 1] ne "vss"} { continue }
+            rect metal1 $gx1 [expr {$yt - 0.15}] [expr {-$xedge + 0.5}] [expr {$yt + 0.15}]
+            rect metal1 [expr {$xedge - 0.5}] [expr {$yt - 0.15}] $gx2 [expr {$yt + 0.15}]
+        }
+    }
+}
 
 # OUTPUT
 select top cell

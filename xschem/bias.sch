@@ -190,69 +190,5 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l49 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {1 pF: holds vcm against coupling from the CMFB of both OTAs; 98 kohm x 1 pF = 0.1 us} 1260 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 1000 0 0 {name=Cw1
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 970 0 0 {name=l51 sig_type=std_logic lab=source0}
-C {devices/lab_pin.sym} 1600 1030 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1260 0 0 {name=Cw2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l53 sig_type=std_logic lab=ib_ota1}
-C {devices/lab_pin.sym} 0 1290 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 1260 0 0 {name=Cw3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l55 sig_type=std_logic lab=ib_ota2}
-C {devices/lab_pin.sym} 400 1290 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 1260 0 0 {name=Cw4
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l57 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 800 1290 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 1260 0 0 {name=Cw5
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l59 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1200 1290 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1600 1260 0 0 {name=Cw6
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 1230 0 0 {name=l61 sig_type=std_logic lab=ibias_in}
-C {devices/lab_pin.sym} 1600 1290 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1520 0 0 {name=Cw7
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1490 0 0 {name=l63 sig_type=std_logic lab=vtop}
-C {devices/lab_pin.sym} 0 1550 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 1520 0 0 {name=Cw8
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1490 0 0 {name=l65 sig_type=std_logic lab=source1}
-C {devices/lab_pin.sym} 400 1550 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 1520 0 0 {name=Cw9
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1490 0 0 {name=l67 sig_type=std_logic lab=source2}
-C {devices/lab_pin.sym} 800 1550 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {vcm = VREFN + 0.8 V x RVB / (RVT + RVB) = 0.1 + 0.8 x 175 / 400 = 0.45 V, so it follows the reference and not the supply.} 0 1520 0 0 0.25 0.25 {}
 T {rppd w = 0.5 um, R = 140 ohm + 513.8 ohm/um x l. A plain mirror, with no self-biased loop and so no start-up circuit.} 0 1550 0 0 0.25 0.25 {}
-T {Cw1 to Cw9 are wire-load estimates.} 0 1580 0 0 0.25 0.25 {}

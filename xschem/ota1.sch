@@ -395,95 +395,6 @@ m=1
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l98 sig_type=std_logic lab=sc2}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l99 sig_type=std_logic lab=vss}
 T {degenerates MNC2, as RDC1} 40 1640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1600 0 0 {name=Cw_vip
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 520 1570 0 0 {name=l100 sig_type=std_logic lab=vip}
-C {devices/lab_pin.sym} 520 1630 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 1600 0 0 {name=Cw_vin
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1040 1570 0 0 {name=l102 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1040 1630 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1560 1600 0 0 {name=Cw_tail
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1560 1570 0 0 {name=l104 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1560 1630 0 0 {name=l105 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2080 1600 0 0 {name=Cw_x1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2080 1570 0 0 {name=l106 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 2080 1630 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2600 1600 0 0 {name=Cw_x2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2600 1570 0 0 {name=l108 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2600 1630 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1920 0 0 {name=Cw_vop
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1890 0 0 {name=l110 sig_type=std_logic lab=vop}
-C {devices/lab_pin.sym} 0 1950 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 520 1920 0 0 {name=Cw_von
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 520 1890 0 0 {name=l112 sig_type=std_logic lab=von}
-C {devices/lab_pin.sym} 520 1950 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 1920 0 0 {name=Cw_cms
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1040 1890 0 0 {name=l114 sig_type=std_logic lab=cms}
-C {devices/lab_pin.sym} 1040 1950 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1560 1920 0 0 {name=Cw_ncmfb
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1560 1890 0 0 {name=l116 sig_type=std_logic lab=ncmfb}
-C {devices/lab_pin.sym} 1560 1950 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2080 1920 0 0 {name=Cw_ibias
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2080 1890 0 0 {name=l118 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 2080 1950 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2600 1920 0 0 {name=Cw_nbias
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2600 1890 0 0 {name=l120 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 2600 1950 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {Cw_* are wire-load estimates} 0 -300 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 1600 -200 0 0 {name=p8 lab=rst}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MRST
 l=0.13u

@@ -295,87 +295,6 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2080 930 0 0 {name=l74 sig_type=std_logic lab=von}
 C {devices/lab_pin.sym} 2080 990 0 0 {name=l75 sig_type=std_logic lab=cms}
 T {bypass of RS2} 2120 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 960 0 0 {name=Cw_vip
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2600 930 0 0 {name=l76 sig_type=std_logic lab=vip}
-C {devices/lab_pin.sym} 2600 990 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1280 0 0 {name=Cw_vin
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1250 0 0 {name=l78 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 0 1310 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 520 1280 0 0 {name=Cw_tail
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 520 1250 0 0 {name=l80 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 520 1310 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 1280 0 0 {name=Cw_x1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1040 1250 0 0 {name=l82 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1040 1310 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1560 1280 0 0 {name=Cw_x2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1560 1250 0 0 {name=l84 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1560 1310 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2080 1280 0 0 {name=Cw_vop
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2080 1250 0 0 {name=l86 sig_type=std_logic lab=vop}
-C {devices/lab_pin.sym} 2080 1310 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2600 1280 0 0 {name=Cw_von
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 2600 1250 0 0 {name=l88 sig_type=std_logic lab=von}
-C {devices/lab_pin.sym} 2600 1310 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1600 0 0 {name=Cw_cms
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l90 sig_type=std_logic lab=cms}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 520 1600 0 0 {name=Cw_ncmfb
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 520 1570 0 0 {name=l92 sig_type=std_logic lab=ncmfb}
-C {devices/lab_pin.sym} 520 1630 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 1600 0 0 {name=Cw_ibias
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1040 1570 0 0 {name=l94 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1040 1630 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {Cw_* are wire-load estimates} 0 -300 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 1600 -200 0 0 {name=p8 lab=rst}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MRST
 l=0.13u
