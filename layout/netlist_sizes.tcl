@@ -30,23 +30,27 @@ proc stripes {first second fingers} {
     return $nets
 }
 
+# The generator draws finger widths on a 10 nm grid; the rows must know the
+# width it drew.
+proc grid {width} { expr {round($width * 100.0) / 100.0} }
+
 # A piece is one of parts equal shares of a device. A share smaller than
 # a finger narrows the finger instead.
 proc piece {name label parts} {
     lassign [size $name nets] drain gate source
     set ng [size $name ng]
-    set width [expr {[size $name w] / $ng}]
+    set width [expr {double([size $name w]) / $ng}]
     if {$ng % $parts == 0} {
         set fingers [expr {$ng / $parts}]
     } elseif {$parts % $ng == 0} {
         set fingers 1
-        set width [expr {$width * $ng / $parts}]
+        set width [expr {$width * $ng / double($parts)}]
     } else {
         error "$name: $ng fingers do not split into $parts pieces"
     }
-    list $name$label $width [stripes $source $drain $fingers] $gate [size $name l]
+    list $name$label [grid $width] [stripes $source $drain $fingers] $gate [size $name l]
 }
 
 proc dummy {name like net} {
-    list $name [expr {[size $like w] / [size $like ng]}] [list $net $net] $net [size $like l]
+    list $name [grid [expr {double([size $like w]) / [size $like ng]}]] [list $net $net] $net [size $like l]
 }

@@ -11,10 +11,11 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 # Magic writes the kit's generated device cells into its working folder, so
 # each cell is drawn in a folder of its own. Its input is closed, so a script
 # error ends the run instead of leaving Magic at its prompt.
-build/layout/%.gds: layout/%.tcl layout/mirrored_rows.tcl
+build/layout/%.gds: layout/%.tcl layout/mirrored_rows.tcl layout/extblock.py
 	@rm -rf build/layout/$*.work && mkdir -p build/layout/$*.work
 	cd build/layout/$*.work && $(MAGIC) ../../../$< < /dev/null > magic.log 2>&1
 	@grep -q '^CELL $* ' build/layout/$*.work/magic.log || { echo "magic did not draw $*"; exit 1; }
+	$(or $(PYTHON_EXE),python3) layout/extblock.py build/layout/$*.work/$*.gds
 	cp build/layout/$*.work/$*.gds $@
 
 # The committed plot is doc/plots/core_layout.png; KLayout's Python module

@@ -1,4 +1,4 @@
 # DRAWN OTAS AND BIAS
 layout: build/layout/ota1.gds
 
-build/layout/ota1.gds: build/xschem/ota1.spice layout/netlist_sizes.tcl
+build/layout/ota1.gds: build/xschem/ota1.spice layout/netlist_sizes.tcl layout/passives.tcl
