@@ -120,14 +120,17 @@ def open_loops(text, cell):
                 opened[tokens[2]] += 1
                 tokens[2] += '_g'
             elif 'cms' not in tokens:
-                # second-stage drains and Miller capacitors, not the CM sense
+                # second-stage drains and Miller capacitors, not the CM sense;
+                # an extracted finger may have its drain on either side
                 for k, net in enumerate(tokens[1:5 if mos else 3], start=1):
-                    if net in ('vop', 'von') and (not mos or k == 1):
+                    if net in ('vop', 'von') and (not mos or k in (1, 3)):
                         opened[net] += 1
                         tokens[k] = net + '_d'
             line = ' '.join(tokens)
         out.append(line)
-    if opened != {'vip': 1, 'vin': 1, 'vop': 3, 'von': 3}:
+    # The schematic has one device of each kind, an extraction one a finger,
+    # the same on both sides.
+    if opened['vip'] < 1 or opened['vop'] < 3 or opened['vip'] != opened['vin'] or opened['vop'] != opened['von']:
         fail(f'unexpected devices on the break nets of {cell}: {opened}')
     return '\n'.join(out) + '\n'
 
