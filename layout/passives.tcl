@@ -88,6 +88,13 @@ proc draw_buses {} {
         }
         set xs [lsort -real $xs]
         strip metal4 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $bus_y($net)
+
+        # a port that no MOS uses is labelled on its bus
+        if {[lsearch $::ports $net] >= 0 && [lsearch $::leftcolumns $net] < 0} {
+            set xl [snap [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]]
+            box $xl [snap $bus_y($net)] $xl [snap $bus_y($net)]
+            label $net c metal4
+        }
     }
 }
 
