@@ -3,11 +3,13 @@ source [file join [file dirname [info script]] netlist_sizes.tcl]
 source [file join [file dirname [info script]] passives.tcl]
 
 # FLOORPLAN
-# The mirror runs A B B A D D B A A B about its diode (D), the enable
-# switches under it in the same order.
+# The mirror runs A B D D B A | B A D D A B, its diode (D) cut into the
+# same narrow fingers as the outputs, because a ratio of unequal finger
+# widths moved the output current by 7% at ss and -40 C.
 set rows [list \
     [list pmos [piece MPI {} 1] [list [piece MPV a 2] [piece MPU1 {} 1]]] \
-    [list nmos [piece MND {} 1] [list [dummy DM MN1 vss] [piece MN1 a 4] [piece MN2 a 4] [piece MN2 b 4] [piece MN1 b 4]]] \
+    [list nmos {} [list [dummy DM MN1 vss] [piece MN1 a 4] [piece MN2 a 4] [piece MND a 4] [piece MND b 4] \
+        [piece MN2 b 4] [piece MN1 b 4]]] \
     [list nmos [piece MNE0 {} 1] [list [piece MNE1 {} 1]]] \
     [list nmos [piece MNI {} 1] {}] \
 ]

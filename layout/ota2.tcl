@@ -5,13 +5,15 @@ source [file join [file dirname [info script]] passives.tcl]
 # FLOORPLAN
 # Rows from the top: the input pair in its own well on tail, the CMFB pair
 # in its own well on cmt, the PMOS sources, then the NMOS rows. Pair and
-# loads each follow a common-centroid pattern about the centre line.
+# loads each follow a common-centroid pattern about the centre line. The
+# loads take the finger width of the halved CMFB diodes that they mirror.
 set rows [list \
     [list pmos {} [list [dummy DP MP1 tail] [piece MP1 a 6] [piece MP2 a 6] [piece MP1 b 6] [piece MP2 b 2]]] \
     [list pmos {} [list [dummy DC MPC1 cmt] [piece MPC1 a 2] [piece MPC2 a 2]]] \
     [list pmos [piece MT {} 1] [list [dummy DV MP3 vdd] [piece MP3 {} 1] [piece MTC a 2] [piece MPB a 2]]] \
     [list nmos {} [list [dummy DN MN1 vss] [piece MNC1 a 2] [piece MNC2 a 2] \
-        [piece MN1 a 4] [piece MN2 a 4] [piece MN2 b 4] [piece MN1 b 4]]] \
+        [piece MN1 a 8] [piece MN2 a 8] [piece MN2 b 8] [piece MN1 b 8] \
+        [piece MN1 c 8] [piece MN2 c 8] [piece MN2 d 8] [piece MN1 d 8]]] \
     [list nmos {} [list [dummy DO MN3 vss] [piece MRST a 2] [piece MN3 a 4] [piece MN4 a 4] \
         [piece MN4 b 4] [piece MN3 b 4]]] \
 ]
