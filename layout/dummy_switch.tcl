@@ -1,12 +1,10 @@
 set cell dummy_switch
 set here [file dirname [info script]]
 source [file join $here netlist_sizes.tcl]
-read_sizes [file join $here .. build xschem $cell.spice]
 
 # FLOORPLAN
-# One device on the centre line, its fingers alternating a and b.
-lassign $sizes(MN) width fingers
-set rows [list [list nmos [list MN [expr {$width / $fingers}] [stripes $fingers a b] vdd] {}]]
+# One device on the centre line.
+set rows [list [list nmos [piece MN {} 1] {}]]
 set twins {}
 set bridges {}
 set ports {vdd vss a b}

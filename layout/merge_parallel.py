@@ -47,8 +47,29 @@ def split_instance(line):
     return words[0], nets[:-1], nets[-1], params
 
 
-def merge(text):
-    """The merged netlist, and counts of devices read, merged away and dropped."""
+def schematic_names(text):
+    """Schematic device names by model, unordered channel nets, gate, body and length."""
+    names = {}
+    for line in joined_lines(text):
+        if not line.lower().startswith("x"):
+            continue
+        name, nets, model, params = split_instance(line)
+        if model in MOS_MODELS and len(nets) == 4 and "l" in params:
+            key = (model, frozenset((nets[0], nets[2])), nets[1], nets[3], round(value(params["l"]), 12))
+        elif model in MIM_MODELS and len(nets) == 2:
+            key = (model, nets[0], nets[1])
+        else:
+            continue
+        names.setdefault(key, []).append(name)
+    return names
+
+
+def merge(text, schematic=""):
+    """The merged netlist, and counts of devices read, merged away and dropped.
+
+    A merged device that matches exactly one schematic device takes its name,
+    so that a bench can probe it as on the schematic."""
+    names = schematic_names(schematic)
     out = []
     groups = {}
     order = []
@@ -65,6 +86,9 @@ def merge(text):
             if not in_subckt:
                 raise ValueError(".ends without .subckt")
             for key in order:
+                match = names.get(schematic_key(key), [])
+                if len(match) == 1:
+                    groups[key]["name"] = match[0]
                 out.append(written(key, groups[key]))
                 counts["written"] += 1
             groups.clear()
@@ -122,6 +146,14 @@ def merge(text):
     return "\n".join(out) + "\n", counts
 
 
+def schematic_key(key):
+    """The schematic_names key of a merged group."""
+    if key[0] in MOS_MODELS:
+        model, drain, gate, source, body, rest = key
+        return (model, frozenset((drain, source)), gate, body, round(value(dict(rest)["l"]), 12))
+    return key[:3]
+
+
 def written(key, group):
     """One merged device line."""
     model = key[0]
@@ -140,9 +172,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--schematic", help="the cell's schematic netlist, for device names")
     args = parser.parse_args()
+    schematic = ""
+    if args.schematic:
+        with open(args.schematic) as handle:
+            schematic = handle.read()
     with open(args.source) as handle:
-        text, counts = merge(handle.read())
+        text, counts = merge(handle.read(), schematic)
     if counts["read"] == 0:
         sys.exit(f"{args.source}: no devices")
     with open(args.target, "w") as handle:

@@ -1,30 +1,29 @@
 set cell trim_switch
 set here [file dirname [info script]]
 source [file join $here netlist_sizes.tcl]
-read_sizes [file join $here .. build xschem $cell.spice]
 
 # FLOORPLAN
 # Every device is split about the centre line, the right half the mirror of
 # the left, so the rows need no twins. Outside in from the cell's edge.
 set rows [list \
     [list pmos {} [list \
-        [side MP out vrefp gp] \
-        [side MGP1 gp vdd en] \
-        [side MGP2 gp vdd d_n]]] \
+        [piece MP {} 2] \
+        [piece MGP1 {} 2] \
+        [piece MGP2 {} 2]]] \
     [list pmos {} [list \
-        [side MENP en_n vdd en] \
-        [side MDP d_n vdd d] \
-        [side MGN1 gnm vdd en_n] \
-        [side MGN2 gn gnm d_n]]] \
+        [piece MENP {} 2] \
+        [piece MDP {} 2] \
+        [piece MGN1 {} 2] \
+        [piece MGN2 {} 2]]] \
     [list nmos {} [list \
-        [side MENN en_n vss en] \
-        [side MDN d_n vss d] \
-        [side MGP3 gp gpm en] \
-        [side MGP4 gpm vss d_n]]] \
+        [piece MENN {} 2] \
+        [piece MDN {} 2] \
+        [piece MGP3 {} 2] \
+        [piece MGP4 {} 2]]] \
     [list nmos {} [list \
-        [side MN out vrefn gn] \
-        [side MGN3 gn vss en_n] \
-        [side MGN4 gn vss d_n]]]]
+        [piece MN {} 2] \
+        [piece MGN3 {} 2] \
+        [piece MGN4 {} 2]]]]
 set twins {}
 set bridges {}
 set ports {vdd vss en d vrefp vrefn out}
