@@ -7,27 +7,24 @@ R1 with its dummy switch, R2, Rz and both capacitor banks at every code
 .temp @TEMP@
 
 * INPUT RESISTORS
-* Each resistor is the design's own instance, from the input's level to its
+* Each resistor is in the design's own leaf, from the input's level to its
 * virtual ground held at the level that the OTA gives it.
 vr1 r1_in 0 @INPUT_CM@
-@R1P@
+@R1@
 @DSP@
 vr1p_vg r1p_vg 0 @VG1@
-@R1N@
 @DSN@
 vr1n_vg r1n_vg 0 @VG1@
 vr2 r2_in 0 @O1_CM@
-@R2P@
+@R2@
 vr2p_vg r2p_vg 0 @VG2@
-@R2N@
 vr2n_vg r2n_vg 0 @VG2@
 
 * ZERO RESISTORS
 * They carry only the bank's current, so they are swept a little about VG2.
 vrz rz_in 0 @VG2@
-@RZP@
+@RZ@
 vrzp_bank rzp_bank 0 @VG2@
-@RZN@
 vrzn_bank rzn_bank 0 @VG2@
 
 * BANKS AT EVERY CODE

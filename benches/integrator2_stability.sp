@@ -1,6 +1,7 @@
 integrator2 stability: OTA2 loops in integrator 2 at code 31
 .include $ROOT/spice/integrator2.sp
 .include $ROOT/spice/fir_dac.sp
+.include $ROOT/spice/rppd_length.sp
 
 * SUPPLY, BIAS AND REFERENCES
 Vdd vdd 0 {vdd}

@@ -147,10 +147,10 @@ def integrator1(work, temp, levels2):
     values.update({
         "VG2": f"{levels2['vg2_cm_v']:.6f}",
         "WIRES": wire_loads({"CwG1P": "vg1p", "CwG1N": "vg1n", "CwO1P": "o1p", "CwO1N": "o1n"}),
-        "RCHECK_OPEN": blocks.instance_line(design, "XR1P", "xrchk_open",
-                                            {"inp": "rchk_a", "r1p": "rchk_b", "vss": "0"}),
-        "RCHECK_SHORT": blocks.instance_line(design, "XR1P", "xrchk_short",
-                                             {"inp": "rchk_a", "r1p": "rchk_c", "vss": "0"}),
+        "RCHECK_OPEN": blocks.instance_line(design, "XR1", "xrchk_open",
+                                            {"inp": "rchk_a", "r1p": "rchk_b", "inn": "0", "r1n": "0", "vss": "0"}),
+        "RCHECK_SHORT": blocks.instance_line(design, "XR1", "xrchk_short",
+                                             {"inp": "rchk_a", "r1p": "rchk_c", "inn": "0", "r1n": "0", "vss": "0"}),
     })
     values.update(range_values())
     folder, output = run_deck(work, "integrator1", fill("blocks_integrator1.sp", values), temp)
@@ -252,16 +252,21 @@ def passives(work, name, temp, levels1, levels2):
         "R2_TO": f"{o1_cm + R2_SWING:.4f}",
         "RZ_FROM": f"{vg2 - RZ_SWING:.4f}",
         "RZ_TO": f"{vg2 + RZ_SWING:.4f}",
-        "R1P": blocks.instance_line(first, "XR1P", "xr1p", {"inp": "r1_in", "r1p": "r1p_mid", "vss": "0"}),
+        "R1": blocks.instance_line(first, "XR1", "xr1", {"inp": "r1_in", "inn": "r1_in", "r1p": "r1p_mid",
+                                                         "r1n": "r1n_mid", "vss": "0"}),
         "DSP": blocks.instance_line(first, "XDSP", "xdsp",
                                     {"vdd": "vdd", "vss": "0", "r1p": "r1p_mid", "vgp": "r1p_vg"}),
-        "R1N": blocks.instance_line(first, "XR1N", "xr1n", {"inn": "r1_in", "r1n": "r1n_mid", "vss": "0"}),
         "DSN": blocks.instance_line(first, "XDSN", "xdsn",
                                     {"vdd": "vdd", "vss": "0", "r1n": "r1n_mid", "vgn": "r1n_vg"}),
-        "R2P": blocks.instance_line(second, "XR2P", "xr2p", {"inp": "r2_in", "vgp": "r2p_vg", "vss": "0"}),
-        "R2N": blocks.instance_line(second, "XR2N", "xr2n", {"inn": "r2_in", "vgn": "r2n_vg", "vss": "0"}),
-        "RZP": blocks.instance_line(second, "XRZP", "xrzp", {"vgp": "rz_in", "zp": "rzp_bank", "vss": "0"}),
-        "RZN": blocks.instance_line(second, "XRZN", "xrzn", {"vgn": "rz_in", "zn": "rzn_bank", "vss": "0"}),
+        # R2 with Rz and Rth shorted at the held virtual grounds, then Rz with
+        # R2 and Rth shorted at the swept one. The pull-downs' current is
+        # constant in the R2 sweep and never reaches an ammeter in the Rz one.
+        "R2": blocks.instance_line(second, "XRES", "xr2", {
+            "inp": "r2_in", "inn": "r2_in", "vgp": "r2p_vg", "vgn": "r2n_vg", "zp": "r2p_vg", "zn": "r2n_vg",
+            "thp": "r2p_vg", "thn": "r2n_vg", "vss": "0"}),
+        "RZ": blocks.instance_line(second, "XRES", "xrz", {
+            "inp": "rz_in", "inn": "rz_in", "vgp": "rz_in", "vgn": "rz_in", "zp": "rzp_bank", "zn": "rzn_bank",
+            "thp": "rz_in", "thn": "rz_in", "vss": "0"}),
     })
 
     # every code of both banks, each virtual-ground plate into its own source

@@ -16,9 +16,40 @@ OSR = 128
 TS = 1 / 25.6e6
 FS_V = 0.5                 # full scale, differential volts
 
-# half period plus latch, register and switch (1.5 ns) for the NRZ tap, and
-# the taps' distributed RC lag (8.2 ns) on top for the FIR taps
-DELAY = (0.54, 0.75)
+# DELAYS
+# The NRZ tap switches half a period plus latch, register and switch (1.5 ns)
+# after the sampling edge. The FIR taps switch half a period plus the delay
+# measured in the dac block run at tt, which holds the taps' distributed RC
+# lag because tap_resistors draws each tap as segments.
+DELAYS_FILE = os.path.join(ROOT, "model", "dac_delays.txt")
+
+
+def read_delays(text):
+    """FIR_DELAY and NRZ_DELAY of model/dac_delays.txt in seconds; a missing, repeated or garbled line raises."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in ("FIR_DELAY", "NRZ_DELAY") or fields[0] in values:
+            raise ValueError(f"line {number} is not a new 'FIR_DELAY|NRZ_DELAY seconds': {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ValueError(f"line {number}: {fields[1]!r} is not a number") from None
+        if not 0 < value < TS:
+            raise ValueError(f"line {number}: {fields[0]} must lie within one period, got {value}")
+        values[fields[0]] = value
+    missing = {"FIR_DELAY", "NRZ_DELAY"} - set(values)
+    if missing:
+        raise ValueError(f"no {', '.join(sorted(missing))} in the delays")
+    return values
+
+
+with open(DELAYS_FILE) as _handle:
+    MEASURED = read_delays(_handle.read())
+DELAY = (0.54, round(0.5 + MEASURED["FIR_DELAY"] / TS, 4))
 TONES = (5, 7, 11)         # noise is averaged over three test tones
 
 # OUTPUT RANGES

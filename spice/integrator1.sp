@@ -1,13 +1,11 @@
 .include loop_values.sp
-.include rppd_length.sp
 
 .subckt integrator1 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
 
 * INPUT RESISTORS
 * The dummy switch sits at the virtual-ground end, where an NMOS with its gate
 * at vdd still conducts at ss, 1.08 V, -40 C; at the input end it would not.
-XR1P inp r1p vss rppd w=1u l={rppd_length(int1_r1, 1u, 0)} m=1 b=0
-XR1N inn r1n vss rppd w=1u l={rppd_length(int1_r1, 1u, 0)} m=1 b=0
+XR1 inp inn r1p r1n vss int1_resistors
 XDSP vdd vss r1p vgp dummy_switch
 XDSN vdd vss r1n vgn dummy_switch
 

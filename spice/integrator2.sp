@@ -1,5 +1,4 @@
 .include loop_values.sp
-.include rppd_length.sp
 
 * TRIM THRESHOLD
 * Rth is 0.5 um wide like Rc, so the threshold Vth = 0.8 V R2 (1/Rc - 1/Rth)
@@ -12,22 +11,17 @@
 .subckt integrator2 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
 + vrefp vrefn trim_th
 
-* INPUT RESISTORS
-* No dummy switch here: the NRZ tap switch is about 1% of Rc and only moves
-* a loop coefficient, not the trimmed RC.
-XR2P inp vgp vss rppd w=1u l={rppd_length(int2_r2, 1u, 0)} m=1 b=0
-XR2N inn vgn vss rppd w=1u l={rppd_length(int2_r2, 1u, 0)} m=1 b=0
+* RESISTORS
+* int2_resistors holds R2 (inp to vgp), Rz (vgp to zp), the pull-down Rpd
+* (vgp to vss) and the threshold resistor Rth (thp to vgp), and the same on
+* the other side. No dummy switch here: the NRZ tap switch is about 1% of Rc
+* and only moves a loop coefficient, not the trimmed RC. The pull-downs move
+* VG2 from about 0.46 V down to the level of VG1 (0.35 V), so the PMOS pair
+* of ota2 keeps its tail in saturation at ss, 1.08 V, -40 C.
+XRES inp inn vgp vgn zp zn thp thn vss int2_resistors
 
-* VIRTUAL-GROUND PULL-DOWNS
-* They move VG2 from about 0.46 V down to the level of VG1 (0.35 V), so the
-* PMOS pair of ota2 keeps its tail in saturation at ss, 1.08 V, -40 C.
-XRPP vgp vss vss rppd w=1u l={rppd_length(int2_rpd, 1u, 0)} m=1 b=0
-XRPN vgn vss vss rppd w=1u l={rppd_length(int2_rpd, 1u, 0)} m=1 b=0
-
-* OTA, ZERO RESISTORS AND FEEDBACK BANKS
+* OTA AND FEEDBACK BANKS
 XOTA vdd vss vgp vgn outp outn ibias vcm rst ota2
-XRZP vgp zp vss rppd w=1u l={rppd_length(int2_rz, 1u, 0)} m=1 b=0
-XRZN vgn zn vss rppd w=1u l={rppd_length(int2_rz, 1u, 0)} m=1 b=0
 XBP outn zp b0 b1 b2 b3 b4 vdd vss cap_bank2
 XBN outp zn b0 b1 b2 b3 b4 vdd vss cap_bank2
 
@@ -36,8 +30,6 @@ XBN outp zn b0 b1 b2 b3 b4 vdd vss cap_bank2
 * current in the sense of integrator 1's held output, against the NRZ tap.
 XTSP vdd vss trim_th vss vrefp vrefn thp trim_switch
 XTSN vdd vss trim_th vdd vrefp vrefn thn trim_switch
-XRTHP thp vgp vss rppd w=0.5u l={rppd_length(int2_rth, 0.5u, 3)} m=1 b=3
-XRTHN thn vgn vss rppd w=0.5u l={rppd_length(int2_rth, 0.5u, 3)} m=1 b=3
 
 * DIFFERENTIAL RESET
 XMRG vgp rst vgn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1

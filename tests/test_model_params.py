@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from model import params
+from model import loop_study, params
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "model_params_tt.txt")
 
@@ -76,7 +76,7 @@ def test_nominal_design_values():
     assert values["NRZ"] == pytest.approx(1 / 59.87e3)
     assert values["R2"] == pytest.approx(44.39e3)
     assert values["NRZ_DELAY"] == pytest.approx(0.04 * 39.0625e-9)
-    assert values["FIR_DELAY"] == pytest.approx(0.25 * 39.0625e-9)
+    assert values["FIR_DELAY"] == pytest.approx(loop_study.MEASURED["FIR_DELAY"], abs=5e-12)
     # banks: binary bits, and the mid code at the loop study's C
     for bank, mid in ((1, 3.181e-12), (2, 3.7e-12)):
         bit0 = values[f"C{bank}_BIT0"]
