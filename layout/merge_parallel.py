@@ -104,16 +104,16 @@ def merge(text, schematic=""):
 
         name, nets, model, params = split_instance(stripped)
         counts["read"] += 1
-        if model in KEPT_MODELS:
-            out.append(line)
-            counts["written"] += 1
-            continue
-        if model not in MOS_MODELS + MIM_MODELS:
+        if model not in MOS_MODELS + MIM_MODELS + KEPT_MODELS:
             raise ValueError(f"unknown model {model} on: {line}")
 
         # A device with every terminal on one net carries nothing.
         if len(set(nets)) == 1:
             counts["dropped"] += 1
+            continue
+        if model in KEPT_MODELS:
+            out.append(line)
+            counts["written"] += 1
             continue
 
         if model in MOS_MODELS:

@@ -24,7 +24,7 @@ def test_fingers_merge_into_one_device_with_summed_geometry():
     assert value(found["ad"]) == pytest.approx(1e-12 + 5e-12 + 1e-12)
     assert value(found["as"]) == pytest.approx(2e-12 + 3e-12 + 2e-12)
     assert value(found["pd"]) == pytest.approx(4e-6 + 10e-6 + 4e-6)
-    assert counts == {"read": 9, "dropped": 2, "written": 4}
+    assert counts == {"read": 10, "dropped": 3, "written": 4}
 
 
 def test_a_device_of_other_length_stays_apart_with_its_drain_area_on_its_drain():

@@ -8,6 +8,7 @@ X4 a b cap_cmim l=6u w=6u
 X5 a b cap_cmim l=6u w=6u
 X6 vss vss cap_cmim l=6u w=6u
 X7 a b vss rppd l=10u w=0.5u
+X9 vss vss vss rppd l=10u w=0.5u
 X8 b g a vdd sg13_lv_pmos ad=4p pd=4u as=1p ps=4u w=3u l=0.5u pre_layout=0
 C0 a b 1.5f
 C1 g vss 0.2f
