@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist test signoff loop-study plots recovery loop-large-input sine crossings clean
+.PHONY: all setup netlist test signoff loop-study loop-study-report plots recovery loop-large-input sine crossings clean
 
 all: netlist
 
@@ -30,10 +30,15 @@ test: setup
 
 signoff: setup all
 	signoff run signoff/core.toml
+	signoff run signoff/drawn.toml
 	signoff run signoff/ctdsm.toml
 
 loop-study:
 	python3 model/loop_study.py --search --report model/loop_study.txt --write model/coefficients.txt
+
+# the chosen coefficients again, with the delays measured on the drawn taps
+loop-study-report:
+	python3 model/loop_study.py --report model/loop_study_measured.txt
 
 # The trim and spectrum plots read run folders, by default those of the last
 # sign-off run: the trim search at tt and the model at its worst corner.

@@ -3,6 +3,7 @@ ota2 loop: drawn OTA2 in integrator 2 at code 31, bank and resistors from the sc
 .include $ROOT/build/xschem/trim_switch.spice
 .include $ROOT/spice/integrator2.sp
 .include $ROOT/spice/fir_dac.sp
+.include $ROOT/spice/rppd_length.sp
 
 * SUPPLY, BIAS AND REFERENCES
 Vdd vdd 0 {vdd}

@@ -266,3 +266,58 @@ Model and flow
   written its results into the installed flow. The script always sets
   WORK_HOME under build/ and empties it first, so that make never reuses a
   stale stage.
+
+Drawn leaves
+------------
+
+* Magic writes rppd without its EXTBlock layer (111/0), so neither the DRC
+  deck nor the extraction saw a resistor, and LVS found none. A KLayout step
+  after Magic (layout/extblock.py) adds EXTBlock over each resistor's poly,
+  heads included, grown by 0.18 um (Rppd.d).
+* Magic's cap_cmim generator stops at 30 um, so the 31.6 um Miller
+  capacitors of ota1 and the old 38.5 um and 41.5 um fixed capacitors of the
+  banks could not be drawn. The OTA scripts raise the generator's limit to
+  75 um for their Miller pair, which the kit's MIM.g rule allows. The banks
+  now draw their fixed part from 36 units, and the unit was re-sized
+  (6.36 um in bank 1, 6.87 um in bank 2) so that code 16 still gives C1 and
+  C2.
+* Magic dropped a TopVia1 stacked directly on a via4, which left the OTA's
+  MIM top plates open. The TopVia1 now sits 1.2 um away on a metal5 strap.
+* The first bank drawing tied the dummy ring's plates to the output plate and
+  ran the tracks along the metal5 sheet's edges. Edge units and outer-track
+  nets picked up extra coupling to the output plate, and the step from code
+  15 to 16 came out at 102.9% of an LSB. The dummy ring now has its own vss
+  band, and the fixed part's net takes the outer track on both sides of each
+  channel. The worst step is now 100.2%.
+* Top-metal channels in the banks needed 26 um at a 4 um track pitch, and
+  the stubs through them added up to 253 fF on the virtual ground. The stubs
+  drop to metal3 tracks at 1.2 um pitch (0.6 um coupled neighbouring bits by
+  up to 36 fF), and the channels are 7 to 11 um wide.
+* The bank's NMOS switch rows were more than 20 um from a substrate tie
+  (LU.b). Tie strips now run up both sides of the rows.
+* The bias mirror's outputs read 7% low at ss and -40 C after layout,
+  because they were cut into 1 um fingers while the diode kept 2 um fingers,
+  so the ratio followed narrow-width effects. The diode is now cut into the
+  same fingers and placed A B D D B A | B A D D A B. The error went from
+  -7.1% to -0.39% (schematic -0.28%). OTA2's first-stage loads had the same
+  fault against its CMFB diodes, and its output common mode moved by 7 mV
+  until they were cut alike.
+* The input pair came out 432 um wide instead of 450 um, from Tcl's integer
+  division of W by the finger count. The division is now done in floating
+  point and rounded to the generator's 10 nm grid.
+* The fit in spice/rppd_length.sp assumed 1.006 um of effective width at
+  1 um, but the kit model adds its own width offset, so R1, R2, Rz and Rpd
+  came out about 0.6% low (R1 about 39.77 kohm). The 0.5 um fit left the Rth
+  current 0.92% low. Every drawn segment length is now solved on the kit's
+  model by model/rppd_segments.py, and a test checks the schematics against
+  it.
+* A second rppd placed with `magic::gencell` and the same sizes stopped with
+  "Can't place a cell on an exact copy of itself". Later copies are placed
+  from the first one's cell with `getcell`.
+* Magic extracts every finger and every MIM unit as a device of its own:
+  ota1 came out with 231 devices against 32 in the schematic, and each bank
+  with 113 MIM units (46 of them shorted dummies). A loop at tt with only the
+  two banks extracted took 24 ms a time point against 21 ms before. The
+  merged netlist (layout/merge_parallel.py) joins parallel fingers and units
+  into the schematic's devices with Magic's junction areas and keeps every
+  wiring capacitance, and it drops devices with every terminal on one net.

@@ -1,13 +1,17 @@
 """Merges the parallel fingers and units of a Magic extraction into the schematic's devices."""
 import argparse
+import collections
+import itertools
 import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MIM_MODELS = ("cap_cmim",)
 KEPT_MODELS = ("rppd",)
-UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SMALL_COUPLING = 0.01   # of the smaller of the two nodes' totals
+FLOATING_HOLD = 1e9     # ohm from a capacitor-only node to vss
+NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)$")
 
 
 def value(text):
@@ -73,13 +77,17 @@ def merge(text, schematic=""):
     out = []
     groups = {}
     order = []
-    counts = {"read": 0, "dropped": 0, "written": 0}
+    counts = {"read": 0, "dropped": 0, "written": 0, "capacitors": 0, "floating_nodes": 0}
     in_subckt = False
+    capacitors = collections.Counter()
+    device_nets = set()
+    ports = []
     for line in joined_lines(text):
         stripped = line.strip()
         lowered = stripped.lower()
         if lowered.startswith(".subckt"):
             in_subckt = True
+            ports = stripped.split()[2:]
             out.append(line)
             continue
         if lowered.startswith(".ends"):
@@ -91,19 +99,42 @@ def merge(text, schematic=""):
                     groups[key]["name"] = match[0]
                 out.append(written(key, groups[key]))
                 counts["written"] += 1
+            ground = "vss" if "vss" in ports else None
+            reduced, floating = reduce_capacitors(capacitors, device_nets | set(ports), ground)
+            for index, ((first, second), farads) in enumerate(sorted(reduced.items())):
+                out.append(f"Cm{index} {first} {second} {farads:.6g}")
+            # A node held only by capacitors slowed every loop time point
+            # twofold. 1 Gohm to ground gives it a DC level and leaves its
+            # coupling as drawn above a few kHz.
+            if floating and ground is None:
+                raise ValueError("nodes that touch only capacitors, and no vss to hold them")
+            for index, node in enumerate(floating):
+                out.append(f"Rf{index} {node} {ground} {FLOATING_HOLD:g}")
+            counts["capacitors"] += len(reduced)
+            counts["floating_nodes"] += len(floating)
             groups.clear()
             order.clear()
+            capacitors.clear()
+            device_nets.clear()
             in_subckt = False
             out.append(line)
             continue
+        if stripped[:1].lower() == "c" and in_subckt:
+            words = stripped.split()
+            if len(words) != 4:
+                raise ValueError(f"a capacitor needs two nets and a value: {line}")
+            if words[1] != words[2]:
+                capacitors[tuple(sorted(words[1:3]))] += value(words[3])
+            continue
         if not stripped.lower().startswith("x"):
-            if stripped and not stripped.startswith("*") and stripped[0].lower() not in "cr.":
+            if stripped and not stripped.startswith("*") and stripped[0].lower() not in "r.":
                 raise ValueError(f"unexpected line: {line}")
             out.append(line)
             continue
 
         name, nets, model, params = split_instance(stripped)
         counts["read"] += 1
+        device_nets.update(nets)
         if model not in MOS_MODELS + MIM_MODELS + KEPT_MODELS:
             raise ValueError(f"unknown model {model} on: {line}")
 
@@ -146,6 +177,32 @@ def merge(text, schematic=""):
     return "\n".join(out) + "\n", counts
 
 
+def reduce_capacitors(capacitors, kept, ground):
+    """Wiring capacitance with small couplings grounded, and the nodes that touch only capacitors.
+
+    A coupling under SMALL_COUPLING of the smaller total of its two nodes goes
+    to ground at both ends, so every node keeps its total capacitance. Nodes
+    that touch only capacitors (Magic puts a resistor body's capacitance on
+    one) are returned for a DC path of their own."""
+    caps = collections.Counter(capacitors)
+    floating = sorted({node for pair in caps for node in pair} - kept)
+    if ground is None:
+        return caps, floating
+
+    totals = collections.Counter()
+    for (first, second), farads in caps.items():
+        totals[first] += farads
+        totals[second] += farads
+    reduced = collections.Counter()
+    for (first, second), farads in caps.items():
+        if ground in (first, second) or farads >= SMALL_COUPLING * min(totals[first], totals[second]):
+            reduced[(first, second)] += farads
+            continue
+        for node in (first, second):
+            reduced[tuple(sorted((node, ground)))] += farads
+    return reduced, floating
+
+
 def schematic_key(key):
     """The schematic_names key of a merged group."""
     if key[0] in MOS_MODELS:
@@ -185,7 +242,8 @@ def main():
     with open(args.target, "w") as handle:
         handle.write(f"* merged from {args.source} by layout/merge_parallel.py\n" + text)
     print(f"{args.target}: {counts['read']} devices read, {counts['dropped']} shorted dropped, "
-          f"{counts['written']} written")
+          f"{counts['written']} written, {counts['floating_nodes']} capacitor-only nodes held, "
+          f"{counts['capacitors']} capacitors")
 
 
 if __name__ == "__main__":

@@ -55,7 +55,7 @@ def main():
         top.insert(db.DCellInstArray(target.cell_index(), shift))
         label = db.DText(name, db.DTrans(x, y + gap / 3))
         top.shapes(core.layer(63, 0)).insert(label)
-        x += box.width() + gap
+        x += max(box.width(), 0.3 * gap * len(name)) + gap
         shelf_height = max(shelf_height, box.height())
     note = "plotted by layout/plot.py"
     top.shapes(core.layer(63, 0)).insert(db.DText(note, db.DTrans(0.0, y - shelf_height - gap)))

@@ -18,10 +18,14 @@ build/layout/%.gds: layout/%.tcl layout/mirrored_rows.tcl layout/extblock.py
 	$(or $(PYTHON_EXE),python3) layout/extblock.py build/layout/$*.work/$*.gds
 	cp build/layout/$*.work/$*.gds $@
 
-# The committed plot is doc/plots/core_layout.png; KLayout's Python module
-# comes with $(PYTHON_EXE).
+# The committed plots are doc/plots/core_layout.png and leaves_layout.png;
+# KLayout's Python module comes with $(PYTHON_EXE).
+LEAVES := ota1,ota2,bias,cap_bank1,cap_bank2,tap_resistors,int1_resistors,int2_resistors,trim_switch,dummy_switch
+
 layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py --gds build/layout --out doc/plots/core_layout.png
+	$(or $(PYTHON_EXE),python3) layout/plot.py --gds build/layout --cells $(LEAVES) --top drawn_leaves \
+		--out doc/plots/leaves_layout.png
 
 # Cells whose scripts read their sizes from the schematic netlist
 build/layout/trim_switch.gds build/layout/dummy_switch.gds: layout/netlist_sizes.tcl

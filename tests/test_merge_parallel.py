@@ -24,7 +24,7 @@ def test_fingers_merge_into_one_device_with_summed_geometry():
     assert value(found["ad"]) == pytest.approx(1e-12 + 5e-12 + 1e-12)
     assert value(found["as"]) == pytest.approx(2e-12 + 3e-12 + 2e-12)
     assert value(found["pd"]) == pytest.approx(4e-6 + 10e-6 + 4e-6)
-    assert counts == {"read": 10, "dropped": 3, "written": 4}
+    assert (counts["read"], counts["dropped"], counts["written"]) == (10, 3, 4)
 
 
 def test_a_device_of_other_length_stays_apart_with_its_drain_area_on_its_drain():
@@ -46,11 +46,44 @@ def test_units_merge_and_shorted_units_drop():
     assert params(mims[0])["m"] == "2"
 
 
-def test_resistors_and_wiring_pass_through():
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            _, first, second, farads = line.split()
+            found[tuple(sorted((first, second)))] = value(farads)
+    return found
+
+
+def test_resistors_pass_through():
     text, _ = merge(open(CASE).read())
     assert "X7 a b vss rppd l=10u w=0.5u" in text
-    assert "C0 a b 1.5f" in text and "C1 g vss 0.2f" in text
     assert text.count(".subckt") == 1 and text.count(".ends") == 1
+
+
+def test_a_capacitor_only_node_keeps_its_capacitors_and_is_held_to_vss():
+    text, counts = merge(open(CASE).read())
+    found = capacitors(text)
+    assert counts["floating_nodes"] == 1
+    assert found[("a", "body")] == pytest.approx(2e-15)
+    assert found[("b", "body")] == pytest.approx(2e-15)
+    assert found[("a", "b")] == pytest.approx(1.5e-15)
+    holds = [line.split() for line in text.splitlines() if line.startswith("R")]
+    assert holds == [["Rf0", "body", "vss", "1e+09"]]
+
+
+def test_a_capacitor_only_node_without_vss_fails():
+    with pytest.raises(ValueError, match="no vss"):
+        merge(".subckt c a b\nX0 a b cap_cmim l=6u w=6u\nC0 a f 1f\nC1 f b 1f\n.ends\n")
+
+
+def test_a_small_coupling_goes_to_ground_at_both_ends():
+    found = capacitors(merge(open(CASE).read())[0])
+    assert ("a", "g") not in found
+    # 0.5 fF is under 1% of a's 54 fF, the smaller total, so each end keeps it to vss
+    assert found[("g", "vss")] == pytest.approx(200.5e-15)
+    assert found[("a", "vss")] == pytest.approx(50.5e-15)
+    assert found[("b", "vss")] == pytest.approx(30e-15)
 
 
 def test_an_unknown_model_fails():
