@@ -274,10 +274,16 @@ none) and the test or run that covers it now.
      - Cutting a resistor into series segments changes its value through the
        kit model's head and bend terms.
      - low
-     - Not yet met: the resistors are not segmented in this build. The rppd
-       length is now one function (spice/rppd_length.sp), where segment
-       lengths will be solved.
-     - The fir_dac rows on the tap, NRZ and Rth currents.
+     - Rtap (4 segments of 251.785 um), Rth (4 of 68.845 um) and Rc (2 of
+       58.675 um) are straight series segments, and every drawn length is
+       solved on the kit's model at tt by model/rppd_segments.py (Rtap
+       511,998 ohm against 512,000). The block runs now show the taps' lag
+       (FIR_DELAY 6.68 ns at tt against 0.34 to 0.80 ns before), and the loop
+       study reads it from model/dac_delays.txt.
+     - tests/test_rppd_segments.py checks the schematics against the solved
+       lengths; the fir_dac rows on the tap, NRZ and Rth currents; the rows
+       tap_resistors_match, int1_resistors_pair and threshold_ratio of signoff/drawn.toml on the
+       extracted leaves.
 
 Crossing runs
 -------------

@@ -24,12 +24,16 @@ both integrators.
 ## Results
 
 Figures come from the CI run of this design (`.ci/run` in a clean clone, which
-runs `signoff run` on `signoff/core.toml` and `signoff/ctdsm.toml`), worst
-value over the row's corners. The StrongARM, its SR latch and the reference
-switch are drawn in Magic and simulated as Magic's extraction in every bench,
-the other blocks from their schematics with estimated wire loads. signoff
-labels a row "schematic" whenever any cell of its bench has no layout, which
-includes the kit's standard cells. The SNDR rows come from the real-number
+runs `signoff run` on `signoff/core.toml`, `signoff/drawn.toml` and
+`signoff/ctdsm.toml`), worst value over the row's corners. Every analog leaf
+is drawn in Magic: the StrongARM, its SR latch and the reference switch (the
+quantizer core), the two OTAs, the two capacitor banks, the tap, integrator 1
+and integrator 2 resistors, the bias block, and the trim and dummy switches.
+Every bench simulates them as their extraction. The shift register and the
+bench's drivers are the kit's standard cells, which have no layout here, and
+signoff labels a row "schematic" whenever any cell of its bench has none. The
+wiring between the leaves is still an estimate (the Cw capacitors of the
+SPICE levels). The SNDR rows come from the real-number
 model (rtl/ctdsm_model.sv), whose parameters the same bench measures on those
 circuits at the same corner.
 
@@ -77,12 +81,25 @@ findings.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines (`signoff help` describes it). There are two configurations.
+machines (`signoff help` describes it). There are three configurations.
 `signoff/core.toml` (kind analog) judges the drawn quantizer core alone: DRC in
 the kit's KLayout deck, LVS, extraction and the comparator's decision time on
-the extracted netlist. `signoff/ctdsm.toml` (kind models) runs every bench of
-the macro at its corners, with the drawn cells extracted and the rest from
-the schematics, and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+the extracted netlist. `signoff/drawn.toml` (kind analog, the project's own
+limits) does the same for the other drawn leaves, each with rows on itself
+alone at the four corners. `signoff/ctdsm.toml` (kind models) runs every bench
+of the macro at its corners on the extracted leaves and holds each figure to
+the specification's limits.
+
+The macro's benches simulate a merged extraction of each leaf
+(`build/extracted/CELL.merged.spice`, written by `layout/merge_parallel.py`
+from `signoff extract`). Magic writes every finger and every MIM unit as a
+device of its own, which would triple the transistor count of a loop run. The
+merged netlist joins parallel fingers and units into the schematic's devices
+with Magic's junction areas, drops dummies with every terminal on one net,
+moves a coupling under 1% of the smaller node total to ground at both ends,
+and holds each node that touches only capacitors (a resistor body) to vss
+through 1 Gohm. It keeps every other wiring capacitance that Magic finds, and
+signoff checks it against the schematic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, which
 CI prints, and that list is the open work.
 
@@ -92,7 +109,7 @@ On a fresh design machine, two commands do all of the set-up:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages, netlists the schematics, draws the core's layout, builds the trim engine and runs `signoff run` on both configurations |
+| `make signoff` | installs the Python packages, netlists the schematics, draws and extracts the layouts, builds the trim engine and runs `signoff run` on the three configurations |
 | `make test` | installs the Python packages and runs the measurement code's tests |
 
 CI (`.ci/run`) installs the system packages, runs `make test` and then `make signoff`.
@@ -107,8 +124,11 @@ Other targets:
 | `make netlist` | xschem netlists of the leaf cells in `build/xschem/` |
 | `make plots` | the datasheet's plots of the loop study, a trim search and the model's spectrum (`doc/plots/`), the last two from the run folders of a sign-off run (`TRIM_RUN`, `MODEL_RUN`) |
 | `make trim-flow` | the trim engine through the kit's stock OpenROAD flow (`flow/`, into `build/flow/`), as the bench trim_flow runs it |
-| `make layout` | draws the strongarm, sr_latch and ref_switch cells in Magic from `layout/*.tcl` into `build/layout/` |
-| `make layout-plot` | the datasheet's layout plot, `doc/plots/core_layout.png` |
+| `make layout` | draws every leaf in Magic from `layout/CELL.tcl` into `build/layout/`, with the device sizes read from the schematic netlists |
+| `make extracted` | the merged extraction of each drawn leaf beyond the core, `build/extracted/CELL.merged.spice` |
+| `make layout-plot` | the layout plots, `doc/plots/core_layout.png` and `doc/plots/leaves_layout.png` |
+| `make loop-study-report` | the loop study's report at the chosen coefficients with the measured FIR and NRZ delays, `model/loop_study_measured.txt` |
+| `make model/dac_delays.txt` | the FIR and NRZ delays of the dac block run at tt, which the loop study reads, outside CI |
 | `make recovery` | the recovery run after a 1.2 FS step held for the run limit plus 32 clocks, at ss_1p08V_m40C, outside CI |
 | `make loop-large-input` | the transistor loop at 0.85 FS DC at ff_1p32V_m40C (`LARGE_INPUT_CORNER`), outside CI |
 | `make sine` | a -6 dBFS coherent sine of 2,048 clocks through the transistor loop and the model at tt, outside CI (about 90 minutes) |
@@ -153,8 +173,8 @@ coefficients and are to be measured again without other load.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells (OTAs, capacitor banks, comparator, latch, reference and trim switches, bias) |
-| `layout/` | Magic Tcl scripts of the drawn core cells, and the layout plot |
+| `xschem/` | leaf cells (OTAs, capacitor banks, resistor arrays, comparator, latch, reference, trim and dummy switches, bias) |
+| `layout/` | Magic Tcl scripts of the drawn cells, the EXTBlock step, the extraction merge and the layout plot |
 | `spice/` | hand-written levels above the leaves: integrators, FIR DAC, shift register, the modulator; the rppd length function and the loop values generated from `model/coefficients.txt` |
 | `rtl/` | trim engine and the real-number model of the modulator in SystemVerilog |
 | `flow/` | the trim engine's OpenROAD flow script, configuration and constraints |
