@@ -59,7 +59,9 @@ proc extras {} {
         resistor $d [expr {$side * $xd}] [expr {$top - [size $d l] / 2.0 - 0.5}] 0 [list 0 [expr {$side * 1.0}]]
         resistor $dc [expr {$side * $xdc}] [expr {$top - [size $dc l] / 2.0 - 0.5}] 0 [list 0 [expr {$side * 1.0}]]
     }
-    set yrs [expr {$top - 2.0 * $miller - 2.0}]
+    # RS1 and RS2 pass below the deepest part of the band above them
+    set depth [expr {max(2.0 * $miller, 2.0 * $sense, [size RZ1 l] + 1.0, [size RD1 l] + 1.0, [size RDC1 l] + 1.0)}]
+    set yrs [expr {$top - $depth - 2.0}]
     resistor RS1 0 $yrs 1 {0 0}
     resistor RS2 0 [expr {$yrs - 2.0}] -1 {1.5 1.5}
     draw_buses
