@@ -11,12 +11,12 @@ keep the loop stable despite the FIR's delay. A 5-bit RC trim, found once at
 test at 27 C, sets both capacitor banks.
 
 Every figure below names the run that made it and whether it comes from the
-schematic, an extracted layout or the model. The StrongARM, its SR latch and
-the reference switch are drawn, and every bench simulates them as Magic's
-extraction. The other blocks are simulated from their schematics with the
-kit's junction areas and estimated wire loads. The SNDR rows come from the
-real-number model, whose parameters are measured on those circuits at the
-same corner in the same run.
+schematic, an extracted layout or the model. Every analog leaf is drawn, and
+every bench simulates it as its extraction. The shift register's and the
+benches' standard cells come from the kit's netlists, and the wiring between
+the leaves is still an estimate (the Cw capacitors of the SPICE levels). The
+SNDR rows come from the real-number model, whose parameters are measured on
+those circuits at the same corner in the same run.
 
 Pins
 ----
@@ -100,9 +100,10 @@ VREFN = 0.1 V and 10 uA of bench bias current. The corners are tt at 1.2 V and
 27 C, ss at 1.08 V and -40 C and at 1.08 V and 125 C (wcs passives), and ff at
 1.32 V and -40 C (bcs passives). Figures are the worst over the row's corners
 from the CI run of this design (`.ci/run` in a clean clone, which runs
-`signoff run` on signoff/core.toml and signoff/ctdsm.toml). "Schematic with
-the extracted core" marks a bench whose comparator, latch and reference
-switches are Magic's extraction while the rest is schematic. "Model" marks a
+`signoff run` on signoff/core.toml, signoff/drawn.toml and
+signoff/ctdsm.toml). "Extracted leaves" marks a bench whose analog leaves are
+all extracted (signoff labels such rows "schematic", because the kit's
+standard cells have no layout here). "Model" marks a
 figure of rtl/ctdsm_model.sv whose parameters the same bench measured on those
 circuits at that corner.
 
@@ -439,11 +440,16 @@ were 0.50192, 0.50096, 0.50048 and 0.50144 of full scale against the
 transistors' 0.50096, 0.50000, 0.50048 and 0.50144 (tt, ss_1p08V_m40C,
 ss_1p08V_125C, ff_1p32V_m40C).
 
-Note that the kit's rppd model lumps a resistor's capacitance at its two
-ends. The block run's FIR_DELAY (0.34 to 0.80 ns) therefore holds only the
-register, driver and reference switch, and neither the model nor the
-transistor loop sees the taps' distributed lag of about 8 ns. The loop study
-carries that lag at 0.75 of a period after the sampling edge.
+The kit's rppd model lumps a resistor's capacitance at its two ends, so a
+long tap drawn as one device would show none of its distributed lag. Rtap,
+Rth and Rc are therefore drawn and netlisted as straight series segments,
+and the block run's FIR_DELAY now holds the taps' lag with the register,
+driver and reference switch: 6.68 ns at tt, 7.44 and 7.60 ns at the slow
+corners and 5.91 ns at ff (dac block run on the schematic of the segmented
+taps, model/dac_delays.txt). The loop study reads the tt figure (0.671 of a
+period after the sampling edge, against the 0.75 it assumed), and at the
+chosen coefficients its worst SQNR with RC within 5% falls from 79.3 to
+78.1 dB (`make loop-study-report`, model/loop_study_measured.txt).
 
 Largest input and overload
 --------------------------
@@ -663,9 +669,10 @@ Blocks
        finger each; drawn, 106 um²
      - Ron 1.05 kohm worst against the 5.12 kohm limit (extracted)
    * - fir_dac
-     - eight 512 kohm rppd taps a side (0.5 um wide, five bends) and the NRZ
-       tap Rc = 59.87 kohm
-     - tap RC about 49 ns, current lag about 8 ns
+     - eight 512 kohm rppd taps a side (tap_resistors, 0.5 um wide, four
+       straight segments of 251.8 um each) and the NRZ tap Rc = 59.87 kohm
+       (two segments of 58.7 um)
+     - FIR_DELAY 6.68 ns at tt with the taps' lag (dac block run)
    * - shift_register
      - eight sg13g2_dfrbpq_1 on the falling edge, a22oi force select with a
        shared hold inverter, buffer and inverter for true and complement
@@ -714,3 +721,123 @@ and trim bench of the macro uses the same extracted cells.
 
    The drawn core cells (written by layout/plot.py, `make layout-plot`).
 
+
+Drawn leaves
+------------
+
+Every other analog leaf is drawn the same way, from one short Tcl script a
+cell that reads its device sizes from the schematic's netlist, so a changed
+value redraws the cell without an edit to the script. The OTAs and the bias
+block use the core's mirrored rows with a guard ring: common-centroid input
+pairs with dummies, interleaved loads and CMFB pairs, and the two Miller
+capacitors side by side. Each capacitor bank is an array of unit MIMs (one
+LSB, the fixed part drawn from 36 units) with every bit's units spread about
+the centre, a ring of shorted dummy units and the switch rows beside the
+array on the virtual-ground side. The resistor leaves stand every segment
+straight and side by side, in one orientation, p and n interleaved, with
+dummies at both ends. `signoff run signoff/drawn.toml` checks DRC (the kit's
+KLayout deck, antenna and density rules not run), LVS and extraction of each
+leaf, and runs a bench on each leaf alone at the four corners. The macro's
+benches use the merged extraction of each leaf (README, Sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - drawn wiring
+   * - ota1
+     - 27,163 um²
+     - 1,117 fF
+   * - ota2
+     - 42,747 um²
+     - 564 fF
+   * - bias
+     - 28,942 um²
+     - 356 fF
+   * - cap_bank1
+     - 12,479 um²
+     - 484 fF
+   * - cap_bank2
+     - 13,732 um²
+     - 504 fF
+   * - tap_resistors
+     - 28,308 um²
+     - 2,021 fF (most of it resistor body, which the kit model already holds)
+   * - int1_resistors
+     - 1,658 um²
+     - 111 fF
+   * - int2_resistors
+     - 13,742 um²
+     - 486 fF
+   * - trim_switch
+     - 421 um²
+     - 94 fF
+   * - dummy_switch
+     - 44 um²
+     - 8.5 fF
+
+OTA2 and the bias block are wide because their long rppd resistors (389 um in
+OTA2's CM sense, 438 and 340 um in the bias divider) are drawn straight.
+
+The rows of signoff/drawn.toml are the project's own limits, each on one
+extracted leaf, worst over the four corners (`signoff run signoff/drawn.toml`
+of the final tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+   * - OTA1 phase margin in integrator 1 at code 31
+     - ≥ 55 deg
+     - 69.2 deg (ff_1p32V_m40C)
+   * - OTA1 CMFB phase margin
+     - ≥ 45 deg
+     - 58.5 deg (ff_1p32V_m40C)
+   * - OTA1 DC gain, gain-bandwidth with its load
+     - ≥ 50 dB, ≥ 40 MHz
+     - 55.2 dB, 60.3 MHz (ss_1p08V_125C)
+   * - OTA2 phase margin, CMFB phase margin
+     - ≥ 55 deg, ≥ 45 deg
+     - 75.0 deg (ss_1p08V_m40C), 65.4 deg (ff_1p32V_m40C)
+   * - OTA2 DC gain, gain-bandwidth with its load
+     - ≥ 48 dB, ≥ 40 MHz
+     - 51.3 dB, 54.6 MHz (ss_1p08V_125C)
+   * - bias mirror, mean output against ibias_in; each output
+     - within ±5%; 9 to 11 uA
+     - +4.0%; 10.86 uA (ff_1p32V_m40C)
+   * - bank code step, largest and smallest against the mean step
+     - 97.5 to 102.5% of an LSB
+     - 99.34 to 100.17% (both banks)
+   * - virtual-ground plate parasitic against the bank at the same code
+     - ≤ 10%
+     - 8.58% (bank 1), 7.65% (bank 2), ff_1p32V_m40C
+   * - worst tap against the mean of the 16; the same in 30 mismatch samples at tt
+     - ≤ 0.1%; ≤ 0.4%
+     - under 1e-9%; 0.246%
+   * - R1 pair; R1 against its design value
+     - within ±0.1%; within ±1%
+     - 0%; +0.0002% (tt)
+   * - threshold ratio R2 (1/Rc - 1/Rth) against design
+     - within ±0.4%
+     - -0.082% (ff_1p32V_m40C)
+   * - trim switch Ron into Rth; leakage with en low
+     - ≤ 1.404 kohm (1% of Rth); ≤ 10 nA
+     - 1.02 kohm (ss_1p08V_125C); 0.75 nA
+   * - dummy switch Ron against R1
+     - ≤ 0.5%
+     - 0.40% (ss_1p08V_m40C)
+
+The nominal tap and R1 match rows read zero because the segments are drawn
+alike and wire resistance is not extracted. They catch a drawing or netlist
+slip, and the mismatch samples give the spread. The drawing moved the
+integrators a little against the schematic: at tt OTA1's phase margin in
+integrator 1 is 75.9 deg against 80.4 deg, and each bank adds about 150 fF on
+its virtual ground, half of it from the dummy ring and the channel wiring.
+
+.. figure:: plots/leaves_layout.png
+
+   The drawn leaves beyond the core (written by layout/plot.py,
+   `make layout-plot`).
