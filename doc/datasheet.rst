@@ -121,78 +121,78 @@ circuits at that corner.
      - extracted core
    * - OTA1 phase margin in integrator 1, code 31 (ota1_phase_margin)
      - ≥ 55 deg
-     - 74.8 deg (ff_1p32V_m40C)
-     - schematic
+     - 71.3 deg (ff_1p32V_m40C)
+     - extracted leaves
    * - OTA1 CMFB phase margin (ota1_cmfb_phase_margin)
      - ≥ 45 deg
-     - 68.0 deg (ff_1p32V_m40C)
-     - schematic
+     - 59.6 deg (ff_1p32V_m40C)
+     - extracted leaves
    * - OTA2 phase margin in integrator 2, code 31 (ota2_phase_margin)
      - ≥ 55 deg
-     - 90.8 deg (ss_1p08V_m40C)
-     - schematic
+     - 75.9 deg (ss_1p08V_m40C)
+     - extracted leaves
    * - OTA2 CMFB phase margin (ota2_cmfb_phase_margin)
      - ≥ 45 deg
-     - 73.4 deg (ff_1p32V_m40C)
-     - schematic
+     - 66.9 deg (ff_1p32V_m40C)
+     - extracted leaves
    * - RC after the 27 C search (trim_rc_error)
      - within ±5%
-     - +0.20% (tt, code 15), +0.10% to +0.20% over the three corners
-       (codes 15, 6 and 27)
-     - schematic with the extracted core
+     - +0.81% (ff_1p32V_m40C, code 26); +0.23% at tt (code 14), -0.54% at
+       ss_1p08V_m40C (code 5)
+     - extracted leaves
    * - RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch)
      - within ±5%
-     - +0.18% to +0.35%
-     - schematic with the extracted core
+     - -1.76% to +0.28% (codes 13, 14 and 13)
+     - extracted leaves
    * - RC at code 16 before the search (trim_untrimmed_spread)
      - reported
-     - +2.1% (tt), +23.5% (ss_1p08V_m40C), -17.1% (ff_1p32V_m40C)
-     - schematic with the extracted core
+     - +4.2% (tt), +25.7% (ss_1p08V_m40C), -15.2% (ff_1p32V_m40C)
+     - extracted leaves
    * - RC drift with the code held, 27 C to -40 C and to 125 C
        (trim_drift_cold, trim_drift_hot)
      - reported
-     - -1.19% to -1.21% cold, +2.48% to +2.60% hot
-     - schematic
+     - -1.18% to -1.20% cold, +2.47% to +2.59% hot
+     - extracted leaves
    * - loop at 0.5 FS DC, triangle-weighted mean, tt (loop_dc_typical)
      - within ±2% of FS
-     - +0.096% (tt_1p20V_27C)
-     - schematic with the extracted core
+     - -0.385% (tt_1p20V_27C)
+     - extracted leaves
    * - loop at 0.5 FS DC, every corner, 3 mismatch samples (loop_dc_corners)
      - within ±2% of FS
-     - -0.337% (ss_1p08V_m40C, sample 2); -0.337% to +0.048% over the
+     - -0.625% (ss_1p08V_m40C, sample 2); -0.625% to -0.048% over the
        12 runs
-     - schematic with the extracted core
+     - extracted leaves
    * - supply current, analog and digital, 1.2 V, 27 C (supply_current)
      - ≤ 1000 uA
-     - 633.9 uA: 564.3 uA of transistors in a running loop at 0.5 FS and
+     - 632.5 uA: 562.9 uA of transistors in a running loop at 0.5 FS and
        69.6 uA of the routed trim engine
-     - schematic with the extracted core; the engine from OpenROAD's power
+     - extracted leaves; the engine from OpenROAD's power
        report at typical with activity from its gate netlist driven by the
        model's bitstream
    * - integrator 2's largest differential output in the loop bench at 0.5
        FS, every corner, 3 mismatch samples (int2_swing, the project's row)
      - ≤ 0.6 V
-     - 0.306 V (ff_1p32V_m40C, sample 1); 0.19 V to 0.31 V over the 12 runs
-     - schematic with the extracted core
+     - 0.310 V (ff_1p32V_m40C, sample 3); 0.18 V to 0.31 V over the 12 runs
+     - extracted leaves
    * - in-band SNDR, -6 dBFS sine, after the 27 C trim with the code held
        (sndr_model)
      - ≥ 68 dB
-     - 77.1 dB (ss_1p08V_125C); 77.9 dB at tt, 78.8 dB at ss_1p08V_m40C,
-       78.2 dB at ff_1p32V_m40C
-     - model
+     - 77.3 dB (ss_1p08V_125C); 78.9 dB at tt, 78.6 dB at ss_1p08V_m40C,
+       79.0 dB at ff_1p32V_m40C
+     - model, parameters from the extracted leaves
    * - model against transistors, weighted mean at 0.5 FS (model_agreement)
      - within ±1% of FS
-     - +0.096% (tt and ss_1p08V_m40C), 0.000% at the other two
-     - model against schematic with the extracted core
+     - +0.913% (ff_1p32V_m40C); +0.24% at tt, +0.43% at both ss corners
+     - model against the extracted leaves
    * - SNDR with 100 ps rms jitter (sndr_jitter, stretch)
      - ≥ 66 dB
-     - 75.1 dB (ss_1p08V_125C); 75.6 dB at tt, 76.0 dB at ss_1p08V_m40C,
-       75.6 dB at ff_1p32V_m40C
+     - 75.2 dB (ss_1p08V_125C); 75.4 dB at tt, 76.4 dB at ss_1p08V_m40C,
+       75.9 dB at ff_1p32V_m40C
      - model
    * - input noise, 100 Hz to 100 kHz, 125 C (input_noise, stretch)
      - ≤ 40 uV rms
-     - 21.7 uV (ss corners at 125 C)
-     - schematic, estimate from .noise of integrator 1 with its DAC
+     - 21.8 uV (ss corners at 125 C)
+     - extracted leaves, estimate from .noise of integrator 1 with its DAC
        resistors, since ngspice has no periodic noise analysis
    * - trim engine bench around the model, RC -30% to +30% and overload
        (logic_bench)
@@ -214,10 +214,17 @@ circuits at that corner.
      - OpenROAD flow, after detailed routing
 
 The project adds rows of its own, all met in the same run: OTA tail margins
-(+170 mV and +119 mV at ss_1p08V_m40C), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after a
-trial reset (0.18 mV worst, at ss_1p08V_m40C), the reference switch's Ron (1.05 kohm worst, at ss_1p08V_125C, extracted), the FIR DAC's
-balanced pattern at every corner and its 5:3, NRZ and Rth currents at tt
-(balanced within 2e-8 % of a tap, then -0.19%, -1.33% and -0.92%), the bias block (33 uA) and the rppd noise check.
+(+169 mV and +118 mV at ss_1p08V_m40C), OTA currents at tt (355 uA and
+172 uA), integrator 1's residual after a trial reset (0.21 mV worst, at
+ss_1p08V_m40C), the reference switch's Ron (1.05 kohm worst, at
+ss_1p08V_125C), the FIR DAC's balanced pattern at every corner and its 5:3,
+NRZ and Rth currents at tt (balanced within 2e-4 % of a tap, then -0.18%,
+-1.25% and -0.55%), the bias block (33 uA) and the rppd noise check.
+
+The model's agreement with the transistor loop is closest to its bar at ff
+(+0.913% of full scale against ±1%). The extracted loop reads 0.3 to 0.6% of
+full scale below its input at every corner, where the schematic read within
+0.34%, and the model's block runs do not carry that offset.
 
 .. figure:: plots/model_spectrum.png
 
@@ -310,7 +317,7 @@ them from there.
    A trim search on transistors at tt_1p20V_27C: integrator 1 ramps for 9
    clocks in each trial and holds, and integrator 2 moves with the sign of
    Vo1 - Vth while trim_th is on (trim bench of the CI run at tt_1p20V_27C,
-   schematic with the extracted core, code 15; written by model/plots.py,
+   extracted leaves, code 14; written by model/plots.py,
    `make plots`).
 
 Model
@@ -386,7 +393,7 @@ its run folder. No figure is typed in.
        input and fitted from 100 Hz to 100 kHz (within 0.01 dB)
 
 The CI run's model benches measured these figures and gave these results
-(block runs on the schematic with the extracted core, SNDR from the model):
+(block runs on the extracted leaves, SNDR from the model):
 
 .. list-table::
    :header-rows: 1
@@ -399,45 +406,45 @@ The CI run's model benches measured these figures and gave these results
      - code found
      - SNDR, with 100 ps jitter
    * - tt_1p20V_27C
-     - 57.6 dB, 92 MHz
-     - 53.5 dB, 81 MHz
+     - 57.6 dB, 91 MHz
+     - 53.7 dB, 80 MHz
      - 1.05 ns
-     - 47.8 nV/rtHz
-     - 15
-     - 77.9 dB, 75.6 dB
+     - 48.0 nV/rtHz
+     - 14
+     - 78.9 dB, 75.4 dB
    * - ss_1p08V_m40C
-     - 59.7 dB, 98 MHz
-     - 55.7 dB, 85 MHz
+     - 59.8 dB, 97 MHz
+     - 56.0 dB, 84 MHz
      - 3.33 ns
-     - 43.8 nV/rtHz
+     - 43.9 nV/rtHz
      - 6
-     - 78.8 dB, 76.0 dB
+     - 78.6 dB, 76.4 dB
    * - ss_1p08V_125C
-     - 55.2 dB, 62 MHz
-     - 51.1 dB, 56 MHz
+     - 55.2 dB, 61 MHz
+     - 51.3 dB, 55 MHz
      - 1.94 ns
-     - 58.8 nV/rtHz
-     - 6
-     - 77.1 dB, 75.1 dB
+     - 59.0 nV/rtHz
+     - 5
+     - 77.3 dB, 75.2 dB
    * - ff_1p32V_m40C
-     - 58.9 dB, 132 MHz
-     - 55.2 dB, 113 MHz
+     - 59.0 dB, 131 MHz
+     - 55.4 dB, 113 MHz
      - 0.61 ns
-     - 39.6 nV/rtHz
-     - 28
-     - 78.2 dB, 75.6 dB
+     - 39.8 nV/rtHz
+     - 26
+     - 79.0 dB, 75.9 dB
 
 The OTA output ranges (the model's clip levels) were 0.820 and 0.818 V at tt,
-0.824 and 0.822 V at ss_1p08V_m40C, 0.797 and 0.806 V at ss_1p08V_125C, and
+0.824 and 0.821 V at ss_1p08V_m40C, 0.797 and 0.805 V at ss_1p08V_125C, and
 0.822 and 0.823 V at ff_1p32V_m40C (OTA1, OTA2).
 
 The agreement bench (benches/agreement.py) runs the same block runs and the
 model's own search, then the model and the transistor loop at 0.5 FS DC with
 that code written through code_in. Both are read over the loop bench's window
-(64 clocks to settle, 128 weighted). The model runs without noise there,
+(32 clocks to settle, 128 weighted). The model runs without noise there,
 because the transistor transient has none. In the CI run the model's means
-were 0.50192, 0.50096, 0.50048 and 0.50144 of full scale against the
-transistors' 0.50096, 0.50000, 0.50048 and 0.50144 (tt, ss_1p08V_m40C,
+were 0.49808, 0.49952, 0.49952 and 0.49808 of full scale against the
+transistors' 0.49567, 0.49519, 0.49519 and 0.48894 (tt, ss_1p08V_m40C,
 ss_1p08V_125C, ff_1p32V_m40C).
 
 The kit's rppd model lumps a resistor's capacitance at its two ends, so a
@@ -470,20 +477,20 @@ model_dc_large_mean, model_sine_large_resets, model_sine_large_sndr):
      - 0.85 FS DC: resets, weighted mean error
      - 0.9 FS sine: resets, SNDR
    * - tt_1p20V_27C
-     - 0, +0.288%
-     - 0, 65.9 dB
+     - 0, -0.019%
+     - 0, 65.5 dB
    * - ss_1p08V_m40C
-     - 0, +0.177%
-     - 0, 65.7 dB
+     - 0, -0.022%
+     - 0, 65.8 dB
    * - ss_1p08V_125C
-     - 0, +0.153%
-     - 0, 66.0 dB
+     - 0, -0.018%
+     - 0, 66.4 dB
    * - ff_1p32V_m40C
-     - 0, +0.320%
-     - 0, 65.2 dB
+     - 0, -0.064%
+     - 0, 66.3 dB
 
 These come from the model bench of the CI run (model, block runs on the
-schematic with the extracted core).
+extracted leaves).
 
 A bounded sweep on the model (`make largest-input`, outside CI, run
 build/signoff/largest_input on this design) finds the largest input with no
@@ -605,7 +612,11 @@ averaged over three tones, model):
   The plan asks 80 dB, which three attempts did not reach: the hand-set first
   point gave 74.8 dB, a draw of 24 points 78.1 dB before swings were checked,
   and the clipped search 79.3 dB. Integrator 1's range at 0.9 FS bounds k1.
-  This stays in signoff/pending.
+  This stays in signoff/pending. The search assumed an FIR delay of 0.75 of
+  a period. With the delay measured on the segmented taps (0.671) the same
+  point reads 78.1 dB (`make loop-study-report`), and every other constraint
+  below still holds there (pole radius 0.977, longest run 37, recovery 39
+  clocks).
 * With RC 30% low or high: 82.9 dB and 77.2 dB.
 * Largest inputs (0.9 FS sine at three tones and phases, 0.85 FS DC of either
   sign): runs of at most 37 equal bits and no overload reset with RC over the
@@ -621,7 +632,8 @@ averaged over three tones, model):
 .. figure:: plots/loop_study.png
 
    NTF magnitude at three quantizer gains, and SQNR against input level with RC
-   5% either side of nominal (model; written by model/plots.py, `make plots`).
+   5% either side of nominal, with the measured FIR delay (model; written by
+   model/plots.py, `make plots`).
 
 Blocks
 ------

@@ -8,7 +8,8 @@ second review then read the landed first cut with the plan and found cases 12
 to 18, whose fixes rebuilt the trim: the threshold now enters integrator 2, and
 the comparator decides every trial against zero with its ordinary input pair.
 Cases 19 to 21 were found while the model and its benches were built. A
-third review read the built macro and found cases 22 to 27.
+third review read the built macro and found cases 22 to 27, and the drawing
+of the leaves closed case 27.
 Each row gives the failing case, its severity, the fix taken (or the reason for
 none) and the test or run that covers it now.
 
@@ -87,9 +88,11 @@ none) and the test or run that covers it now.
      - About 480 transistors at 1.4 s a clock make a 440-clock loop take about
        10 minutes, and 21 loop-length runs fill most of the CPU budget.
      - high
-     - Loop runs load a code and weight 128 clocks after 64 to settle, and the
-       search runs only in the trim bench.
-     - CPU table in the README: 10.7 to 14.0 minutes a loop run with eight runs sharing the machine, and the whole of CI with the model and agreement benches in 39.1 minutes on 8 cores (CI run).
+     - Loop runs load a code and weight 128 clocks after 32 to settle (64
+       until the leaves were drawn; the weighted mean moved by 0.34% of full
+       scale at most over 13 runs when the settling was cut), and the search
+       runs only in the trim bench.
+     - CPU table in the README: 10.9 to 13.4 minutes a loop run with eight runs sharing the machine (CI run of the drawn leaves).
    * - 11
      - The noise table had jitter, quantization and the resistors too low.
      - medium
@@ -269,7 +272,12 @@ none) and the test or run that covers it now.
      - The CPU table carries measured figures, the loop-length rows run
        first, and every bench's time limit is at least half again its
        slowest run in CI.
-     - The README's CPU table and the CI run's wall time (47.4 minutes for the clean-clone run of this design, with one model sweep sharing the machine; loop runs 8.8 to 14 minutes).
+     - The README's CPU table and the CI run's wall time. With every leaf
+       drawn, the merged extractions (parallel fingers and units joined,
+       capacitor-only nodes held to vss) bring a loop time point from 42 ms
+       to 23 ms against 21 ms for the schematic. The clean-clone CI run of
+       the drawn leaves took 49.3 minutes (3.9 s a clock at tt), over the 45
+       minutes and the 3.3 s ceiling, and both stand in signoff/pending.
    * - 27
      - Cutting a resistor into series segments changes its value through the
        kit model's head and bend terms.

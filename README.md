@@ -40,39 +40,41 @@ circuits at the same corner.
 | row | limit | figure | source |
 |---|---|---|---|
 | comparator decision, 1 mV (core_decision, comparator_decision) | ≤ 5 ns | 3.34 ns at ss_1p08V_m40C, 1.94 ns at ss_1p08V_125C | extracted core |
-| OTA1 phase margin, bank at code 31 (ota1_phase_margin) | ≥ 55 deg | 74.8 deg at ff_1p32V_m40C | schematic |
-| OTA1 CMFB phase margin | ≥ 45 deg | 68.0 deg at ff_1p32V_m40C | schematic |
-| OTA2 phase margin, bank at code 31 | ≥ 55 deg | 90.8 deg at ss_1p08V_m40C | schematic |
-| OTA2 CMFB phase margin | ≥ 45 deg | 73.4 deg at ff_1p32V_m40C | schematic |
-| RC after the 27 C search (trim_rc_error) | within ±5% | +0.20% (tt), +0.15% (ss), +0.10% (ff) | schematic with the extracted core |
-| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | +0.18% to +0.35% | schematic with the extracted core |
-| untrimmed RC at code 16 (reported) | none | -17.1% (ff) to +23.5% (ss) | schematic |
-| RC drift with the code held, to -40 C and 125 C (reported) | none | -1.21% and +2.60% worst | schematic |
-| loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | +0.096% at tt_1p20V_27C | schematic with the extracted core |
-| loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.337% to +0.048% over 12 runs | schematic with the extracted core |
-| supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 633.9 uA (564.3 uA transistors, 69.6 uA trim engine) | schematic with the extracted core; the engine from OpenROAD's power report of the routed engine at typical |
-| integrator 2 swing at 0.5 FS, every corner, 3 mismatch samples (int2_swing, own row) | ≤ 0.6 V | 0.306 V at ff_1p32V_m40C | schematic with the extracted core |
-| SNDR, -6 dBFS, after the 27 C trim with the code held (sndr_model) | ≥ 68 dB | 72.9 dB at ss_1p08V_125C (75.8 to 76.9 dB at the others) | model |
-| model against transistors, weighted mean at 0.5 FS (model_agreement) | within ±1% of FS | +0.096% at tt and ss_1p08V_m40C, 0.000% at the others | model against schematic with the extracted core |
-| SNDR with 100 ps rms jitter (sndr_jitter, stretch) | ≥ 66 dB | 71.3 dB at ss_1p08V_125C | model |
-| input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.7 uV at the ss corners | schematic, estimate from .noise |
+| OTA1 phase margin, bank at code 31 (ota1_phase_margin) | ≥ 55 deg | 71.3 deg at ff_1p32V_m40C | extracted leaves |
+| OTA1 CMFB phase margin | ≥ 45 deg | 59.6 deg at ff_1p32V_m40C | extracted leaves |
+| OTA2 phase margin, bank at code 31 | ≥ 55 deg | 75.9 deg at ss_1p08V_m40C | extracted leaves |
+| OTA2 CMFB phase margin | ≥ 45 deg | 66.9 deg at ff_1p32V_m40C | extracted leaves |
+| RC after the 27 C search (trim_rc_error) | within ±5% | +0.23% (tt), -0.54% (ss), +0.81% (ff) | extracted leaves |
+| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | -1.76% to +0.28% | extracted leaves |
+| untrimmed RC at code 16 (reported) | none | -15.2% (ff) to +25.7% (ss) | extracted leaves |
+| RC drift with the code held, to -40 C and 125 C (reported) | none | -1.20% and +2.59% worst | extracted leaves |
+| loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | -0.385% at tt_1p20V_27C | extracted leaves |
+| loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.625% to -0.048% over 12 runs | extracted leaves |
+| supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 632.5 uA (562.9 uA transistors, 69.6 uA trim engine) | extracted leaves; the engine from OpenROAD's power report of the routed engine at typical |
+| integrator 2 swing at 0.5 FS, every corner, 3 mismatch samples (int2_swing, own row) | ≤ 0.6 V | 0.310 V at ff_1p32V_m40C | extracted leaves |
+| SNDR, -6 dBFS, after the 27 C trim with the code held (sndr_model) | ≥ 68 dB | 77.3 dB at ss_1p08V_125C (78.6 to 79.0 dB at the others) | model, parameters from the extracted leaves |
+| model against transistors, weighted mean at 0.5 FS (model_agreement) | within ±1% of FS | +0.913% at ff_1p32V_m40C (+0.24% at tt, +0.43% at the ss corners) | model against the extracted leaves |
+| SNDR with 100 ps rms jitter (sndr_jitter, stretch) | ≥ 66 dB | 75.2 dB at ss_1p08V_125C | model |
+| input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.8 uV at the ss corners | extracted leaves, estimate from .noise |
 | trim engine bench around the model, RC -30% to +30%, overload (logic_bench), reset test (logic_reset) | 0 failures, 0 unknown | 0 and 0 | Icarus, engine RTL with the model |
 | trim engine flow: setup and hold slack at slow and fast with 5% derate, routing violations | ≥ 0 ns, 0 | +18.46 ns, +0.125 ns, 0 | OpenROAD flow, routed trim engine |
 
-The project's own rows are met: OTA tail margins at ss_1p08V_m40C (+170 mV and
-+119 mV), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after
-a trial reset (0.18 mV worst, at ss_1p08V_m40C), the reference switch's Ron
-(1.05 kohm worst, extracted), the FIR DAC's balanced pattern (zero within
-1e-7 % of a tap), 5:3 step (-0.19%), NRZ tap (-1.33%) and Rth current (-0.92%)
-against their design values at tt, the bias block (33 uA) and the rppd noise
-check. The drawn core passes DRC (the kit's KLayout deck) and LVS, and the
-planted layout fault (an input finger's gate on the wrong net) fails LVS.
-Two other planted faults fail their rows in the same run: OTA1's Miller
-capacitors drawn 10 um square (ota1_phase_margin) and a trim ramp one clock
-late (logic_bench). The model-moving fault, cap_bank2's bit 2 capacitor typed
-m=40 for m=4, moves the model's SNDR by about 3.4 dB but no longer fails
-sndr_model on the new coefficients, so it stands in signoff/pending as a
-listed miss.
+The project's own rows are met: OTA tail margins at ss_1p08V_m40C (+169 mV and
++118 mV), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after
+a trial reset (0.21 mV worst, at ss_1p08V_m40C), the reference switch's Ron
+(1.05 kohm worst), the FIR DAC's balanced pattern (zero within 2e-4 % of a
+tap), 5:3 step (-0.18%), NRZ tap (-1.25%) and Rth current (-0.55%) against
+their design values at tt, the bias block (33 uA) and the rppd noise check.
+signoff/drawn.toml passes DRC (the kit's KLayout deck), LVS, extraction and
+its 26 rows on the ten leaves alone (doc/datasheet.rst, Drawn leaves), and
+signoff/core.toml passes with its planted layout fault (an input finger's
+gate on the wrong net) failing LVS. Two other planted faults fail their rows
+in the same run: OTA1's Miller capacitors drawn 10 um square
+(ota1_phase_margin, on the redrawn and extracted OTA) and a trim ramp one
+clock late (logic_bench). The model-moving fault, cap_bank2's bit 2 capacitor
+typed m=40 for m=4, moves the model's SNDR from 77.3 to 74.0 dB at
+ss_1p08V_125C but does not fail sndr_model, so it stands in signoff/pending
+as a listed miss.
 Each block's shortest bench was also run outside CI at three crossing corners
 (`make crossings`), and doc/design_review.rst records what each gave.
 doc/datasheet.rst has the details and doc/design_review.rst the review
@@ -138,36 +140,43 @@ Other targets:
 
 ## CPU
 
-The loop bench runs 196 clocks (4 in reset, 64 to settle, 128 weighted) with
+The loop bench runs 168 clocks (4 in reset, 32 to settle, 128 weighted) with
 the trim engine in Icarus through d_cosim, with the trapezoidal rule at reltol
 1e-3 and a 0.5 ns step limit. The macro has about 580 transistors, 372 of
 them in the shift register, and the bench adds about 100 in kit buffers. Most
-of the run goes into the device evaluations, at about 180 accepted time points
-a clock. The agreement bench runs the same deck once at each corner, with the
-code that the model's search found. The trim bench runs its five-trial search
-(about 133 clocks) at reltol 2e-3 with a 2 ns step, and four short R1 C1
-decks. The model bench's block runs take under a minute (two decks at a time),
-and the model's trim and two 65536-clock records take about 55 s of CPU in
-Icarus. Figures from the CI run of this design, with eight runs sharing the
-8-core machine:
+of the run goes into the device evaluations, at about 170 accepted time
+points a clock. The agreement bench runs the same deck once at each corner,
+with the code that the model's search found. The trim bench runs its
+five-trial search (about 133 clocks) at reltol 2e-3 with a 2 ns step, and
+four short R1 C1 decks. The model bench's block runs take under a minute
+(two decks at a time), and the model's trim and two 65536-clock records take
+about 55 s of CPU in Icarus.
+
+The merged extractions keep a loop run near the schematic's cost. With every
+leaf extracted as Magic writes it, one time point of the loop took 42 ms
+against 21 ms on the schematic, most of it from the resistor bodies' floating
+nodes. With the merged netlists it takes 23 ms (3.9 s a clock at tt in the CI
+run, against 3.4 s a clock for the schematic in the CI run before the
+leaves were drawn), which is over the 3.3 s ceiling. Figures from the CI run
+of this design, with eight runs sharing the 8-core machine:
 
 | bench | runs | minutes a run (wall) |
 |---|---|---|
-| loop (1 typical + 12 mismatch) | 13 | 10.7 to 14.0 |
-| agreement (block runs, model, transistor loop) | 4 | 11.0 to 13.5 |
-| trim (search at 27 C, three corners + 3 mismatch samples at tt) | 6 | 4.9 to 6.2 |
-| model (block runs, trim and two sine records on the model) | 4 | 1.9 to 2.3 |
-| stability, noise, comparator, bias, reset_residual, ref_switch_ron, fir_dac | 27 | under 1 |
-| trim_logic (Icarus), trim_flow (OpenROAD, about 65 s) | 2 | under 1.5 |
-| drawn core (DRC, LVS, extraction, two benches, layout fault) | 1 | 0.6 |
-| planted faults: OTA1 Miller capacitor, cap_bank2 bit 2 (model bench at four corners), trim engine ramp | 3 | 3.5 in all |
-| whole CI | | 47.4 |
+| loop (1 typical + 12 mismatch) | 13 | 10.9 to 13.4 |
+| agreement (block runs, model, transistor loop) | 4 | 11.1 to 16.6 |
+| trim (search at 27 C, three corners + 3 mismatch samples at tt) | 6 | 7.2 to 8.2 |
+| supply (transistor loop, engine flow and power) | 1 | 6.9 |
+| model (block runs, trim and two sine records on the model) | 4 | 3.0 to 3.3 |
+| stability, noise, comparator, bias, reset_residual, ref_switch_ron, fir_dac | 27 | under 2 |
+| trim_logic (Icarus), trim_flow (OpenROAD) | 2 | under 2 |
+| drawn core and drawn leaves (DRC, LVS, extraction, their benches, layout fault) | 2 | about 2.5 in all |
+| planted faults: OTA1 Miller capacitor, cap_bank2 bit 2 (model bench at four corners), trim engine ramp | 3 | 6.9 in all |
+| whole CI | | 49.3 |
 
-The clean-clone run of this design took 47.4 minutes on 8 cores, over the
-45-minute limit, with one model sweep (`make largest-input`) sharing the
-machine. The run before it, which stopped the model benches early, took 25.3
-minutes. The rows of the table above are from the CI run before the new
-coefficients and are to be measured again without other load.
+The clean-clone run of this design took 49.3 minutes on 8 cores (the macro's
+spec check 39.8 minutes and its faults 6.9), over the 45-minute limit. The
+three mismatch samples of the trim bench start last and run alone for the
+last 7.5 minutes of the spec check. Both figures stand in signoff/pending.
 
 ## Repository
 
