@@ -319,5 +319,24 @@ Drawn leaves
   with 113 MIM units (46 of them shorted dummies). A loop at tt with only the
   two banks extracted took 24 ms a time point against 21 ms before. The
   merged netlist (layout/merge_parallel.py) joins parallel fingers and units
-  into the schematic's devices with Magic's junction areas and keeps every
-  wiring capacitance, and it drops devices with every terminal on one net.
+  into the schematic's devices with Magic's junction areas, keeps the wiring
+  capacitance and drops devices with every terminal on one net.
+* With every leaf merged, a loop time point still took 42 ms. Magic puts a
+  resistor body's capacitance on a node that touches no device (72 such nodes
+  in tap_resistors alone), and ngspice spent twice as long on each time point
+  with them, at the same number of points. Eliminating those nodes exactly
+  dropped most of the capacitance that signoff compares, and signoff refused
+  the netlist. Each such node is now held to vss through 1 Gohm, which keeps
+  its coupling above a few kHz, and a time point takes 23 ms.
+* Once the taps were segmented, the block runs showed their lag (FIR_DELAY
+  6.68 ns at tt against the 0.75 of a period that the loop study assumed).
+  At the chosen coefficients the study's worst SQNR fell from 79.3 to
+  78.1 dB. The search has not been run again on the measured delay.
+* With Magic's extraction of ota1 the tail-margin probe could not find XMT,
+  because Magic numbers its devices. The merged netlist names each merged
+  device after the one schematic device with the same model, nets and length,
+  so a bench probes the extracted OTA as it probes the schematic.
+* ota1's script placed the CM sense resistors below the Miller capacitors,
+  so the planted fault that shrinks them to 10 um drew the resistors over the
+  zero and degeneration resistors and LVS failed. The sense resistors now run
+  below the deepest part of the band above them.
