@@ -53,7 +53,8 @@ proc extras {} {
         capacitor $c [expr {$side * $xc}] [expr {$top - $miller}]
         capacitor $s [expr {$side * $xs}] [expr {$top - $sense}]
     }
-    set yrs [expr {$top - max(2.0 * $miller, [size RZ1 l] + 1.5) - 2.0}]
+    # RS1 and RS2 pass below the deepest part of the band above them
+    set yrs [expr {$top - max(2.0 * $miller, 2.0 * $sense, [size RZ1 l] + 1.5) - 2.0}]
     resistor RS1 0 $yrs 1 {0 0}
     resistor RS2 0 [expr {$yrs - 2.0}] -1 {1.5 1.5}
     draw_buses
