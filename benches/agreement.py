@@ -1,14 +1,12 @@
 """Agreement bench: the model and the transistor loop at 0.5 of full scale, same corner, same code."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from benches import loop_post, model_blocks, model_run  # noqa: E402
-from benches.spiceinit import write_spiceinit  # noqa: E402
+from benches import loop_post, loop_run, model_blocks, model_run  # noqa: E402
 
 FRACTION = loop_post.INPUT_FS
 
@@ -19,7 +17,8 @@ def log(message):
 
 def loop_deck(code, deck="loop.sp"):
     """A loop deck of benches/ with the code written through code_in, in a command bench's run folder."""
-    lines = (ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    text = loop_run.local_fixture((ROOT / "benches" / deck).read_text())
+    lines = text.replace("$ROOT", str(ROOT)).splitlines()
     if sum(line.startswith(".param code_b") for line in lines) != 1:
         raise RuntimeError(f"benches/{deck}: expected one .param line of the code bits")
     bits = " ".join(f"code_b{index}={code >> index & 1}" for index in range(4, -1, -1))
@@ -30,18 +29,9 @@ def loop_deck(code, deck="loop.sp"):
 
 def run_loop(work, code, deck="loop.sp"):
     """Runs a loop deck with the code in its own folder of the run and returns the folder."""
-    name = deck.removesuffix(".sp")
-    folder = work / name
+    folder = work / deck.removesuffix(".sp")
     folder.mkdir(exist_ok=True)
-    write_spiceinit(folder)
-    (folder / deck).write_text(loop_deck(code, deck))
-    # the fixture names the engine's Icarus build through $ROOT
-    environment = dict(os.environ, ROOT=str(ROOT))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck} with exit code {result.returncode}, see {name}/{name}.log")
+    loop_run.run_deck(folder, deck, loop_deck(code, deck))
     return folder
 
 

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
+from measure.cosim import check_run_log  # noqa: E402
 from measure import bitstream  # noqa: E402
 
 PERIOD = 39.0625e-9
@@ -29,6 +30,7 @@ def deck_settings(text):
 
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
+    check_run_log(run_dir)
     vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join("benches", "large_input.sp")) as handle:
         settings = deck_settings(handle.read())

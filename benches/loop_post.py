@@ -5,6 +5,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from benches.model_run import loop_bench_settings
+from measure.cosim import check_run_log
 from measure import bitstream
 
 PERIOD = 39.0625e-9
@@ -23,6 +24,7 @@ def loop_mean(run_dir, vdd):
 
 
 def main():
+    check_run_log(os.environ["SIGNOFF_DIR"])
     mean = loop_mean(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
     print(f"mean_fs = {mean:.5f}")
     print(f"mean_error_pct = {100 * (mean - INPUT_FS):.3f}")

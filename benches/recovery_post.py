@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
+from measure.cosim import check_run_log  # noqa: E402
 from measure import bitstream  # noqa: E402
 from measure.trim import engine_parameters  # noqa: E402
 
@@ -24,6 +25,7 @@ def deck_timing(text):
 
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
+    check_run_log(run_dir)
     vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join("benches", "recovery.sp")) as handle:
         start, held, after = deck_timing(handle.read())

@@ -9,8 +9,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from benches import model_run  # noqa: E402
-from benches.spiceinit import write_spiceinit  # noqa: E402
+from benches import loop_run, model_run  # noqa: E402
 from measure.power import parse_annotation, parse_power_report  # noqa: E402
 from measure.trim import parse_figures  # noqa: E402
 from model import params  # noqa: E402
@@ -60,21 +59,19 @@ def run(command, folder, name, env=None):
 def analog_current(work, vdd, common_mode):
     folder = work / "loop"
     folder.mkdir(exist_ok=True)
-    write_spiceinit(folder)
     start = (FIRST + SETTLE) * PERIOD
     stop = start + AVERAGED * PERIOD
-    (folder / "supply_loop.sp").write_text(fill("supply_loop.sp", {
+    deck = loop_run.local_fixture(fill("supply_loop.sp", {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "ROOT": ROOT,
+        "ROOT": "$ROOT",
         "VIN_DC": FRACTION * FULL_SCALE,
         "VIN_CM": common_mode,
         "FROM": f"{start:.6e}",
         "TO": f"{stop:.6e}",
         "STOP": f"{stop + 0.6 * PERIOD:.6e}",
-    }))
-    # the fixture names its includes and the engine's Icarus build through $ROOT
-    output = run(["ngspice", "-b", "supply_loop.sp"], folder, "supply_loop", dict(os.environ, ROOT=str(ROOT)))
+    })).replace("$ROOT", str(ROOT))
+    output = loop_run.run_deck(folder, "supply_loop.sp", deck)
     errors = [line for line in output.splitlines()
               if re.match(r"\s*error", line, re.I) or re.search(r"aborted|timestep too small", line, re.I)]
     if errors:
