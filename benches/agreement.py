@@ -56,6 +56,7 @@ def main():
     print(f"code = {code}")
     print(f"model_mean_fs = {model_mean:.5f}")
     print(f"transistor_mean_fs = {transistors:.5f}")
+    print(f"transistor_error_pct = {100 * (transistors - FRACTION):.3f}")
     print(f"error_pct = {100 * (model_mean - transistors):.3f}")
 
 
