@@ -214,6 +214,20 @@ Modulator
   run counter never fired at all (a 1.2 FS step held 80 clocks gave no reset),
   because the counter stops at 31. The counter now takes its width from the
   limit.
+* The agreement, supply and sine benches ran their transistor loops without
+  the trim engine. benches/loop_fixture.sp names the engine's Icarus build as
+  `$ROOT/build/trim/trim_engine.vvp`, and signoff writes that path out for the
+  plain loop decks. The command benches instead set ROOT in the environment
+  and left the name to ngspice, which lower-cases the d_cosim line, so Icarus
+  was asked for `$root/...` and printed "Unable to open input file". ngspice
+  only warned ("mismatched XSPICE/co-simulator input counts: 10/0") and ran on
+  with the engine's bridges undriven, so the code buffers and the tap force
+  lines floated. At ff_1p32V_m40C the agreement's loop made runs of 16 to 18
+  equal bits and read 0.48894 FS, which passed model_agreement at +0.913%. The
+  command benches now copy the engine into their run folder and name it there
+  (benches/loop_run.py), and every loop run that a bench starts, the plain
+  decks' post scripts included, fails when its log shows an unloaded or
+  mismatched co-simulation (measure/cosim.py, tests/test_cosim.py).
 
 Model and flow
 --------------
