@@ -9,7 +9,9 @@ to 18, whose fixes rebuilt the trim: the threshold now enters integrator 2, and
 the comparator decides every trial against zero with its ordinary input pair.
 Cases 19 to 21 were found while the model and its benches were built. A
 third review read the built macro and found cases 22 to 27, and the drawing
-of the leaves closed case 27.
+of the leaves closed case 27. A fourth review read the drawn leaves, the
+searched loop and the engine at its pins, and found cases 28 to 33. Cases 29,
+30 and 33 are still open.
 Each row gives the failing case, its severity, the fix taken (or the reason for
 none) and the test or run that covers it now.
 
@@ -292,6 +294,55 @@ none) and the test or run that covers it now.
        lengths; the fir_dac rows on the tap, NRZ and Rth currents; the rows
        tap_resistors_match, int1_resistors_pair and threshold_ratio of signoff/drawn.toml on the
        extracted leaves.
+   * - 28
+     - The agreement, supply and sine benches wrote their loop decks with the
+       engine named through $ROOT. ngspice lower-cased the d_cosim line,
+       Icarus could not open the file, and the loops ran with the engine's
+       bridges undriven. At ff_1p32V_m40C the agreement's loop read
+       0.48894 FS and passed model_agreement at +0.913%.
+     - high
+     - The command benches copy the engine into their run folder and name it
+       there (benches/loop_run.py). Every loop run that a bench starts, the
+       plain decks' post scripts included, fails when its log shows an
+       unloaded or mismatched co-simulation.
+     - tests/test_cosim.py feeds a loaded and an unloaded ngspice log to the
+       check. The agreement at ff_1p32V_m40C now reads 0.49712 FS on
+       transistors against 0.49808 FS on the model (+0.096%), and the supply
+       bench 566.1 uA for the transistors (`signoff sim` runs of 79d9c94,
+       extracted leaves).
+   * - 29
+     - R1 is drawn 1.0 um wide and the taps 0.5 um, so a width bias of
+       ±20 nm, which no kit corner varies, moves Rtap / R1 and the full
+       scale by about 2%.
+     - medium
+     - Open. R1 is to be drawn at the taps' width from enough segments to
+       keep its pair's matching.
+     - Nothing yet.
+   * - 30
+     - The extraction leaves each rppd body as a node that touches only
+       capacitors, so the couplings between neighbouring tap bodies (about
+       22 fF a tap) never load a resistor, and FIR_DELAY reads short.
+     - medium
+     - Open. The merge is to fold each body's couplings onto its segment's
+       terminals, and the coefficient search is to run again at the measured
+       delay.
+     - Nothing yet; loop_study_sqnr stands in signoff/pending.
+   * - 32
+     - The loop rows run at code 16, so no row read the loop at the code the
+       chip converts with, and the datasheet gave no offset or gain error.
+     - medium
+     - Row loop_dc_converting on the agreement bench's transistor loop at the
+       model's search code, every corner. Offset and gain error from -0.5, 0
+       and +0.5 FS at tt and ff_1p32V_m40C with 256 weighted clocks, outside
+       CI (`make dc-accuracy`).
+     - loop_dc_converting (-0.288% at ff_1p32V_m40C, code 26, in the
+       `signoff sim` run above); the datasheet's DC accuracy table.
+   * - 33
+     - CI took 45.9 minutes on 8 cores and 285.6 CPU minutes, 76% of it in
+       the 18 loop-length runs at 3.9 s a clock.
+     - medium
+     - Open. The loop's cost is to come down to 2 s a clock at tt.
+     - ci_wall_time and loop_seconds_per_clock stand in signoff/pending.
 
 Crossing runs
 -------------
