@@ -9,18 +9,29 @@ def triangle_weights(count):
     return np.minimum(index + 1, count - index).astype(float)
 
 
-def weighted_mean(bits):
-    """Triangle-weighted mean of a bitstream of 0/1 or -1/+1 values, in full-scale units (-1 to 1)."""
+def signed_bits(bits):
+    """A bitstream of 0/1 or -1/+1 values as -1/+1 floats."""
     bits = np.asarray(bits, dtype=float)
     if bits.ndim != 1 or bits.size < 2:
         raise ValueError("bitstream must be a 1-D sequence of at least two bits")
     values = set(np.unique(bits))
     if values <= {0.0, 1.0}:
-        bits = 2.0 * bits - 1.0
-    elif not values <= {-1.0, 1.0}:
+        return 2.0 * bits - 1.0
+    if not values <= {-1.0, 1.0}:
         raise ValueError(f"bitstream holds values other than 0/1 or -1/+1: {sorted(values)[:4]}")
+    return bits
+
+
+def weighted_mean(bits):
+    """Triangle-weighted mean of a bitstream of 0/1 or -1/+1 values, in full-scale units (-1 to 1)."""
+    bits = signed_bits(bits)
     weights = triangle_weights(bits.size)
     return float(np.dot(weights, bits) / weights.sum())
+
+
+def plain_mean(bits):
+    """Unweighted mean of a bitstream of 0/1 or -1/+1 values, in full-scale units (-1 to 1)."""
+    return float(signed_bits(bits).mean())
 
 
 def sample_bits(times, volts, clock_period, first_edge, count, threshold):
@@ -90,6 +101,21 @@ def longest_run(bits):
     changes = np.flatnonzero(bits[1:] != bits[:-1])
     edges = np.concatenate(([-1], changes, [bits.size - 1]))
     return int(np.diff(edges).max())
+
+
+def shortest_run(bits):
+    """Length of the shortest run of equal values that starts and ends inside the sequence.
+
+    The first and last runs may be cut by the ends of the record, so they are
+    left out; a sequence with fewer than three runs has none to report.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1:
+        raise ValueError("a run needs a 1-D sequence")
+    changes = np.flatnonzero(bits[1:] != bits[:-1])
+    if changes.size < 2:
+        raise ValueError("no whole run between two changes")
+    return int(np.diff(changes).min())
 
 
 def settled_from(bits, start, target, tolerance, window=32):
