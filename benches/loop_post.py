@@ -12,15 +12,20 @@ PERIOD = 39.0625e-9
 INPUT_FS = 0.5                # 0.25 V differential against 0.5 V full scale
 
 
-def loop_mean(run_dir, vdd):
-    """Weighted mean in full-scale units of the bits that the loop deck wrote."""
-    _, window = loop_bench_settings()
+def window_bits(run_dir, vdd, window=None):
+    """Bits (0/1) in the weighted window of a loop deck's loop_bits.txt; the loop bench's window unless given."""
+    if window is None:
+        _, window = loop_bench_settings()
     time, dout, clk = bitstream.read_wrdata(os.path.join(run_dir, "loop_bits.txt"), 2)
     # read each bit half a period after its rising edge, where the shift register takes it
     # clock rising edges fall on (k + 0.5) periods
     start = (window["first"] + window["settle"] + 1) * PERIOD
-    bits = bitstream.sample_bits(time, dout, PERIOD, start, window["weighted"], vdd / 2)
-    return bitstream.weighted_mean(bits)
+    return bitstream.sample_bits(time, dout, PERIOD, start, window["weighted"], vdd / 2)
+
+
+def loop_mean(run_dir, vdd, window=None):
+    """Weighted mean in full-scale units of the bits that a loop deck wrote; the loop bench's window unless given."""
+    return bitstream.weighted_mean(window_bits(run_dir, vdd, window))
 
 
 def main():

@@ -41,14 +41,14 @@ DC_SWEEP = [round(0.80 + 0.01 * step, 2) for step in range(21)]
 SINE_SWEEP = [round(0.85 + 0.01 * step, 2) for step in range(16)]
 
 
-def loop_bench_settings(root=ROOT):
-    """Input common mode and the weighted window (first, settle, weighted clocks) of the transistor loop bench."""
-    with open(os.path.join(root, "benches", "loop.sp")) as handle:
+def loop_bench_settings(root=ROOT, deck="loop.sp"):
+    """Input common mode and the weighted window (first, settle, weighted clocks) of a transistor loop deck."""
+    with open(os.path.join(root, "benches", deck)) as handle:
         text = handle.read()
     common_mode = re.search(r"vin_cm\s*=\s*([0-9.eE+-]+)", text)
     window = {name: re.search(rf"^let {name} = (\d+)$", text, re.MULTILINE) for name in ("first", "settle", "weighted")}
     if not common_mode or not all(window.values()):
-        raise ValueError("benches/loop.sp: input common mode or window not found")
+        raise ValueError(f"benches/{deck}: input common mode or window not found")
     return float(common_mode.group(1)), {name: int(match.group(1)) for name, match in window.items()}
 
 
