@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlist test signoff loop-study loop-study-report plots recovery loop-large-input sine crossings clean
+.PHONY: all setup netlist test signoff loop-study loop-study-report plots recovery loop-large-input sine dc-accuracy crossings clean
 
 all: netlist
 
@@ -61,6 +61,12 @@ loop-large-input: all
 # outside CI: a -6 dBFS sine through the transistor loop and the model at tt
 sine: all
 	signoff sim runs/outside_ci.toml sine --corner tt_1p20V_27C
+
+# outside CI: offset and gain error of the transistor loop at the converting
+# code; every corner's run takes three cores, so DC_ACCURACY_JOBS=1 runs one at a time
+DC_ACCURACY_JOBS ?= 2
+dc-accuracy: all
+	signoff sim runs/outside_ci.toml dc_accuracy --corner tt_1p20V_27C,ff_1p32V_m40C -j $(DC_ACCURACY_JOBS) --out build/dc_accuracy
 
 # outside CI: each block's shortest bench once at the three crossing corners
 CROSSING_BENCHES := bias integrator1_stability integrator2_stability reset_residual comparator ref_switch_ron fir_dac
