@@ -134,6 +134,7 @@ Other targets:
 | `make recovery` | the recovery run after a 1.2 FS step held for the run limit plus 32 clocks, at ss_1p08V_m40C, outside CI |
 | `make loop-large-input` | the transistor loop at 0.85 FS DC at ff_1p32V_m40C (`LARGE_INPUT_CORNER`), outside CI |
 | `make sine` | a -6 dBFS coherent sine of 2,048 clocks through the transistor loop and the model at tt, outside CI (about 90 minutes) |
+| `make dc-accuracy` | offset and gain error of the transistor loop at -0.5, 0 and +0.5 FS with the model's converting code, 48 clocks to settle and 256 weighted, at tt_1p20V_27C and ff_1p32V_m40C, outside CI (three cores a corner, `DC_ACCURACY_JOBS` corners at a time) |
 | `make largest-input` | the model's sweep for the largest DC and sine inputs with no overload reset, at each corner, outside CI |
 | `make crossings` | each block's shortest bench at the three crossing corners of `runs/outside_ci.toml`, outside CI |
 | `make trim-logic` | the trim engine's Icarus benches |
@@ -189,9 +190,9 @@ last 7.5 minutes of the spec check. Both figures stand in signoff/pending.
 | `flow/` | the trim engine's OpenROAD flow script, configuration and constraints |
 | `tb/` | Icarus benches of the trim engine and the model |
 | `benches/` | ngspice benches and their post-processing |
-| `measure/` | measurement code (bitstream mean, SNDR, run lengths, phase margin, trim read-out, block-run fits, flow and power reports) |
+| `measure/` | measurement code (bitstream means, SNDR, run lengths, offset and gain error, phase margin, trim read-out, block-run fits, flow and power reports) |
 | `model/` | loop study, the model's parameter files and the datasheet plots |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `runs/` | configuration of the runs outside CI (recovery, large input, sine, largest-input sweep, crossings) |
+| `runs/` | configuration of the runs outside CI (recovery, large input, sine, DC accuracy, largest-input sweep, crossings) |
 | `tests/` | tests of the measurement code, planted faults |
 | `doc/` | datasheet, design review, design failures |
