@@ -549,6 +549,110 @@ wall (about 2.5 s a clock). Its transistor deck ran on the engine bridge that wa
 count two clock edges a period (doc/failures.rst), which cannot have acted in
 the record because its longest run of equal bits is 5.
 
+DC accuracy
+-----------
+
+Offset and gain error come from the transistor loop at -0.5, 0 and +0.5 of
+full scale at the code that the chip converts with. The DC accuracy bench
+(benches/dc_accuracy.py with benches/dc_accuracy.sp, `make dc-accuracy`,
+outside CI) runs the block decks at the corner and the model's own search,
+as the agreement bench does, and writes the code it finds through code_in
+and load. The three inputs then run side by side, each with 4 clocks in
+reset, 48 to settle and 256 weighted. The offset is the mean at zero input,
+and the gain error is the slope of the mean from -0.5 to +0.5 FS less one.
+Every mean is read twice from the same 256 bits, with the triangle window of
+the loop rows and as a plain mean.
+
+The figures below come from the run build/dc_accuracy of commit 70612d1 at
+tt_1p20V_27C and ff_1p32V_m40C. Every analog leaf is extracted, and the
+kit's standard cells (the shift register and the bench's buffers) are
+simulated as schematic. Means are in full-scale units and errors in % of full
+scale (0.1% is 0.5 mV at the input).
+
+.. list-table:: tt_1p20V_27C, code 14
+   :header-rows: 1
+
+   * - figure
+     - triangle window
+     - plain mean
+     - window less plain
+   * - mean at -0.5 FS
+     - -0.49782
+     - -0.50000
+     - +0.218%
+   * - mean at 0
+     - 0.00000
+     - 0.00000
+     - 0.000%
+   * - mean at +0.5 FS
+     - 0.49770
+     - 0.50000
+     - -0.230%
+   * - offset
+     - 0.000% of FS (0.000 mV)
+     - 0.000% of FS (0.000 mV)
+     - 0.000%
+   * - gain error
+     - -0.448%
+     - 0.000%
+     - -0.448%
+
+.. list-table:: ff_1p32V_m40C, code 26
+   :header-rows: 1
+
+   * - figure
+     - triangle window
+     - plain mean
+     - window less plain
+   * - mean at -0.5 FS
+     - -0.49770
+     - -0.49219
+     - -0.551%
+   * - mean at 0
+     - -0.00012
+     - 0.00000
+     - -0.012%
+   * - mean at +0.5 FS
+     - 0.49806
+     - 0.50000
+     - -0.194%
+   * - offset
+     - -0.012% of FS (-0.061 mV)
+     - 0.000% of FS (0.000 mV)
+     - -0.012%
+   * - gain error
+     - -0.424%
+     - -0.781%
+     - +0.357%
+
+No overload reset occurred in the six runs. The longest run of equal bits was
+4 at tt and 5 at ff (at +0.5 FS), 2 at zero input, and the shortest was 1 at
+every input.
+
+With a DC input the bitstream settles into a short repeating pattern (0001
+at -0.5 FS, 0110 at zero, 1110 at +0.5 FS) whose occasional slips pair up.
+The two means read it differently:
+
+* The triangle window reads both ends 0.19 to 0.23% of full scale nearer to
+  zero than the input at both corners, even where the plain mean reads the
+  input exactly (both ends at tt, +0.5 FS at ff). Its gain error of -0.45%
+  and -0.42% is therefore mostly the window's own.
+* A plain mean of 256 bits moves in steps of one bit, 0.78% of full scale. It
+  is exact when the window holds whole pairs of slips, as at tt, and a whole
+  step off when a slip near one end has its partner outside the window. The
+  ff mean at -0.5 FS (-0.49219) is such a step, and it alone makes ff's
+  plain gain error of -0.781%.
+
+The offset reads 0.000% (tt) and -0.012% (ff) of full scale with the
+triangle window and zero with the plain mean. The gain error lies within one
+bit of the window (±0.78%) at both corners, and neither mean resolves it more
+finely. A longer record was not run, nor were the ss corners or mismatch
+samples.
+
+Each of the six loop runs of 308 clocks took 19 to 21 minutes wall on a
+machine at a load of about 10 on 8 cores, and the whole target 43 minutes
+with one corner at a time (`make dc-accuracy DC_ACCURACY_JOBS=1`).
+
 Loop coefficients
 -----------------
 
