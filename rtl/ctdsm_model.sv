@@ -54,7 +54,9 @@ module ctdsm_model #(
     parameter real JITTER = 0.0,
     parameter int  SEED = 1,
     parameter bit  NOISE_ON = 1'b1,
-    parameter real PULLDOWN_RATIO = 0.0   // VG2 pull-down over R2, both 1 um rppd
+    parameter real PULLDOWN_RATIO = 0.0,  // VG2 pull-down over R2, both 1 um rppd
+    parameter real OTA1_OFFSET = 0.0,     // V, differential virtual ground at rest
+    parameter real OTA2_OFFSET = 0.0
 ) (
     input  real  vdd,
     input  real  vss,
@@ -308,6 +310,11 @@ module ctdsm_model #(
     take_controls();
   end
 
+  // INPUT OFFSET
+  // An OTA that rests with its virtual ground at an offset is the same pair
+  // of equations in vc - offset, fed with current - g offset. A reset empties
+  // the bank, so vc - offset starts at -offset.
+
   // OUTPUT LIMIT
   // An OTA output that reaches its measured range stops there. The bank then
   // keeps taking the sources' current, so the virtual ground leaves zero and
@@ -358,23 +365,25 @@ module ctdsm_model #(
     // integrator 1
     v1_before = v1o;
     if (reset1 || !enabled) begin
-      v1c = 0.0;
+      v1c = -OTA1_OFFSET;
       v1o = 0.0;
       clip1 = 0;
     end else begin
-      current1 = (input_value + noise1) / R1 + g_fir * reference;
+      current1 = (input_value + noise1) / R1 + g_fir * reference - g1 * OTA1_OFFSET;
       integrate(slot1, dt, current1, g1, c1, 0.0, OTA1_GAIN, OTA1_RANGE, v1c, v1o, clip1);
     end
 
     // integrator 2, fed from the mean of integrator 1's output over the piece
+    // The threshold pair follows Q0 as the NRZ tap does, against it.
     if (reset2 || !enabled) begin
-      v2c = 0.0;
+      v2c = -OTA2_OFFSET;
       v2o = 0.0;
       clip2 = 0;
     end else begin
       current2 = (0.5 * (v1_before + v1o) + noise2) / R2Used
                + (nrz_tap ? -GNrz * reference : GNrz * reference)
-               + (threshold ? GThreshold * reference : 0.0);
+               + (threshold ? (nrz_tap ? GThreshold : -GThreshold) * reference : 0.0)
+               - g2 * OTA2_OFFSET;
       integrate(slot2, dt, current2, g2, c2, RzUsed, OTA2_GAIN, OTA2_RANGE, v2c, v2o, clip2);
     end
   endtask

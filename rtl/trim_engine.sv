@@ -28,7 +28,9 @@ module trim_engine #(
   // TAP PATTERNS
   // A tap at 0 drives VREFP into vgp and VREFN into vgn, so five zeros ramp
   // integrator 1 positive with a quarter of the full DAC current. Q0 is 1 in
-  // the balanced pattern, so the NRZ tap then opposes a positive Vo1.
+  // the balanced pattern, so the NRZ tap then opposes a positive Vo1. The
+  // second pass inverts both patterns: integrator 1 ramps negative, and Q0 = 0
+  // reverses the NRZ tap and, through the trim_switch pair, the threshold.
   localparam logic [7:0] TapsBalanced = 8'b0101_0101;
   localparam logic [7:0] TapsRamp     = 8'b0101_0100;
 
@@ -59,6 +61,8 @@ module trim_engine #(
   logic [CountWidth-1:0] count, count_next;
   logic [2:0]            bit_index, bit_index_next;
   logic [4:0]            code_next;
+  logic                  reversed, reversed_next;       // second pass, ramp negative
+  logic [4:0]            code_first, code_first_next;   // code of the first pass
   logic                  done_next;
   logic                  last_bit;
   logic [RunWidth-1:0]   run_length, run_length_next;
@@ -70,6 +74,20 @@ module trim_engine #(
                 s == Compare || s == Decide || s == Finish;
   endfunction
 
+  // MEAN OF THE TWO PASSES
+  // An offset of OTA1, OTA2 or the comparator moves the two passes' trip
+  // points by d LSB in opposite directions, so (first + second) / 2 lies
+  // within half an LSB of the ideal code for any d. An odd sum is a tie that
+  // the two codes cannot resolve. Ties go to the even code, so they fall both
+  // ways over the range and add no mean error. Worst rounding error: 0.5 LSB
+  // with no offset, 0.5 + |d| LSB for |d| under 0.5, and under 1 LSB for any
+  // d, where a single pass gives 0.5 + |d|.
+  function automatic logic [4:0] mean_code(logic [4:0] first, logic [4:0] second);
+    logic [5:0] sum;
+    sum = first + second;
+    return 5'((sum + ((sum >> 1) & 6'd1)) >> 1);  // adds 1 where sum / 2 rounds down to odd
+  endfunction
+
   // NEXT STATE
   always_comb begin
     state_next      = state;
@@ -78,6 +96,8 @@ module trim_engine #(
     code_next       = code;
     done_next       = done;
     run_length_next = run_length;
+    reversed_next   = reversed;
+    code_first_next = code_first;
 
     if (!searching(state) && start_rise) begin
       state_next     = TrialReset;
@@ -85,6 +105,7 @@ module trim_engine #(
       bit_index_next = 3'd4;
       code_next      = 5'b10000;
       done_next      = 1'b0;
+      reversed_next  = 1'b0;
     end else begin
       if (!searching(state) && load)
         code_next = code_in;
@@ -96,8 +117,10 @@ module trim_engine #(
             run_length_next = '0;
           end
 
-        // run_length counts equal samples of cmp, the first one included
-        Convert:
+        // run_length counts equal samples of cmp, the first one included;
+        // count holds through conversion
+        Convert: begin
+          count_next = count;
           if (run_length != '0 && cmp == last_bit) begin
             if (run_length == RUN_LIMIT - 1) begin
               state_next = Overload;
@@ -108,6 +131,7 @@ module trim_engine #(
           end else begin
             run_length_next = RunWidth'(1);
           end
+        end
 
         TrialReset:
           if (count == RESET_CLOCKS - 1) state_next = Release;
@@ -128,12 +152,22 @@ module trim_engine #(
         Compare:
           if (count == COMPARE_CLOCKS - 1) state_next = Decide;
 
-        // cmp now holds the decision taken on the edge that entered Decide
+        // cmp now holds the decision taken on the edge that entered Decide.
+        // An overshoot keeps the bit, which is cmp = 1 in the first pass and
+        // cmp = 0 in the second.
         Decide: begin
           count_next = '0;
-          if (!cmp) code_next[bit_index] = 1'b0;
-          if (bit_index == 3'd0) begin
-            state_next = Finish;
+          if (cmp == reversed) code_next[bit_index] = 1'b0;
+          if (bit_index == 3'd0 && !reversed) begin
+            state_next      = TrialReset;
+            bit_index_next  = 3'd4;
+            code_first_next = code_next;
+            code_next       = 5'b10000;
+            reversed_next   = 1'b1;
+          end else if (bit_index == 3'd0) begin
+            state_next    = Finish;
+            code_next     = mean_code(code_first, code_next);
+            reversed_next = 1'b0;
           end else begin
             state_next = TrialReset;
             bit_index_next = bit_index - 3'd1;
@@ -166,9 +200,9 @@ module trim_engine #(
     logic       run;
   } controls_t;
 
-  function automatic controls_t decode(state_t s);
+  function automatic controls_t decode(state_t s, logic second);
     controls_t c;
-    c.tap_force = TapsBalanced;
+    c.tap_force = second ? ~TapsBalanced : TapsBalanced;
     c.tap_hold  = 1'b1;
     c.int1_rst  = 1'b1;
     c.int2_rst  = 1'b1;
@@ -187,7 +221,7 @@ module trim_engine #(
         c.run = 1'b1;
       end
       Ramp: begin
-        c.tap_force = TapsRamp;
+        c.tap_force = second ? ~TapsRamp : TapsRamp;
         c.int1_rst  = 1'b0;
       end
       Release, Settle: c.int1_rst = 1'b0;
@@ -216,7 +250,9 @@ module trim_engine #(
       last_bit   <= 1'b0;
       run_length <= '0;
       start_last <= 1'b0;
-      controls   <= decode(Wake);
+      reversed   <= 1'b0;
+      code_first <= CodeReset;
+      controls   <= decode(Wake, 1'b0);
       busy       <= 1'b0;
     end else begin
       state      <= state_next;
@@ -227,7 +263,9 @@ module trim_engine #(
       last_bit   <= cmp;
       run_length <= run_length_next;
       start_last <= start;
-      controls   <= decode(state_next);
+      reversed   <= reversed_next;
+      code_first <= code_first_next;
+      controls   <= decode(state_next, reversed_next);
       busy       <= searching(state_next);
     end
   end

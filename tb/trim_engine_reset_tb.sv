@@ -62,7 +62,7 @@ module trim_engine_reset_tb;
     start = 1'b1;
     @(posedge clk);
     start = 1'b0;
-    repeat (120) begin
+    repeat (320) begin
       @(negedge clk);
       cmp = $random(seed) & 1;
     end
