@@ -35,15 +35,16 @@ vnrzn nrzn 0 @VG2@
 
 * THRESHOLD PAIR
 * Integrator 2 in reset with its inputs and virtual grounds held at the VG2
-* level, so only the Rth pair moves their currents when trim_th rises.
-vth_s th_s 0 pwl(0 0 {tfirst+9*period} 0 {tfirst+9*period+edge} {vdd})
+* level, so only the Rth pair moves their currents when trim_th rises. It
+* rises while Q0 holds the ones and stays on through the zeros, which reverse it.
+vth_s th_s 0 pwl(0 0 {tfirst+5*period} 0 {tfirst+5*period+edge} {vdd})
 rth_r th_s th_r 50
 xthbuf trim_th th_r vdd 0 sg13g2_buf_1
 vi2p i2p 0 @VG2@
 vi2n i2n 0 @VG2@
 vg2p g2p 0 @VG2@
 vg2n g2n 0 @VG2@
-xint2 vdd 0 i2p i2n g2p g2n o2p o2n lo lo lo lo hi hi ib2 vcm vrefp vrefn trim_th integrator2
+xint2 vdd 0 i2p i2n g2p g2n o2p o2n lo lo lo lo hi hi ib2 vcm vrefp vrefn trim_th q0 qb0 integrator2
 
 .control
 set wr_singlescale

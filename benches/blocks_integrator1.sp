@@ -26,7 +26,7 @@ xdac vdd 0 hi hi hi hi lo lo lo lo lo lo lo lo hi hi hi hi vrefp vrefn vg1p vg1n
 * NEXT STAGE
 * Integrator 2 with its virtual grounds held at the level that OTA2 gives
 * them, so R2 loads integrator 1 as in the loop.
-xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n lo lo lo lo hi lo ib2 vcm vrefp vrefn lo integrator2
+xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n lo lo lo lo hi lo ib2 vcm vrefp vrefn lo vdd 0 integrator2
 vvg2p vg2p 0 @VG2@
 vvg2n vg2n 0 @VG2@
 

@@ -16,7 +16,7 @@ ro1p o1p_s o1p 100 noisy=0
 ro1n o1n_s o1n 100 noisy=0
 
 * DUT AT CODE 16, RESET AND THRESHOLD PAIR OFF
-xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n lo lo lo lo hi lo ib2 vcm vrefp vrefn lo integrator2
+xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n lo lo lo lo hi lo ib2 vcm vrefp vrefn lo vdd 0 integrator2
 
 * DAC WITH Q0 HIGH
 * The FIR taps are balanced four each way and end in the input's common mode.

@@ -65,7 +65,8 @@ vi2p i2p 0 {vg}
 vi2n i2n 0 {vg}
 iib2 vdd ib2 10u
 vcm2 vcm2 0 0.45
-xint2 vdd vss i2p i2n vg2p vg2n o2p o2n vss vss vss vss vdd vdd ib2 vcm2 vrefp vrefn trim_th integrator2
+xint2 vdd vss i2p i2n vg2p vg2n o2p o2n vss vss vss vss vdd vdd ib2 vcm2 vrefp vrefn trim_th q0 qb0
++ integrator2
 
 .control
 save v(vdd) v(clk) v(q0) v(q1) v(q7) v(qb0) i(vsump) i(vsumn) i(vnrzp) i(vnrzn) i(vg2p) i(vg2n)

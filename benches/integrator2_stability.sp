@@ -23,7 +23,7 @@ Vinn inn_src 0 0.455
 Rinn inn_src inn 100
 
 * DUT, BANK AT CODE 31, RESET OFF
-X1 vdd 0 inp inn vgp vgn outp outn vdd vdd vdd vdd vdd 0 ibias vcm vrefp vrefn 0 integrator2
+X1 vdd 0 inp inn vgp vgn outp outn vdd vdd vdd vdd vdd 0 ibias vcm vrefp vrefn 0 vdd 0 integrator2
 
 * NRZ TAP LOAD
 * Rc of the FIR DAC split into two 2 Rc rppd to the references per side, so

@@ -34,6 +34,7 @@ COMPARATOR_STOP = 145e-9
 DAC_STOP = 10e-9 + 17.6 * PERIOD
 DAC_MAX_STEP = 1e-9
 SETTLE_GUARD = 1e-9
+RTH_REVERSED_TOLERANCE = 0.02   # the Rth pair at Q0 = 0 against Q0 = 1
 
 
 def log(message):
@@ -212,14 +213,22 @@ def dac(work, temp, vdd, levels1, levels2):
     nrz_delays = blocks.step_delays(time_s, wave["nrz"], edges,
                                     {k: (nrz_levels[k], nrz_levels[k + 1]) for k in (0, 8)})
 
-    # trim_th rises half a period after the eighth of these edges
-    th_off = blocks.window_mean(time_s, wave["threshold"], edges[6] + PERIOD / 2, edges[6] + PERIOD - SETTLE_GUARD)
-    th_on = blocks.window_mean(time_s, wave["threshold"], edges[9] + PERIOD / 2, edges[9] + PERIOD - SETTLE_GUARD)
+    # trim_th rises half a period after the fourth of these edges, with Q0 = 1
+    # up to the eighth and 0 from the ninth
+    th_off = blocks.window_mean(time_s, wave["threshold"], edges[2] + PERIOD / 2, edges[2] + PERIOD - SETTLE_GUARD)
+    th_on = blocks.window_mean(time_s, wave["threshold"], edges[5] + PERIOD / 2, edges[5] + PERIOD - SETTLE_GUARD)
+    th_reversed = blocks.window_mean(time_s, wave["threshold"], edges[12] + PERIOD / 2,
+                                     edges[12] + PERIOD - SETTLE_GUARD)
     rth = (th_on - th_off) / vref
+    rth_reversed = (th_off - th_reversed) / vref
     if not rth > 0:
         raise RuntimeError(f"the Rth pair drives {th_on - th_off} A, not against the NRZ tap at Q0 = 1")
+    if not abs(rth_reversed / rth - 1) < RTH_REVERSED_TOLERANCE:
+        raise RuntimeError(f"the Rth pair drives {th_reversed - th_off} A at Q0 = 0 against "
+                           f"{th_on - th_off} A at Q0 = 1, not reversed")
 
     fir_values = list(fir_delays.values())
+    log(f"dac: Rth pair {1 / rth / 1e3:.2f} kohm at Q0 = 1, {1 / rth_reversed / 1e3:.2f} kohm at Q0 = 0")
     log(f"dac: VREFP - VREFN {vref:.5f} V, FIR delays {min(fir_values) * 1e9:.3f} to "
         f"{max(fir_values) * 1e9:.3f} ns, NRZ delays "
         + ", ".join(f"{value * 1e9:.3f}" for value in nrz_delays.values()) + " ns")

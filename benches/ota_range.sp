@@ -31,7 +31,7 @@ rinn inn_s inn 100
 * The balanced pattern leaves integrator 1 with its input alone; Q0 is held,
 * so integrator 2 also sees the NRZ tap's constant current.
 xint1 vdd 0 inp inn vg1p vg1n o1p o1n 0 0 0 0 hi 0 ib1 vcm integrator1
-xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n 0 0 0 0 hi 0 ib2 vcm vrefp vrefn 0 integrator2
+xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n 0 0 0 0 hi 0 ib2 vcm vrefp vrefn 0 vdd 0 integrator2
 xdac vdd 0 hi hi hi hi 0 0 0 0 0 0 0 0 hi hi hi hi vrefp vrefn vg1p vg1n vg2p vg2n fir_dac
 
 * COMPARATOR GATES

@@ -61,7 +61,8 @@ xqb7 qb7 lo vdd 0 sg13g2_inv_1
 * INTEGRATORS AND FIR DAC
 * Integrator 2 is its next stage, held in reset as during a trial's ramp.
 xint1 vdd 0 inp inn vg1p vg1n o1p o1n b0 b1 b2 b3 b4 rst1 ib_ota1 vcm integrator1
-xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n b0 b1 b2 b3 b4 rst2 ib_ota2 vcm vrefp vrefn trim_th integrator2
+xint2 vdd 0 o1p o1n vg2p vg2n o2p o2n b0 b1 b2 b3 b4 rst2 ib_ota2 vcm vrefp vrefn trim_th q0 qb0
++ integrator2
 xdac vdd 0 q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vrefp vrefn vg1p vg1n vg2p vg2n fir_dac
 
 .control

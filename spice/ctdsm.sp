@@ -9,7 +9,7 @@ XBIAS vdd vss ibias en vrefp vrefn ib1 ib2 vcm bias
 * LOOP FILTER
 XINT1 vdd vss inp inn vg1p vg1n o1p o1n b0 b1 b2 b3 b4 int1_rst ib1 vcm integrator1
 XINT2 vdd vss o1p o1n vg2p vg2n o2p o2n b0 b1 b2 b3 b4 int2_rst ib2 vcm vrefp vrefn trim_th
-+ integrator2
++ q0 qb0 integrator2
 
 * QUANTIZER
 * Integrator 2 drives the comparator directly, with no switch in between.

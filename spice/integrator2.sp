@@ -9,7 +9,7 @@
 * ss (finite OTA gain and switch resistance); model/loop_study.py works it out.
 
 .subckt integrator2 vdd vss inp inn vgp vgn outp outn b0 b1 b2 b3 b4 rst ibias vcm
-+ vrefp vrefn trim_th
++ vrefp vrefn trim_th q0 qb0
 
 * RESISTORS
 * int2_resistors holds R2 (inp to vgp), Rz (vgp to zp), the pull-down Rpd
@@ -28,8 +28,10 @@ XBN outp zn b0 b1 b2 b3 b4 vdd vss cap_bank2
 * TRIM THRESHOLD PAIR
 * On only while trim_th is high. It adds 0.8 V / Rth to the differential
 * current in the sense of integrator 1's held output, against the NRZ tap.
-XTSP vdd vss trim_th vss vrefp vrefn thp trim_switch
-XTSN vdd vss trim_th vdd vrefp vrefn thn trim_switch
+* The pair takes Q0 as the NRZ switches do, crossed, so the threshold
+* reverses with the NRZ tap when the second pass inverts the taps.
+XTSP vdd vss trim_th qb0 vrefp vrefn thp trim_switch
+XTSN vdd vss trim_th q0 vrefp vrefn thn trim_switch
 
 * DIFFERENTIAL RESET
 XMRG vgp rst vgn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
