@@ -1,3 +1,4 @@
+import argparse
 import os
 import subprocess
 import sys
@@ -8,13 +9,17 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from benches.spiceinit import write_spiceinit  # noqa: E402
-from measure.trim import (code_from_levels, engine_parameters, error_pct, nominal_rc,  # noqa: E402
+from measure.cosim import check_cosim_log  # noqa: E402
+from measure.trim import (code_from_decisions, code_from_levels, decision_from_level,  # noqa: E402
+                          engine_parameters, error_pct, mean_code, nominal_rc, offset_terms,
                           parse_figures, rc_from_step, read_coefficients)
 
 PERIOD = 39.0625e-9
 START_EDGE = 4               # rising edge that sees start
 FIRST_EDGE = 5e-9
 UNTRIMMED_CODE = 16
+TRIALS = 10                  # two passes of five, the second with the ramp reversed
+TRIAL_FIGURES = ("v", "mean", "second", "q")
 
 # input step of the R1 C1 measurement
 RELEASE = 60e-9
@@ -49,7 +54,7 @@ def run_deck(work, name, text):
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} with exit code {result.returncode}, see {name}.log")
-    return result.stdout
+    return result.stdout, result.stdout + result.stderr
 
 
 def setup(work):
@@ -67,20 +72,22 @@ def common_values():
 
 
 # SEARCH
-def search(work, vdd, engine):
+def search(work, vdd, engine, design):
     trial_clocks = (engine["RESET_CLOCKS"] + 1 + engine["RAMP_CLOCKS"] + 1
                     + engine["COMPARE_CLOCKS"] + 1)
     trials = []
-    for trial in range(5):
-        # the decision edge enters Decide, after reset, release, ramp, settle and compare
+    for trial in range(TRIALS):
+        # The decision edge enters Decide, after reset, release, ramp, settle
+        # and compare. Integrator 2 integrates integrator 1 over the compare window.
         decision = edge(START_EDGE + trial * trial_clocks + trial_clocks - 1)
+        compare = decision - engine["COMPARE_CLOCKS"] * PERIOD
         trials.append(f"meas tran trial{trial}_v find held at={decision - 1e-9:.6e}")
+        trials.append(f"meas tran trial{trial}_mean avg held from={compare:.6e} to={decision:.6e}")
         trials.append(f"meas tran trial{trial}_second find second at={decision - 1e-9:.6e}")
         trials.append(f"meas tran trial{trial}_q find v(dout) at={decision + PERIOD / 2:.6e}")
-        trials.append(f'echo "trial{trial}_v = $&trial{trial}_v"')
-        trials.append(f'echo "trial{trial}_second = $&trial{trial}_second"')
-        trials.append(f'echo "trial{trial}_q = $&trial{trial}_q"')
-    finish = edge(START_EDGE + 5 * trial_clocks + engine["RESET_CLOCKS"])
+        for key in TRIAL_FIGURES:
+            trials.append(f'echo "trial{trial}_{key} = $&trial{trial}_{key}"')
+    finish = edge(START_EDGE + TRIALS * trial_clocks + engine["RESET_CLOCKS"])
     values = common_values()
     values.update({
         "VDD": vdd,
@@ -91,17 +98,33 @@ def search(work, vdd, engine):
         "TRIALS": "\n".join(trials),
         "WAVES": "search_waves.txt",
     })
-    output = run_deck(work, "search", fill("trim_search.sp", values))
+    output, log_text = run_deck(work, "search", fill("trim_search.sp", values))
+    check_cosim_log(log_text, "search deck")
     names = [f"b{index}_v" for index in range(5)] + ["done_v"]
     figures = parse_figures(output, names)
     if figures["done_v"] < 0.75 * vdd:
         raise RuntimeError("the engine did not finish the search")
-    for trial in range(5):
-        found = parse_figures(output, [f"trial{trial}_v", f"trial{trial}_second", f"trial{trial}_q"])
-        log(f"trial {trial}: integrator 1 {found[f'trial{trial}_v']:.4f} V, "
-            f"integrator 2 {found[f'trial{trial}_second'] * 1e3:.2f} mV, "
-            f"decision {found[f'trial{trial}_q']:.2f} V")
-    return code_from_levels([figures[f"b{index}_v"] for index in range(5)], vdd)
+
+    found = []
+    for trial in range(TRIALS):
+        values = parse_figures(output, [f"trial{trial}_{key}" for key in TRIAL_FIGURES])
+        found.append({key: values[f"trial{trial}_{key}"] for key in TRIAL_FIGURES})
+        log(f"trial {trial}: integrator 1 {found[-1]['v']:.4f} V at the decision edge, "
+            f"{found[-1]['mean']:.4f} V over the compare window, integrator 2 {found[-1]['second'] * 1e3:.2f} mV, "
+            f"decision {found[-1]['q']:.2f} V")
+    decisions = [decision_from_level(trial["q"], vdd) for trial in found]
+    half = TRIALS // 2
+    code_first = code_from_decisions(decisions[:half], reversed_ramp=False)
+    code_second = code_from_decisions(decisions[half:], reversed_ramp=True)
+    code = code_from_levels([figures[f"b{index}_v"] for index in range(5)], vdd)
+    if code != mean_code(code_first, code_second):
+        raise RuntimeError(f"the engine loaded code {code}, but its decisions give passes of "
+                           f"{code_first} and {code_second}")
+
+    # trial 0 of each pass runs at code 16
+    offsets = offset_terms((found[0]["mean"], found[half]["mean"]), (found[0]["second"], found[half]["second"]),
+                           design, engine["RAMP_CLOCKS"], engine["COMPARE_CLOCKS"], PERIOD)
+    return code, code_first, code_second, offsets
 
 
 # R1 C1 AT A HELD CODE
@@ -118,7 +141,7 @@ def ramp(work, name, code, temp):
         "AFTER": f"{step_off + SETTLE:.6e}",
         "STOP": f"{step_off + SETTLE + 5e-9:.6e}",
     })
-    output = run_deck(work, name, fill("trim_ramp.sp", values))
+    output, _ = run_deck(work, name, fill("trim_ramp.sp", values))
     figures = parse_figures(output, ["before_v", "after_v", "drive_vs"])
     held = figures["after_v"] - figures["before_v"]
     rc = rc_from_step(figures["drive_vs"], held)
@@ -127,33 +150,45 @@ def ramp(work, name, code, temp):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Trim search on transistors, then R1 C1 at the found code.")
+    parser.add_argument("--spread", action="store_true",
+                        help="the search and the trimmed R1 C1 only, for mismatch spreads")
+    args = parser.parse_args()
+
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    rc_nominal = nominal_rc(read_coefficients((ROOT / "model" / "coefficients.txt").read_text()))
+    design = read_coefficients((ROOT / "model" / "coefficients.txt").read_text())
+    rc_nominal = nominal_rc(design)
     engine = engine_parameters((ROOT / "rtl" / "trim_engine.sv").read_text(),
                                ["RESET_CLOCKS", "RAMP_CLOCKS", "COMPARE_CLOCKS"])
     setup(work)
 
-    code = search(work, vdd, engine)
-    log(f"code found: {code}")
+    code, code_first, code_second, offsets = search(work, vdd, engine, design)
+    log(f"code found: {code}, passes {code_first} and {code_second}")
 
-    runs = {
-        "trimmed": (code, temp),
-        "untrimmed": (UNTRIMMED_CODE, temp),
-        "cold": (code, -40),
-        "hot": (code, 125),
-    }
+    runs = {"trimmed": (code, temp)}
+    if not args.spread:
+        runs.update({
+            "untrimmed": (UNTRIMMED_CODE, temp),
+            "cold": (code, -40),
+            "hot": (code, 125),
+        })
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(ramp, work, f"ramp_{name}", *args) for name, args in runs.items()}
         rc = {name: future.result() for name, future in futures.items()}
 
     print(f"code = {code}")
+    print(f"code_first = {code_first}")
+    print(f"code_second = {code_second}")
+    for name, value in offsets.items():
+        print(f"{name} = {value:.4f}")
     print(f"rc_ns = {rc['trimmed'] * 1e9:.4f}")
     print(f"rc_error_pct = {error_pct(rc['trimmed'], rc_nominal):.4f}")
-    print(f"untrimmed_error_pct = {error_pct(rc['untrimmed'], rc_nominal):.4f}")
-    print(f"drift_cold_pct = {error_pct(rc['cold'], rc['trimmed']):.4f}")
-    print(f"drift_hot_pct = {error_pct(rc['hot'], rc['trimmed']):.4f}")
+    if not args.spread:
+        print(f"untrimmed_error_pct = {error_pct(rc['untrimmed'], rc_nominal):.4f}")
+        print(f"drift_cold_pct = {error_pct(rc['cold'], rc['trimmed']):.4f}")
+        print(f"drift_hot_pct = {error_pct(rc['hot'], rc['trimmed']):.4f}")
 
 
 if __name__ == "__main__":

@@ -111,3 +111,93 @@ def error_pct(value, nominal):
     if not nominal > 0 or not value > 0:
         raise ValueError("RC products must be positive")
     return 100.0 * (value / nominal - 1.0)
+
+
+def decision_from_level(volts, vdd):
+    """Comparator decision from the latch output's voltage: True for a high level.
+
+    A level in the middle half of the supply is no decision and raises.
+    """
+    if not vdd > 0:
+        raise ValueError(f"supply must be positive, got {vdd}")
+    if volts > 0.75 * vdd:
+        return True
+    if volts < 0.25 * vdd:
+        return False
+    raise ValueError(f"latch output sits at {volts:.3f} V, no decision")
+
+
+def code_from_decisions(decisions, reversed_ramp):
+    """Code of one five-trial pass from its decisions, MSB first.
+
+    An overshoot keeps the trial's bit. It shows as a high decision in the
+    first pass and, with the ramp reversed, as a low one in the second.
+    """
+    if len(decisions) != 5:
+        raise ValueError(f"five decisions expected, got {len(decisions)}")
+    code = 0
+    for index, decision in enumerate(decisions):
+        if decision is not True and decision is not False:
+            raise ValueError(f"decision {index} is {decision!r}, not a bool")
+        if decision != reversed_ramp:
+            code |= 1 << (4 - index)
+    return code
+
+
+def mean_code(first, second):
+    """The engine's rounded mean of the two passes' codes, ties to the even code."""
+    for code in (first, second):
+        if not (isinstance(code, int) and 0 <= code <= 31):
+            raise ValueError(f"code {code!r} is not in 0 to 31")
+    total = first + second
+    if total % 2 == 0:
+        return total // 2
+    low = total // 2
+    return low if low % 2 == 0 else low + 1
+
+
+def offset_terms(held, second, design, ramp_clocks, compare_clocks, period):
+    """Offset terms of trial 0 of both passes, both at code 16.
+
+    held: integrator 1's differential output averaged over the compare
+    window, first pass then second. second: integrator 2's differential
+    output at the decision edge, first pass then second. design: R1, Rtap,
+    C1 (per side, code 16), R2, C2, Rc, Rth and Rpd.
+
+    Integrator 1's offset term is the half sum of the two held values over
+    the half difference (the ramp). OTA1's input offset is that term's
+    voltage, times C1, over the current an offset drives into the
+    resistors (1/R1 + 8/Rtap) for the time from release to the middle of
+    the compare window. Integrator 2 integrates (Vo1 -+ Vth + e2) for the
+    compare window at M Ts / (R2 C2) per volt, so its half sum, less
+    integrator 1's term, gives e2 in volts of Vo1, and OTA2's input offset
+    is e2 over 1 + R2/Rc + R2/Rth + R2/Rpd. Both offsets are given as the
+    virtual-ground voltage at which the OTA rests, so a positive one pulls
+    the output negative. A comparator offset does not show in integrator 2.
+    """
+    if len(held) != 2 or len(second) != 2:
+        raise ValueError("two passes expected")
+    for value in list(held) + list(second):
+        if not math.isfinite(value):
+            raise ValueError(f"{value} is not a finite voltage")
+    if not (held[0] > 0 > held[1]):
+        raise ValueError(f"integrator 1 holds {held[0]} and {held[1]} V, not a ramp each way")
+    missing = [name for name in ("R1", "Rtap", "C1", "R2", "C2", "Rc", "Rth", "Rpd") if name not in design]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} among the design values")
+    if not (ramp_clocks > 0 and compare_clocks > 0 and period > 0):
+        raise ValueError("ramp, compare and period must be positive")
+
+    ramp = (held[0] - held[1]) / 2
+    offset1 = (held[0] + held[1]) / 2
+    free_time = (ramp_clocks + 2 + compare_clocks / 2) * period
+    conductance1 = 1 / design["R1"] + 8 / design["Rtap"]
+    gain2 = compare_clocks * period / (design["R2"] * design["C2"])
+    offset2 = (second[0] + second[1]) / (2 * gain2) - offset1
+    ota2_gain = 1 + design["R2"] / design["Rc"] + design["R2"] / design["Rth"] + design["R2"] / design["Rpd"]
+    return {
+        "offset_int1_pct": 100 * offset1 / ramp,
+        "offset_ota1_mv": -1e3 * offset1 * design["C1"] / (conductance1 * free_time),
+        "offset_int2_pct": 100 * offset2 / ramp,
+        "offset_ota2_mv": -1e3 * offset2 / ota2_gain,
+    }

@@ -55,7 +55,7 @@ def loop_study_plot():
 
 
 def trim_plot(run_dir):
-    """Integrator outputs through the five trials of a trim bench run."""
+    """Integrator outputs through the ten trials (two passes) of a trim bench run."""
     time, first, second, _, _, _, threshold, _ = bitstream.read_wrdata(
         os.path.join(run_dir, "search_waves.txt"), 7)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4), dpi=90, sharex=True)
