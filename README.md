@@ -138,6 +138,7 @@ Other targets:
 | `make largest-input` | the model's sweep for the largest DC and sine inputs with no overload reset, at each corner, outside CI |
 | `make crossings` | each block's shortest bench at the three crossing corners of `runs/outside_ci.toml`, outside CI |
 | `make trim-logic` | the trim engine's Icarus benches |
+| `make trim-spread` | 30 mismatch samples of the trim search and its trimmed R1 C1 at tt_1p20V_27C and ss_1p08V_m40C (`build/trim_spread_CORNER/`), outside CI; about 13 CPU minutes a sample |
 
 ## CPU
 
@@ -148,8 +149,8 @@ them in the shift register, and the bench adds about 100 in kit buffers. Most
 of the run goes into the device evaluations, at about 170 accepted time
 points a clock. The agreement bench runs the same deck once at each corner,
 with the code that the model's search found. The trim bench runs its
-five-trial search (about 133 clocks) at reltol 2e-3 with a 2 ns step, and
-four short R1 C1 decks. The model bench's block runs take under a minute
+search of two five-trial passes (312 clocks) at reltol 2e-3 with a 2 ns
+step, and four short R1 C1 decks. The model bench's block runs take under a minute
 (two decks at a time), and the model's trim and two 65536-clock records take
 about 55 s of CPU in Icarus.
 
