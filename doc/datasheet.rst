@@ -138,11 +138,15 @@ circuits at that corner.
    * - RC after the 27 C search (trim_rc_error)
      - within ±5%
      - +0.81% (ff_1p32V_m40C, code 26); +0.23% at tt (code 14), -0.54% at
-       ss_1p08V_m40C (code 5)
+       ss_1p08V_m40C (code 5); both passes found the same code at each
+       corner (`signoff sim` trim into build/trim_tt, build/trim_ss and
+       build/trim_ff)
      - extracted leaves
    * - RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch)
      - within ±5%
-     - -1.76% to +0.28% (codes 13, 14 and 13)
+     - +0.20% to +0.28% (code 14 each, from passes 13/14, 14/13 and 13/14;
+       samples 1 to 3 of build/trim_spread_tt_1p20V_27C, the row's seeds);
+       one pass gave -1.76% to +0.28% (codes 13, 14 and 13)
      - extracted leaves
    * - RC at code 16 before the search (trim_untrimmed_spread)
      - reported
@@ -194,10 +198,11 @@ circuits at that corner.
      - 21.8 uV (ss corners at 125 C)
      - extracted leaves, estimate from .noise of integrator 1 with its DAC
        resistors, since ngspice has no periodic noise analysis
-   * - trim engine bench around the model, RC -30% to +30% and overload
-       (logic_bench)
+   * - trim engine bench around the model, RC -30% to +30%, OTA1 and OTA2
+       offset cases and overload (logic_bench)
      - 0 failures
-     - 0 failures over eleven RC spreads
+     - 0 failures over eleven RC spreads (`signoff sim` trim_logic into
+       build/trim_logic, two-pass engine)
      - Icarus, engine RTL with the model at nominal design values
    * - reset test, unknown outputs (logic_reset)
      - 0
@@ -206,11 +211,12 @@ circuits at that corner.
    * - trim engine flow, worst setup and hold slack at slow and fast with 5%
        derate (flow_setup_slack, flow_hold_slack)
      - ≥ 0 ns
-     - setup +18.46 ns (slow), hold +0.125 ns (fast)
+     - setup +18.43 ns (slow), hold +0.126 ns (fast), two-pass engine
+       (`signoff sim` trim_flow into build/trim_flow)
      - OpenROAD flow, routed trim engine
    * - trim engine flow, routing violations (flow_violations)
      - 0
-     - 0
+     - 0 (build/trim_flow)
      - OpenROAD flow, after detailed routing
 
 The project adds rows of its own, all met in the same run: OTA tail margins
@@ -251,8 +257,10 @@ Trim procedure
 
 The engine runs the search once at test, at 27 C, with the input at zero.
 A search starts on the rising edge of start, so a start held high runs one
-search. Each trial takes 31 clocks, and the outputs change on rising clock
-edges.
+search. It runs two passes of five trials, and the second pass reverses the
+ramp and the threshold, so that the offsets of OTA1, OTA2 and the comparator
+cancel in the mean of the two codes. Each trial takes 31 clocks, and the
+outputs change on rising clock edges.
 
 .. list-table::
    :header-rows: 1
@@ -282,43 +290,92 @@ edges.
        integrator 2 still free and trim_th on; the engine reads the latched
        result on the next edge
 
+.. list-table::
+   :header-rows: 1
+
+   * - pass
+     - balanced taps
+     - ramp taps
+     - integrator 1
+     - threshold current into VG2P
+     - bit kept on
+   * - first
+     - 0101_0101 (Q0 = 1)
+     - 0101_0100
+     - ramps positive
+     - from VREFP (trim_switch at QB0 = 0)
+     - cmp = 1
+   * - second
+     - 1010_1010 (Q0 = 0)
+     - 1010_1011
+     - ramps negative
+     - from VREFN (trim_switch at QB0 = 1)
+     - cmp = 0
+
 Integrator 1 holds Vo1 = 1.6 V N Ts / (Rtap C1) after the ramp, about 0.35 V
-at nominal with N = 9. In the compare clocks integrator 2 integrates Vo1 / R2 against
-the NRZ tap's current (Q0 is 1 in the balanced pattern) and the Rth pair's, so
-its output moves with the sign of Vo1 - Vth, where
+at nominal with N = 9. In the compare clocks integrator 2 integrates Vo1 / R2
+against the NRZ tap's current and the Rth pair's. Both follow Q0: the NRZ
+switches take Q0 on the p side, and the trim_switch pair takes QB0 on the p
+side and Q0 on the n side, so the pair's current always opposes the NRZ tap.
+In the first pass integrator 2 therefore moves with the sign of Vo1 - Vth, and
+in the second with the sign of Vo1 + Vth, where
 Vth = 0.8 V R2 (1/Rc - 1/Rth). Rth is 140.4 kohm, drawn 0.5 um wide like Rc,
-which puts the trip point half an LSB above nominal C1, so the search rounds.
+which puts the trip point half an LSB above nominal C1, so each pass rounds.
 The loop study works Rth out from the ramp that the trim bench measured at tt
-and ss (2.5% below the ideal ramp). The compare window of 17 clocks gives
-integrator 2 the same gain from Vo1 to its output as before integrator 2 was
-scaled down, so the comparator's offset keeps its share of the trim budget.
-An overshoot means RC is short, so the trial bit of the capacitor code is kept
-set. The search runs MSB first in five trials, 157 clocks from start to
-done. The code is held in the register, readable at code[4:0], and drives both
+and ss (2.5% below the ideal ramp). An overshoot means RC is short, so the
+trial bit of the capacitor code is kept set. Each pass runs MSB first from
+code 16.
+
+An input offset of OTA1 drives Vos (1/R1 + 8/Rtap) into C1 from release to
+the decision edge, about 19.5 clocks up to the middle of the compare window
+against a ramp of 9, which moves Vo1 the same way in both passes (about 2.8%
+of RC a millivolt). OTA2's offset enters integrator 2 with a gain of
+1 + R2/Rc + R2/Rth + R2/Rpd = 2.585, and the comparator's offset adds to
+integrator 2's output. Each of them raises the trip point of one pass and
+lowers that of the other by the same amount. The engine keeps the first
+pass's code in a register and loads the mean of the two codes, with ties
+going to the even code.
+
+* With trip points moved by d LSB each way, the mean of the two codes lies
+  within half an LSB of the ideal code for any d, as long as neither pass
+  rails.
+* An odd sum is a tie that the two codes cannot resolve. Rounding it adds at
+  most half an LSB, so the rounding error is 0.5 LSB without offset,
+  0.5 + |d| LSB for |d| under half an LSB, and under 1 LSB for any d. A
+  single pass is off by 0.5 + |d| LSB.
+* Any fixed tie rule has the same worst case. Ties to the even code fall both
+  ways over the code range, so they add no mean error, where rounding ties up
+  or down would shift the mean by about a quarter of an LSB.
+
+The code is held in the register, readable at code[4:0], and drives both
 banks. Both integrators are then reset and released into conversion on one
 clock edge with trim_th off. A stored code can be written back through
 code_in and load, and the register resets to 16.
+
+The search takes 10 x 31 clocks plus the two reset clocks of Finish, so done
+rises 312 clocks (12.19 us at 25.6 MHz) after start, against 157 clocks
+(6.13 us) for one pass. The engine's RTL sets the counts (RAMP_CLOCKS = 9,
+COMPARE_CLOCKS = 17, RESET_CLOCKS = 2, RUN_LIMIT = 48), and the trim bench,
+the reset-residual deck, the recovery run and the model read them from there.
 
 During conversion a run of 48 equal bits asserts ovf, resets both integrators
 for two clocks with the taps balanced, and releases them on one edge. The
 limit comes from the loop study with both integrators clipped: a 0.9 FS sine
 and a 0.85 FS DC input make runs of at most 37 equal bits with RC over the
 trimmed range and its drift (RC x 0.94 to 1.076), so 48 leaves 11 bits of
-margin. The run counter takes its width from the limit (6 bits).
+margin. The run counter takes its width from the limit (6 bits). The
+engine's phase counter holds during conversion.
 
-The search takes 5 x 31 clocks plus the two reset clocks of Finish, so done
-rises 157 clocks (6.1 us) after start. The engine's RTL sets the counts
-(RAMP_CLOCKS = 9, COMPARE_CLOCKS = 17, RESET_CLOCKS = 2, RUN_LIMIT = 48), and
-the trim bench, the reset-residual deck, the recovery run and the model read
-them from there.
+@TRIM_RESULTS@
 
 .. figure:: plots/trim_search.png
 
    A trim search on transistors at tt_1p20V_27C: integrator 1 ramps for 9
-   clocks in each trial and holds, and integrator 2 moves with the sign of
-   Vo1 - Vth while trim_th is on (trim bench of the CI run at tt_1p20V_27C,
-   extracted leaves, code 14; written by model/plots.py,
-   `make plots`).
+   clocks in each trial and holds, positive in the first pass and negative in
+   the second, and integrator 2 moves with the sign of Vo1 - Vth and then of
+   Vo1 + Vth while trim_th is on (trim bench, `signoff sim` at tt_1p20V_27C
+   into build/trim_tt, extracted leaves, code 14 in both passes; written by
+   model/plots.py, `make plots`).
 
 Model
 -----
@@ -351,6 +408,10 @@ sub-steps, and by 0.4 dB at 8.
   sources' current, so the virtual ground leaves zero, and the output leaves
   its limit once the OTA's own input turns it back. Overload, the largest
   inputs and recovery are therefore judged as the circuit clips.
+* The Rth pair's current takes the sign of the NRZ tap's Q0, against the
+  NRZ tap, as the trim_switch pair does in the circuit. OTA1_OFFSET and
+  OTA2_OFFSET (0 unless set) put an input offset on either OTA, which the
+  engine's testbench uses to check the two-pass search.
 * For the search at 27 C every resistance is scaled by R1 at 27 C over R1 at
   the corner, and the banks take their 27 C values. The conversion then holds
   that code at the corner's temperature, so the SNDR includes the held-code
@@ -381,7 +442,8 @@ its run folder. No figure is typed in.
        the virtual grounds held at their levels; conductance from each step,
        delay from the falling clock edge to half the step
    * - RTH
-     - integrator 2 in reset with trim_th switched on
+     - integrator 2 in reset with trim_th switched on while Q0 = 1; with
+       Q0 = 0 the pair's current must reverse to within 2%
    * - R1_TRIM, R1_RUN, R2, RZ
      - the design's own resistor instances (R1 with its dummy switch) swept
        at DC, at 27 C and at the corner's temperature

@@ -327,6 +327,28 @@ none) and the test or run that covers it now.
        terminals, and the coefficient search is to run again at the measured
        delay.
      - Nothing yet; loop_study_sqnr stands in signoff/pending.
+   * - 31
+     - With N = 9 and M = 17, integrator 1 stays free for about 19.5 clocks
+       while OTA1's offset drives Vos (1/R1 + 8/Rtap) into C1, against a
+       9-clock ramp: about 2.8% of RC per mV. OTA2's offset enters with a
+       gain of 2.585 at VG2, and the comparator's adds to integrator 2.
+       Mismatch samples 1 to 8 of the trim bench at tt gave codes 12 to 15
+       and RC errors from -3.55% to +2.39% (sigma 2.05%, 3 sigma near 6.2%).
+     - medium
+     - The engine searches twice, the second time with the forced taps
+       inverted: integrator 1 ramps negative, Q0 = 0 reverses the NRZ tap, and
+       the trim_switch pair takes Q0 and QB0 as data, so the threshold
+       reverses with it. A trial of the second pass keeps its bit on cmp = 0.
+       Each offset moves the two passes' trip points apart by equal amounts,
+       and the engine loads the mean of the two codes, ties to the even code
+       (under 1 LSB of rounding for any offset). The search takes 312 clocks.
+     - The offset case of tb/trim_engine_tb.sv (2 mV on OTA1 and 8 mV on
+       OTA2 in the model move single passes by 3 to 4 codes each way, and the
+       mean stays within one code of the offset-free search); the trim bench
+       prints both passes' codes and the offset terms; trim_spread, 30
+       mismatch samples at tt and ss_1p08V_m40C outside CI (runs/outside_ci.toml,
+       `make trim-spread`).
+
    * - 32
      - The loop rows run at code 16, so no row read the loop at the code the
        chip converts with, and the datasheet gave no offset or gain error.
@@ -343,6 +365,12 @@ none) and the test or run that covers it now.
      - medium
      - Open. The loop's cost is to come down to 2 s a clock at tt.
      - ci_wall_time and loop_seconds_per_clock stand in signoff/pending.
+
+A fourth review read the drawn leaves, the searched loop and the engine at its
+pins. Of its low-severity findings, the engine's phase counter advanced every
+clock through conversion. It now holds in the Convert state, and
+tb/trim_engine_tb.sv checks that it does not move over the conversion clocks
+of its run.
 
 Crossing runs
 -------------

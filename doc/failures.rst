@@ -182,6 +182,19 @@ Trim through integrator 2
   2 ns step, in 7.5 to 8 CPU minutes. On the first trial integrator 2's level
   agreed with a reltol 1e-3 run to within 4 uV. The R1 C1 decks run without
   that option.
+* With N = 9 and M = 17, integrator 1 stays free for about 19.5 clocks up to
+  the middle of the compare window, while OTA1's input offset drives
+  Vos (1/R1 + 8/Rtap) into C1, against a ramp of 9 clocks. One millivolt
+  moves the trimmed RC by about 2.8%. OTA2's offset enters with its gain of
+  2.585 at VG2, and the comparator's adds to integrator 2. Mismatch samples 1
+  to 8 of the trim bench at tt found codes 12 to 15 and RC errors from -3.55%
+  to +2.39% (sigma 2.05%, so a 3 sigma near 6.2% against the 5% limit). The
+  engine now searches twice. The second pass inverts the forced taps, so
+  integrator 1 ramps negative and Q0 = 0 reverses the NRZ tap and, through
+  the trim_switch pair's data inputs, the threshold. Every offset then moves
+  the two passes' trip points apart by equal amounts, and the engine loads
+  the mean of the two codes. The search takes 312 clocks instead of 157.
+  @SPREAD_FAILURE@
 
 Modulator
 ---------

@@ -78,10 +78,11 @@ module trim_engine #(
   // An offset of OTA1, OTA2 or the comparator moves the two passes' trip
   // points by d LSB in opposite directions, so (first + second) / 2 lies
   // within half an LSB of the ideal code for any d. An odd sum is a tie that
-  // the two codes cannot resolve. Ties go to the even code, so they fall both
-  // ways over the range and add no mean error. Worst rounding error: 0.5 LSB
-  // with no offset, 0.5 + |d| LSB for |d| under 0.5, and under 1 LSB for any
-  // d, where a single pass gives 0.5 + |d|.
+  // the two codes cannot resolve, and every fixed rule for it has the same
+  // worst case: 0.5 LSB with no offset, 0.5 + |d| LSB for |d| under 0.5, and
+  // under 1 LSB for any d, where a single pass gives 0.5 + |d|. Ties go to
+  // the even code, so over the code range they fall both ways and add no
+  // mean error. Rounding up or down would shift the mean by up to 0.25 LSB.
   function automatic logic [4:0] mean_code(logic [4:0] first, logic [4:0] second);
     logic [5:0] sum;
     sum = first + second;

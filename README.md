@@ -44,8 +44,8 @@ circuits at the same corner.
 | OTA1 CMFB phase margin | ≥ 45 deg | 59.6 deg at ff_1p32V_m40C | extracted leaves |
 | OTA2 phase margin, bank at code 31 | ≥ 55 deg | 75.9 deg at ss_1p08V_m40C | extracted leaves |
 | OTA2 CMFB phase margin | ≥ 45 deg | 66.9 deg at ff_1p32V_m40C | extracted leaves |
-| RC after the 27 C search (trim_rc_error) | within ±5% | +0.23% (tt), -0.54% (ss), +0.81% (ff) | extracted leaves |
-| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | -1.76% to +0.28% | extracted leaves |
+| RC after the 27 C search (trim_rc_error) | within ±5% | +0.23% (tt), -0.54% (ss), +0.81% (ff), two passes, `signoff sim` runs build/trim_tt, build/trim_ss, build/trim_ff | extracted leaves |
+| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | +0.20% to +0.28% (two passes; samples 1 to 3 of build/trim_spread_tt_1p20V_27C, the same seeds; one pass gave -1.76% to +0.28%) | extracted leaves |
 | untrimmed RC at code 16 (reported) | none | -15.2% (ff) to +25.7% (ss) | extracted leaves |
 | RC drift with the code held, to -40 C and 125 C (reported) | none | -1.20% and +2.59% worst | extracted leaves |
 | loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | -0.385% at tt_1p20V_27C | extracted leaves |
@@ -56,8 +56,8 @@ circuits at the same corner.
 | model against transistors, weighted mean at 0.5 FS (model_agreement) | within ±1% of FS | +0.913% at ff_1p32V_m40C (+0.24% at tt, +0.43% at the ss corners) | model against the extracted leaves |
 | SNDR with 100 ps rms jitter (sndr_jitter, stretch) | ≥ 66 dB | 75.2 dB at ss_1p08V_125C | model |
 | input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.8 uV at the ss corners | extracted leaves, estimate from .noise |
-| trim engine bench around the model, RC -30% to +30%, overload (logic_bench), reset test (logic_reset) | 0 failures, 0 unknown | 0 and 0 | Icarus, engine RTL with the model |
-| trim engine flow: setup and hold slack at slow and fast with 5% derate, routing violations | ≥ 0 ns, 0 | +18.46 ns, +0.125 ns, 0 | OpenROAD flow, routed trim engine |
+| trim engine bench around the model, RC -30% to +30%, OTA1 and OTA2 offset cases, overload (logic_bench), reset test (logic_reset) | 0 failures, 0 unknown | 0 and 0 | Icarus, engine RTL with the model |
+| trim engine flow: setup and hold slack at slow and fast with 5% derate, routing violations | ≥ 0 ns, 0 | +18.43 ns, +0.126 ns, 0 (two-pass engine, `signoff sim` into build/trim_flow) | OpenROAD flow, routed trim engine |
 
 The project's own rows are met: OTA tail margins at ss_1p08V_m40C (+169 mV and
 +118 mV), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after
