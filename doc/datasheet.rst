@@ -344,8 +344,10 @@ going to the even code.
   0.5 + |d| LSB for |d| under half an LSB, and under 1 LSB for any d. A
   single pass is off by 0.5 + |d| LSB.
 * Any fixed tie rule has the same worst case. Ties to the even code fall both
-  ways over the code range, so they add no mean error, where rounding ties up
-  or down would shift the mean by about a quarter of an LSB.
+  ways over the code range, so they add no mean error there, where rounding
+  ties up or down would shift the mean by up to a quarter of an LSB. At one
+  corner the mismatch samples gather round one code, and where that code is
+  odd (code 5 at ss_1p08V_m40C) every tie moves away from it.
 
 The code is held in the register, readable at code[4:0], and drives both
 banks. Both integrators are then reset and released into conversion on one
@@ -366,7 +368,143 @@ trimmed range and its drift (RC x 0.94 to 1.076), so 48 leaves 11 bits of
 margin. The run counter takes its width from the limit (6 bits). The
 engine's phase counter holds during conversion.
 
-@TRIM_RESULTS@
+The trim bench (benches/trim.py) runs the search on the whole macro, with
+every analog leaf as its merged extraction and the engine in Icarus through
+d_cosim, and then measures R1 C1 at the found code with a step through R1.
+At the three sign-off corners both passes found the same code, so the
+figures equal those of the one-pass search (`signoff sim` of the trim bench
+into build/trim_tt, build/trim_ss and build/trim_ff, extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code, first and second pass
+     - RC after the search
+     - RC at code 16
+     - drift to -40 C, to 125 C
+   * - tt_1p20V_27C
+     - 14, 14, 14
+     - +0.23%
+     - +4.17%
+     - -1.20%, +2.53%
+   * - ss_1p08V_m40C
+     - 5, 5, 5
+     - -0.54%
+     - +25.70%
+     - -1.18%, +2.47%
+   * - ff_1p32V_m40C
+     - 26, 26, 26
+     - +0.81%
+     - -15.22%
+     - -1.19%, +2.59%
+
+The spread with mismatch comes from seeded samples of the trim bench
+(extracted leaves). The one-pass figures are samples 1 to 20 of the
+trim bench on the design before the second pass (`signoff sim` with 30
+samples at tt, which stopped after sample 20; no one-pass run was made at
+ss_1p08V_m40C). The two-pass figures are the samples of the trim_spread bench
+(runs/outside_ci.toml, `make trim-spread`, into
+build/trim_spread_tt_1p20V_27C and build/trim_spread_ss_1p08V_m40C) that had
+finished when this was written, samples 1 to 16 of 30 at tt and 1 to 13 at
+ss_1p08V_m40C. Sample 9 at ss_1p08V_m40C stopped with 'timestep too
+small' at 2.9 us, in the first pass, and gave no figure. The seeds are the sample
+numbers, so sample k is the same mismatch draw in both runs, and each
+two-pass sample's first pass found the one-pass run's code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - search, corner
+     - samples
+     - codes
+     - mean
+     - sigma
+     - worst
+     - mean ± 3 sigma
+     - run
+   * - one pass, tt_1p20V_27C
+     - 20
+     - 12 to 15
+     - -0.30%
+     - 1.43%
+     - -3.55%
+     - -4.57% to +3.98%
+     - trim bench, before the second pass
+   * - two passes, tt_1p20V_27C
+     - 16
+     - 14 (passes 12 to 15 and 13 to 16, 5 ties)
+     - +0.28%
+     - 0.15%
+     - +0.56%
+     - -0.17% to +0.74%
+     - build/trim_spread_tt_1p20V_27C
+   * - two passes, ss_1p08V_m40C
+     - 12
+     - 5 to 6 (passes 4 to 6 and 4 to 7, 5 ties)
+     - +0.49%
+     - 1.23%
+     - +2.04%
+     - -3.19% to +4.17%
+     - build/trim_spread_ss_1p08V_m40C
+
+On samples 1 to 16 at tt, which both runs hold, one pass gave codes 12 to 15
+and RC errors from -3.55% to +2.39%, and two passes gave code 14 in every
+sample, +0.01% to +0.56%. At ss_1p08V_m40C five of the twelve samples tied
+between codes 5 and 6 (or 4 and 7) and went to code 6, +1.62% to +2.04%,
+where code 5 gives about -0.5%. Every tie there moves away from the corner's
+code 5, as the tie rule above expects, and the spread is the LSB of 2.37%
+split between two codes. Every sample at both corners lies within 0.9 LSB
+of nominal (+2.04% worst), and mean ± 3 sigma lies within ±5% (-0.2% to
++0.7% at tt, -3.2% to +4.2% at ss_1p08V_m40C, on 16 and 12 samples).
+
+The offset terms come from trial 0 of each pass, which both run at code 16.
+Integrator 1's term is the half sum of its output over the compare window in
+the two passes, over the half difference (the ramp). OTA1's input offset
+follows from that term with the design's R1, Rtap and C1 at code 16 and the
+19.5 clocks from release to the middle of the compare window. Integrator 2's
+term is the half sum of its output at the two decision edges over its gain
+in M clocks (M Ts / (R2 C2)), less integrator 1's term, and OTA2's input
+offset is that over 2.585. The comparator's offset does not show in
+integrator 2's output, so it is not separated, and the totals above include
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim error source, 3 sigma
+     - one pass
+     - two passes
+     - from
+   * - code step, rounded (LSB 1.97% between codes 13 and 14 at tt, 2.37%
+       between codes 5 and 6 at ss_1p08V_m40C, from the samples' codes)
+     - ±0.5 LSB
+     - under ±1 LSB with the tie
+     - the rounding rule
+   * - OTA1 offset, integrated for about 19.5 clocks against a 9-clock ramp
+       (about 3% per mV)
+     - ±3.4% at tt, ±4.5% at ss
+       (sigma 0.38 mV and 0.42 mV)
+     - cancels to first order
+     - offset_int1_pct and offset_ota1_mv of trim_spread
+   * - OTA2 offset, gain 2.585 at VG2 (about 0.74% per mV)
+     - ±3.1% at tt, ±3.5% at ss
+       (sigma 1.28 mV and 1.24 mV)
+     - cancels to first order
+     - offset_int2_pct and offset_ota2_mv of trim_spread
+   * - comparator offset over integrator 2's gain in M = 17 clocks
+     - small (about 0.12 of its offset in Vo1), not measured alone
+     - cancels to first order
+     - estimate
+   * - Rth, R2, Rtap and R1 ratios, switch Ron, OTA1 gain
+     - ±0.4%
+     - ±0.4%
+     - estimate
+   * - total, measured
+     - -4.6% to +4.0% at tt (mean ± 3 sigma, 20 samples)
+     - -0.2% to +0.7% at tt, -3.2% to +4.2% at
+       ss_1p08V_m40C (16 and 12 samples)
+     - the spread table above
 
 .. figure:: plots/trim_search.png
 

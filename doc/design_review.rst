@@ -347,7 +347,11 @@ none) and the test or run that covers it now.
        mean stays within one code of the offset-free search); the trim bench
        prints both passes' codes and the offset terms; trim_spread, 30
        mismatch samples at tt and ss_1p08V_m40C outside CI (runs/outside_ci.toml,
-       `make trim-spread`).
+       `make trim-spread`). With 16 samples at tt and 12 at ss_1p08V_m40C
+       the RC error stays within +0.01% to +0.56% and -0.68% to +2.04%
+       (mean ± 3 sigma -0.2% to +0.7% and -3.2% to +4.2%), and OTA1's and
+       OTA2's offsets show sigmas of 0.38 and 1.28 mV at tt (extracted
+       leaves; the datasheet's trim section).
 
    * - 32
      - The loop rows run at code 16, so no row read the loop at the code the
@@ -366,9 +370,8 @@ none) and the test or run that covers it now.
      - Open. The loop's cost is to come down to 2 s a clock at tt.
      - ci_wall_time and loop_seconds_per_clock stand in signoff/pending.
 
-A fourth review read the drawn leaves, the searched loop and the engine at its
-pins. Of its low-severity findings, the engine's phase counter advanced every
-clock through conversion. It now holds in the Convert state, and
+Among the fourth review's low-severity findings, the engine's phase counter
+advanced every clock through conversion. It now holds in the Convert state, and
 tb/trim_engine_tb.sv checks that it does not move over the conversion clocks
 of its run.
 
