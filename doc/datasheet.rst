@@ -341,8 +341,8 @@ going to the even code.
   rails.
 * An odd sum is a tie that the two codes cannot resolve. Rounding it adds at
   most half an LSB, so the rounding error is 0.5 LSB without offset,
-  0.5 + |d| LSB for |d| under half an LSB, and under 1 LSB for any d. A
-  single pass is off by 0.5 + |d| LSB.
+  0.5 + abs(d) LSB for abs(d) under half an LSB, and under 1 LSB for any d. A
+  single pass is off by 0.5 + abs(d) LSB.
 * Any fixed tie rule has the same worst case. Ties to the even code fall both
   ways over the code range, so they add no mean error there, where rounding
   ties up or down would shift the mean by up to a quarter of an LSB. At one
