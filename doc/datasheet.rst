@@ -406,7 +406,7 @@ samples at tt, which stopped after sample 20; no one-pass run was made at
 ss_1p08V_m40C). The two-pass figures are the samples of the trim_spread bench
 (runs/outside_ci.toml, `make trim-spread`, into
 build/trim_spread_tt_1p20V_27C and build/trim_spread_ss_1p08V_m40C) that had
-finished when this was written, samples 1 to 16 of 30 at tt and 1 to 15 at
+finished when this was written, samples 1 to 18 of 30 at tt and 1 to 15 at
 ss_1p08V_m40C. Sample 9 at ss_1p08V_m40C stopped with 'timestep too
 small' at 2.9 us, in the first pass, and gave no figure. The seeds are the sample
 numbers, so sample k is the same mismatch draw in both runs, and each
@@ -432,12 +432,12 @@ two-pass sample's first pass found the one-pass run's code.
      - -4.57% to +3.98%
      - trim bench, before the second pass
    * - two passes, tt_1p20V_27C
-     - 16
+     - 18
      - 14 (passes 12 to 15 and 13 to 16, 5 ties)
      - +0.28%
-     - 0.15%
+     - 0.16%
      - +0.56%
-     - -0.17% to +0.74%
+     - -0.19% to +0.76%
      - build/trim_spread_tt_1p20V_27C
    * - two passes, ss_1p08V_m40C
      - 14
@@ -448,7 +448,7 @@ two-pass sample's first pass found the one-pass run's code.
      - -4.14% to +4.54%
      - build/trim_spread_ss_1p08V_m40C
 
-On samples 1 to 16 at tt, which both runs hold, one pass gave codes 12 to 15
+On samples 1 to 18 at tt, which both runs hold, one pass gave codes 12 to 15
 and RC errors from -3.55% to +2.39%, and two passes gave code 14 in every
 sample, +0.01% to +0.56%. At ss_1p08V_m40C, where the offset-free code is 5
 (-0.54%) and the LSB is 2.37%, six of the fourteen samples tied. Five went
@@ -459,8 +459,9 @@ rule above expects. Sample 14 found 5 and 4, whose mean of 4.5 lies about
 allow. The ratio terms (Rth, R2, Rc, Rtap and R1 mismatch, and the taps'
 currents under the unequal drops from VREFP and VREFN to the virtual
 ground) move the two passes' trip points alike and do not cancel, so its
-error of -2.87% (1.2 LSB) goes beyond the rounding rule's bound. Mean ± 3 sigma lies within ±5% at both corners (-0.2% to
-+0.7% at tt on 16 samples, -4.1% to +4.5% at ss_1p08V_m40C on 14).
+error of -2.87% (1.2 LSB) goes beyond the rounding rule's bound. Mean ± 3
+sigma lies within ±5% at both corners (-0.2% to +0.8% at tt on 18 samples,
+-4.1% to +4.5% at ss_1p08V_m40C on 14).
 
 The offset terms come from trial 0 of each pass, which both run at code 16.
 Integrator 1's term is the half sum of its output over the compare window in
@@ -487,13 +488,13 @@ it.
      - the rounding rule
    * - OTA1 offset, integrated for about 19.5 clocks against a 9-clock ramp
        (about 3% per mV)
-     - ±3.4% at tt, ±4.4% at ss
-       (sigma 0.38 mV and 0.41 mV)
+     - ±3.3% at tt, ±4.4% at ss
+       (sigma 0.37 mV and 0.41 mV)
      - cancels to first order
      - offset_int1_pct and offset_ota1_mv of trim_spread
    * - OTA2 offset, gain 2.585 at VG2 (about 0.74% per mV)
-     - ±3.1% at tt, ±3.4% at ss
-       (sigma 1.28 mV and 1.18 mV)
+     - ±2.9% at tt, ±3.4% at ss
+       (sigma 1.22 mV and 1.18 mV)
      - cancels to first order
      - offset_int2_pct and offset_ota2_mv of trim_spread
    * - comparator offset over integrator 2's gain in M = 17 clocks
@@ -506,8 +507,8 @@ it.
      - estimate
    * - total, measured
      - -4.6% to +4.0% at tt (mean ± 3 sigma, 20 samples)
-     - -0.2% to +0.7% at tt, -4.1% to +4.5% at
-       ss_1p08V_m40C (16 and 14 samples)
+     - -0.2% to +0.8% at tt, -4.1% to +4.5% at
+       ss_1p08V_m40C (18 and 14 samples)
      - the spread table above
 
 .. figure:: plots/trim_search.png

@@ -194,7 +194,7 @@ Trim through integrator 2
   the trim_switch pair's data inputs, the threshold. Every offset then moves
   the two passes' trip points apart by equal amounts, and the engine loads
   the mean of the two codes. The search takes 312 clocks instead of 157.
-  On the same seeds at tt (samples 1 to 16 of build/trim_spread_tt_1p20V_27C,
+  On the same seeds at tt (samples 1 to 18 of build/trim_spread_tt_1p20V_27C,
   extracted leaves) every sample found code 14, +0.01% to +0.56%, where one
   pass had found codes 12 to 15.
 
