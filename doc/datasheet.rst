@@ -430,7 +430,7 @@ two-pass sample's first pass found the one-pass run's code.
      - 1.43%
      - -3.55%
      - -4.57% to +3.98%
-     - trim bench, before the second pass
+     - trim bench on commit 9d46070 (one pass)
    * - two passes, tt_1p20V_27C
      - 18
      - 14 (passes 12 to 15 and 13 to 16, 5 ties)
