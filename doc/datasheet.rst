@@ -401,16 +401,19 @@ into build/trim_tt, build/trim_ss and build/trim_ff, extracted leaves).
 
 The spread with mismatch comes from seeded samples of the trim bench
 (extracted leaves). The one-pass figures are samples 1 to 20 of the
-trim bench on the design before the second pass (`signoff sim` with 30
-samples at tt, which stopped after sample 20; no one-pass run was made at
-ss_1p08V_m40C). The two-pass figures are the samples of the trim_spread bench
-(runs/outside_ci.toml, `make trim-spread`, into
-build/trim_spread_tt_1p20V_27C and build/trim_spread_ss_1p08V_m40C) that had
-finished when this was written, samples 1 to 18 of 30 at tt and 1 to 15 at
-ss_1p08V_m40C. Sample 9 at ss_1p08V_m40C stopped with 'timestep too
-small' at 2.9 us, in the first pass, and gave no figure. The seeds are the sample
-numbers, so sample k is the same mismatch draw in both runs, and each
-two-pass sample's first pass found the one-pass run's code.
+trim bench on commit 9d46070, before the second pass (`signoff sim` with 30
+samples at tt, stopped after sample 20 for lack of time; no one-pass run was
+made at ss_1p08V_m40C). The two-pass figures come from the trim_spread bench
+(runs/outside_ci.toml, `make trim-spread`, commit 9045620 of the engine) in
+two draws that ran side by side, seed 1 (samples 1 to 18 at tt, 1 to 15 at
+ss_1p08V_m40C, into build/trim_spread_CORNER) and seed 2 (the first 4 at tt
+and 9 at ss_1p08V_m40C, `--seed 2`). Both were stopped at 22 figures a
+corner, short of the 30 asked, to free the machine for CI. Two samples at
+ss_1p08V_m40C (sample 9 of seed 1 and the sixth of seed 2) stopped in the
+search deck with 'timestep too small' (reltol 2e-3) and gave no figure, so
+that corner holds 22 figures of 24 samples run. Sample k of seed 1 is the
+same mismatch draw in both searches, and each two-pass sample's first pass
+found the one-pass run's code.
 
 .. list-table::
    :header-rows: 1
@@ -432,36 +435,36 @@ two-pass sample's first pass found the one-pass run's code.
      - -4.57% to +3.98%
      - trim bench on commit 9d46070 (one pass)
    * - two passes, tt_1p20V_27C
-     - 18
-     - 14 (passes 12 to 15 and 13 to 16, 5 ties)
-     - +0.28%
-     - 0.16%
+     - 22
+     - 14 (6 ties)
+     - +0.24%
+     - 0.17%
      - +0.56%
-     - -0.19% to +0.76%
-     - build/trim_spread_tt_1p20V_27C
+     - -0.28% to +0.77%
+     - trim_spread, seeds 1 and 2
    * - two passes, ss_1p08V_m40C
-     - 14
-     - 4 to 6 (passes 4 to 6 and 4 to 7, 6 ties)
-     - +0.20%
-     - 1.45%
+     - 22
+     - 4 to 6 (9 ties)
+     - +0.21%
+     - 1.29%
      - -2.87%
-     - -4.14% to +4.54%
-     - build/trim_spread_ss_1p08V_m40C
+     - -3.65% to +4.07%
+     - trim_spread, seeds 1 and 2
 
 On samples 1 to 18 at tt, which both runs hold, one pass gave codes 12 to 15
 and RC errors from -3.55% to +2.39%, and two passes gave code 14 in every
 sample, +0.01% to +0.56%. At ss_1p08V_m40C, where the offset-free code is 5
-(-0.54%) and the LSB is 2.37%, six of the fourteen samples tied. Five went
-to code 6 (+1.62% to +2.04%) and one to code 4 (-2.87%), where code 5 gives
-about -0.5%. Every tie there moves away from the corner's code 5, as the tie
-rule above expects. Sample 14 found 5 and 4, whose mean of 4.5 lies about
-0.7 LSB below its ideal code (about 5.2), 0.2 LSB beyond what offsets alone
-allow. The ratio terms (Rth, R2, Rc, Rtap and R1 mismatch, and the taps'
-currents under the unequal drops from VREFP and VREFN to the virtual
-ground) move the two passes' trip points alike and do not cancel, so its
-error of -2.87% (1.2 LSB) goes beyond the rounding rule's bound. Mean ± 3
-sigma lies within ±5% at both corners (-0.2% to +0.8% at tt on 18 samples,
--4.1% to +4.5% at ss_1p08V_m40C on 14).
+(-0.54%) and the LSB is 2.37%, nine of the 22 samples tied between two codes
+and went to code 4 or 6, where code 5 gives about -0.5%. Every tie there
+moves away from the corner's code 5, as the tie rule above expects. Sample
+14 of seed 1 found 5 and 4, whose mean of 4.5 lies about 0.7 LSB below its
+ideal code (about 5.2), 0.2 LSB beyond what offsets alone allow. The ratio
+terms (Rth, R2, Rc, Rtap and R1 mismatch, and the taps' currents under the
+unequal drops from VREFP and VREFN to the virtual ground) move the two
+passes' trip points alike and do not cancel, so its error of -2.87%
+(1.2 LSB) goes beyond the rounding rule's bound. Mean ± 3 sigma lies within
+±5% at both corners (-0.3% to +0.8% at tt, -3.7% to +4.1% at
+ss_1p08V_m40C, on 22 figures each).
 
 The offset terms come from trial 0 of each pass, which both run at code 16.
 Integrator 1's term is the half sum of its output over the compare window in
@@ -488,13 +491,13 @@ it.
      - the rounding rule
    * - OTA1 offset, integrated for about 19.5 clocks against a 9-clock ramp
        (about 3% per mV)
-     - ±3.3% at tt, ±4.4% at ss
-       (sigma 0.37 mV and 0.41 mV)
+     - ±3.1% at tt, ±4.2% at ss
+       (sigma 0.34 mV and 0.39 mV)
      - cancels to first order
      - offset_int1_pct and offset_ota1_mv of trim_spread
    * - OTA2 offset, gain 2.585 at VG2 (about 0.74% per mV)
      - ±2.9% at tt, ±3.4% at ss
-       (sigma 1.22 mV and 1.18 mV)
+       (sigma 1.23 mV and 1.19 mV)
      - cancels to first order
      - offset_int2_pct and offset_ota2_mv of trim_spread
    * - comparator offset over integrator 2's gain in M = 17 clocks
@@ -507,8 +510,8 @@ it.
      - estimate
    * - total, measured
      - -4.6% to +4.0% at tt (mean ± 3 sigma, 20 samples)
-     - -0.2% to +0.8% at tt, -4.1% to +4.5% at
-       ss_1p08V_m40C (18 and 14 samples)
+     - -0.3% to +0.8% at tt, -3.7% to +4.1% at
+       ss_1p08V_m40C (22 figures each)
      - the spread table above
 
 .. figure:: plots/trim_search.png

@@ -347,10 +347,11 @@ none) and the test or run that covers it now.
        mean stays within one code of the offset-free search); the trim bench
        prints both passes' codes and the offset terms; trim_spread, 30
        mismatch samples at tt and ss_1p08V_m40C outside CI (runs/outside_ci.toml,
-       `make trim-spread`). With 18 samples at tt and 14 at ss_1p08V_m40C
-       the RC error stays within +0.01% to +0.56% and -2.87% to +2.04%
-       (mean ± 3 sigma -0.2% to +0.8% and -4.1% to +4.5%), and OTA1's and
-       OTA2's offsets show sigmas of 0.37 and 1.22 mV at tt (extracted
+       `make trim-spread`). With 22 figures at each corner (two seeded
+       draws, stopped short of 30; two ss samples stopped with 'timestep too
+       small') the RC error stays within -0.06% to +0.56% and -2.87% to
+       +2.04% (mean ± 3 sigma -0.3% to +0.8% and -3.7% to +4.1%), and OTA1's
+       and OTA2's offsets show sigmas of 0.34 and 1.23 mV at tt (extracted
        leaves; the datasheet's trim section).
 
    * - 32
