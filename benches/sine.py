@@ -86,7 +86,7 @@ def main():
     print(f"transistor_sndr_db = {transistor_sndr:.2f}")
     print(f"difference_db = {model_sndr - transistor_sndr:.2f}")
     print(f"differing_bits = {differing}")
-    print(f"model_overload_resets = {overloads}")
+    print(f"model_overload_resets = {overloads.from_enable}")
     print(f"transistor_overload_resets = {resets}")
     print(f"int1_swing_v = {swings[0]:.3f}")
     print(f"int2_swing_v = {swings[1]:.3f}")
