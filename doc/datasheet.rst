@@ -707,11 +707,12 @@ has settled) and 0.91 FS for a sine. The datasheet's largest input is
 therefore 0.89 FS DC and 0.91 FS sine, and the CI rows hold at 0.85 FS DC
 and 0.9 FS sine at every corner.
 
-Three transistor runs outside CI, all on the schematic with the extracted
-core. They ran on commits 6169926 (sine) and 2fdaebf (recovery, large input),
-whose converting circuit is that of this datasheet. Only Rth moved later
+Three transistor runs outside CI. The recovery and large-input runs were
+made on the schematic with the extracted core, on commit 2fdaebf, whose
+converting circuit is that of this datasheet except that Rth moved later
 (142.5 to 140.4 kohm), and both trim_switch devices hold it open during
-conversion.
+conversion. The sine run was made with every analog leaf extracted, on
+commit 42dfc3e, after the sine bench's engine was mended (doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -734,10 +735,11 @@ conversion.
    * - `make sine`: -6 dBFS sine, 3 cycles in 2,048 clocks (37.5 kHz, its
        second harmonic at 75 kHz inside the band), 68 clocks to settle, the
        model's code
-     - tt_1p20V_27C, code 15
-     - transistors 75.19 dB, model 76.39 dB without noise on the same
-       record, input, code and corner (difference 1.2 dB); integrator peaks
-       0.41 V
+     - tt_1p20V_27C, code 14 (the model's search)
+     - transistors 74.96 dB, model 77.06 dB without noise on the same
+       record, input, code and corner (difference 2.1 dB, 854 of the 2,048
+       bits differ); no overload reset in either; integrator peaks 0.344 V
+       and 0.271 V
 
 Integrator 2's peak of 0.927 V at 0.85 FS DC lies past OTA2's linear range
 (0.82 V at tt), though the mean and the run lengths hold. It was taken at the
@@ -750,12 +752,16 @@ distortion are read in bins 5 to 8, where the shaped noise and the window's
 leakage of the noise above the band dominate. The model, run over eight
 successive 2,048-clock records of the same sine without noise, gave 73.7 to
 76.6 dB (mean 75.6 dB, standard deviation 1.2 dB), while one 16,384-clock
-record of it gave 83.9 dB with the usual measure. The 1.2 dB between the
-transistors and the model is therefore within what the record resolves, and
-no block was found missing from the model. The sine run took 89 minutes
-wall (about 2.5 s a clock). Its transistor deck ran on the engine bridge that was later found to
-count two clock edges a period (doc/failures.rst), which cannot have acted in
-the record because its longest run of equal bits is 5.
+record of it gave 83.9 dB with the usual measure. The transistor and model
+bitstreams part after a few clocks (854 bits of the record differ), so the
+two figures behave as two such records, and their difference has a standard
+deviation of about 1.7 dB. The 2.1 dB gap is therefore within what the
+record resolves, and no block was found missing from the model. The taps'
+rising and falling delays, which the model averages into one FIR_DELAY,
+span 6.727 to 6.915 ns over the sixteen steps in the sine run's dac block
+run at tt, and a model with the rising and falling delays apart was not
+run. The sine run took 2 hours 45 minutes wall (about
+3.9 s a clock with the machine shared).
 
 DC accuracy
 -----------
