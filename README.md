@@ -133,7 +133,7 @@ Other targets:
 | `make model/dac_delays.txt` | the FIR and NRZ delays of the dac block run at tt, which the loop study reads, outside CI |
 | `make recovery` | the recovery run after a 1.2 FS step held for the run limit plus 32 clocks, at ss_1p08V_m40C, outside CI |
 | `make loop-large-input` | the transistor loop at 0.85 FS DC at ff_1p32V_m40C (`LARGE_INPUT_CORNER`), outside CI |
-| `make sine` | a -6 dBFS coherent sine of 2,048 clocks through the transistor loop and the model at tt, outside CI (about 90 minutes) |
+| `make sine` | a -6 dBFS coherent sine of 2,048 clocks through the transistor loop and the model at tt, outside CI (about 3 hours on one core) |
 | `make dc-accuracy` | offset and gain error of the transistor loop at -0.5, 0 and +0.5 FS with the model's converting code, 48 clocks to settle and 256 weighted, at tt_1p20V_27C and ff_1p32V_m40C, outside CI (three cores a corner, `DC_ACCURACY_JOBS` corners at a time) |
 | `make largest-input` | the model's sweep for the largest DC and sine inputs with no overload reset, at each corner, outside CI |
 | `make crossings` | each block's shortest bench at the three crossing corners of `runs/outside_ci.toml`, outside CI |
