@@ -227,6 +227,15 @@ ss_1p08V_125C), the FIR DAC's balanced pattern at every corner and its 5:3,
 NRZ and Rth currents at tt (balanced within 2e-4 % of a tap, then -0.18%,
 -1.25% and -0.55%), the bias block (33 uA) and the rppd noise check.
 
+The loop figures are taken at two kinds of code. The loop bench
+(loop_dc_typical, loop_dc_corners, int2_swing) and the supply bench load
+code 16, the register's reset value, through code_in, so that their rows do
+not rest on a search. The agreement bench (model_agreement and the project's
+row loop_dc_converting) loads the code that the model's own search finds at
+the corner, which is the code the chip converts with there: 14 at tt, 6 at
+ss_1p08V_m40C, 5 at ss_1p08V_125C and 26 at ff_1p32V_m40C. The runs outside
+CI say their code beside each figure.
+
 The model's agreement with the transistor loop is closest to its bar at ff
 (+0.913% of full scale against ±1%). The extracted loop reads 0.3 to 0.6% of
 full scale below its input at every corner, where the schematic read within
