@@ -23,9 +23,10 @@ both integrators.
 
 ## Results
 
-Figures come from the CI run of this design (`.ci/run` in a clean clone, which
-runs `signoff run` on `signoff/core.toml`, `signoff/drawn.toml` and
-`signoff/ctdsm.toml`), worst value over the row's corners. Every analog leaf
+Figures come from the CI run of commit c8c7e39 (`.ci/run` in a clean clone,
+which runs `signoff run` on `signoff/core.toml`, `signoff/drawn.toml` and
+`signoff/ctdsm.toml`; later commits change documents, the pending reasons and
+the sine bench's print only), worst value over the row's corners. Every analog leaf
 is drawn in Magic: the StrongARM, its SR latch and the reference switch (the
 quantizer core), the two OTAs, the two capacitor banks, the tap, integrator 1
 and integrator 2 resistors, the bias block, and the trim and dummy switches.
@@ -44,20 +45,21 @@ circuits at the same corner.
 | OTA1 CMFB phase margin | ≥ 45 deg | 59.6 deg at ff_1p32V_m40C | extracted leaves |
 | OTA2 phase margin, bank at code 31 | ≥ 55 deg | 75.9 deg at ss_1p08V_m40C | extracted leaves |
 | OTA2 CMFB phase margin | ≥ 45 deg | 66.9 deg at ff_1p32V_m40C | extracted leaves |
-| RC after the 27 C search (trim_rc_error) | within ±5% | +0.23% (tt), -0.54% (ss), +0.81% (ff), two passes, `signoff sim` runs build/trim_tt, build/trim_ss, build/trim_ff | extracted leaves |
-| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | +0.20% to +0.28% (two passes; samples 1 to 3 of build/trim_spread_tt_1p20V_27C, the same seeds; one pass gave -1.76% to +0.28%) | extracted leaves |
+| RC after the 27 C search (trim_rc_error) | within ±5% | +0.23% (tt), -0.54% (ss), +0.81% (ff), two passes | extracted leaves |
+| RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch) | within ±5% | +0.20% to +0.28% (two passes; the same seeds gave -1.76% to +0.28% with one pass) | extracted leaves |
 | untrimmed RC at code 16 (reported) | none | -15.2% (ff) to +25.7% (ss) | extracted leaves |
 | RC drift with the code held, to -40 C and 125 C (reported) | none | -1.20% and +2.59% worst | extracted leaves |
 | loop at 0.5 FS, typical (loop_dc_typical) | within ±2% of FS | -0.385% at tt_1p20V_27C | extracted leaves |
-| loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.625% to -0.048% over 12 runs | extracted leaves |
-| supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 632.5 uA (562.9 uA transistors, 69.6 uA trim engine) | extracted leaves; the engine from OpenROAD's power report of the routed engine at typical |
-| integrator 2 swing at 0.5 FS, every corner, 3 mismatch samples (int2_swing, own row) | ≤ 0.6 V | 0.310 V at ff_1p32V_m40C | extracted leaves |
-| SNDR, -6 dBFS, after the 27 C trim with the code held (sndr_model) | ≥ 68 dB | 77.3 dB at ss_1p08V_125C (78.6 to 79.0 dB at the others) | model, parameters from the extracted leaves |
-| model against transistors, weighted mean at 0.5 FS (model_agreement) | within ±1% of FS | +0.913% at ff_1p32V_m40C (+0.24% at tt, +0.43% at the ss corners) | model against the extracted leaves |
-| SNDR with 100 ps rms jitter (sndr_jitter, stretch) | ≥ 66 dB | 75.2 dB at ss_1p08V_125C | model |
+| loop at 0.5 FS, every corner, 3 mismatch samples (loop_dc_corners) | within ±2% of FS | -0.625% to -0.096% over 12 runs | extracted leaves |
+| supply current at 1.2 V, 27 C (supply_current) | ≤ 1000 uA | 643.3 uA (566.9 uA transistors at code 16, 76.4 uA trim engine) | extracted leaves; the engine from OpenROAD's power report of the routed engine at typical |
+| integrator 2 swing at 0.5 FS, every corner, 3 mismatch samples (int2_swing, own row) | ≤ 0.6 V | 0.307 V at ff_1p32V_m40C | extracted leaves |
+| SNDR, -6 dBFS, after the 27 C trim with the code held (sndr_model) | ≥ 68 dB | 77.1 dB at ss_1p08V_125C (78.0 to 78.6 dB at the others) | model, parameters from the extracted leaves |
+| model against transistors, weighted mean at 0.5 FS (model_agreement) | within ±1% of FS | +0.433% at ss_1p08V_m40C (+0.14% at tt, +0.34% at ss_1p08V_125C, +0.10% at ff), at the model's search code | model against the extracted leaves |
+| transistor loop at 0.5 FS with the converting code (loop_dc_converting, own row) | within ±2% of FS | -0.481% at ss_1p08V_m40C (code 6); -0.337% at tt (14), -0.385% at ss_1p08V_125C (5), -0.288% at ff (26) | extracted leaves |
+| SNDR with 100 ps rms jitter (sndr_jitter, stretch) | ≥ 66 dB | 75.0 dB at ss_1p08V_125C | model |
 | input noise 100 Hz to 100 kHz at 125 C (stretch) | ≤ 40 uV | 21.8 uV at the ss corners | extracted leaves, estimate from .noise |
 | trim engine bench around the model, RC -30% to +30%, OTA1 and OTA2 offset cases, overload (logic_bench), reset test (logic_reset) | 0 failures, 0 unknown | 0 and 0 | Icarus, engine RTL with the model |
-| trim engine flow: setup and hold slack at slow and fast with 5% derate, routing violations | ≥ 0 ns, 0 | +18.43 ns, +0.126 ns, 0 (two-pass engine, `signoff sim` into build/trim_flow) | OpenROAD flow, routed trim engine |
+| trim engine flow: setup and hold slack at slow and fast with 5% derate, routing violations | ≥ 0 ns, 0 | +18.43 ns, +0.126 ns, 0 | OpenROAD flow, routed trim engine |
 
 The project's own rows are met: OTA tail margins at ss_1p08V_m40C (+169 mV and
 +118 mV), OTA currents at tt (355 uA and 172 uA), integrator 1's residual after
@@ -160,25 +162,28 @@ against 21 ms on the schematic, most of it from the resistor bodies' floating
 nodes. With the merged netlists it takes 23 ms (3.9 s a clock at tt in the CI
 run, against 3.4 s a clock for the schematic in the CI run before the
 leaves were drawn), which is over the 3.3 s ceiling. Figures from the CI run
-of this design, with eight runs sharing the 8-core machine:
+of commit c8c7e39, with eight runs sharing the 8-core machine:
 
 | bench | runs | minutes a run (wall) |
 |---|---|---|
-| loop (1 typical + 12 mismatch) | 13 | 10.9 to 13.4 |
-| agreement (block runs, model, transistor loop) | 4 | 11.1 to 16.6 |
-| trim (search at 27 C, three corners + 3 mismatch samples at tt) | 6 | 7.2 to 8.2 |
-| supply (transistor loop, engine flow and power) | 1 | 6.9 |
-| model (block runs, trim and two sine records on the model) | 4 | 3.0 to 3.3 |
+| loop (1 typical + 12 mismatch) | 13 | 9.5 to 12.6 |
+| agreement (block runs, model, transistor loop) | 4 | 11.5 to 15.4 |
+| trim (two-pass search at 27 C, three corners + 3 mismatch samples at tt) | 6 | 12.3 to 14.9 |
+| supply (transistor loop, engine flow and power) | 1 | 6.2 |
+| model (block runs, trim and two sine records on the model) | 4 | 3.3 to 3.7 |
 | stability, noise, comparator, bias, reset_residual, ref_switch_ron, fir_dac | 27 | under 2 |
-| trim_logic (Icarus), trim_flow (OpenROAD) | 2 | under 2 |
-| drawn core and drawn leaves (DRC, LVS, extraction, their benches, layout fault) | 2 | about 2.5 in all |
-| planted faults: OTA1 Miller capacitor, cap_bank2 bit 2 (model bench at four corners), trim engine ramp | 3 | 6.9 in all |
-| whole CI | | 49.3 |
+| trim_logic (Icarus), trim_flow (OpenROAD) | 2 | under 2.5 |
+| drawn core and drawn leaves (DRC, LVS, extraction, their benches, layout fault) | 2 | about 2.7 in all |
+| planted faults: OTA1 Miller capacitor, cap_bank2 bit 2 (model bench at four corners), trim engine ramp | 3 | 5.9 in all |
+| whole CI | | 52.7 |
 
-The clean-clone run of this design took 49.3 minutes on 8 cores (the macro's
-spec check 39.8 minutes and its faults 6.9), over the 45-minute limit. The
-three mismatch samples of the trim bench start last and run alone for the
-last 7.5 minutes of the spec check. Both figures stand in signoff/pending.
+The clean-clone run took 52.7 minutes on 8 cores (the macro's spec check
+43.7 minutes and its faults 5.9), over the 45-minute limit. The runs' wall
+times add up to about 325 minutes, against the 200 CPU minutes that would
+let a 2-core machine finish. The two-pass trim search doubled the trim
+bench's cost, and the three mismatch samples of the trim bench still start
+last and run alone for the last 12 minutes of the spec check, because
+signoff starts the locked rows first. Both figures stand in signoff/pending.
 
 ## Repository
 
