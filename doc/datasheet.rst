@@ -99,7 +99,7 @@ Operating conditions are 1.08 to 1.32 V, -40 to 125 C, VREFP = 0.9 V,
 VREFN = 0.1 V and 10 uA of bench bias current. The corners are tt at 1.2 V and
 27 C, ss at 1.08 V and -40 C and at 1.08 V and 125 C (wcs passives), and ff at
 1.32 V and -40 C (bcs passives). Figures are the worst over the row's corners
-from the CI run of this design (`.ci/run` in a clean clone, which runs
+from the CI run of commit c8c7e39 (`.ci/run` in a clean clone, which runs
 `signoff run` on signoff/core.toml, signoff/drawn.toml and
 signoff/ctdsm.toml). "Extracted leaves" marks a bench whose analog leaves are
 all extracted (signoff labels such rows "schematic", because the kit's
@@ -139,14 +139,13 @@ circuits at that corner.
      - within ±5%
      - +0.81% (ff_1p32V_m40C, code 26); +0.23% at tt (code 14), -0.54% at
        ss_1p08V_m40C (code 5); both passes found the same code at each
-       corner (`signoff sim` trim into build/trim_tt, build/trim_ss and
-       build/trim_ff)
+       corner
      - extracted leaves
    * - RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch)
      - within ±5%
-     - +0.20% to +0.28% (code 14 each, from passes 13/14, 14/13 and 13/14;
-       samples 1 to 3 of build/trim_spread_tt_1p20V_27C, the row's seeds);
-       one pass gave -1.76% to +0.28% (codes 13, 14 and 13)
+     - +0.20% to +0.28% (code 14 each, from passes 13/14, 14/13 and
+       13/14); one pass gave -1.76% to +0.28% (codes 13, 14 and 13) on the
+       same seeds
      - extracted leaves
    * - RC at code 16 before the search (trim_untrimmed_spread)
      - reported
@@ -163,35 +162,42 @@ circuits at that corner.
      - extracted leaves
    * - loop at 0.5 FS DC, every corner, 3 mismatch samples (loop_dc_corners)
      - within ±2% of FS
-     - -0.625% (ss_1p08V_m40C, sample 2); -0.625% to -0.048% over the
+     - -0.625% (ss_1p08V_m40C, sample 2); -0.625% to -0.096% over the
        12 runs
      - extracted leaves
    * - supply current, analog and digital, 1.2 V, 27 C (supply_current)
      - ≤ 1000 uA
-     - 632.5 uA: 562.9 uA of transistors in a running loop at 0.5 FS and
-       69.6 uA of the routed trim engine
+     - 643.3 uA: 566.9 uA of transistors in a running loop at 0.5 FS
+       (code 16) and 76.4 uA of the routed trim engine
      - extracted leaves; the engine from OpenROAD's power
        report at typical with activity from its gate netlist driven by the
        model's bitstream
    * - integrator 2's largest differential output in the loop bench at 0.5
        FS, every corner, 3 mismatch samples (int2_swing, the project's row)
      - ≤ 0.6 V
-     - 0.310 V (ff_1p32V_m40C, sample 3); 0.18 V to 0.31 V over the 12 runs
+     - 0.307 V (ff_1p32V_m40C, sample 3); 0.19 V to 0.31 V over the 12 runs
      - extracted leaves
    * - in-band SNDR, -6 dBFS sine, after the 27 C trim with the code held
        (sndr_model)
      - ≥ 68 dB
-     - 77.3 dB (ss_1p08V_125C); 78.9 dB at tt, 78.6 dB at ss_1p08V_m40C,
-       79.0 dB at ff_1p32V_m40C
+     - 77.1 dB (ss_1p08V_125C); 78.0 dB at tt, 78.6 dB at ss_1p08V_m40C,
+       78.5 dB at ff_1p32V_m40C
      - model, parameters from the extracted leaves
    * - model against transistors, weighted mean at 0.5 FS (model_agreement)
      - within ±1% of FS
-     - +0.913% (ff_1p32V_m40C); +0.24% at tt, +0.43% at both ss corners
+     - +0.433% (ss_1p08V_m40C); +0.144% at tt, +0.337% at ss_1p08V_125C,
+       +0.096% at ff_1p32V_m40C, each at the model's search code
      - model against the extracted leaves
+   * - transistor loop at 0.5 FS DC with the converting code
+       (loop_dc_converting, the project's row)
+     - within ±2% of FS
+     - -0.481% (ss_1p08V_m40C, code 6); -0.337% at tt (code 14), -0.385% at
+       ss_1p08V_125C (code 5), -0.288% at ff_1p32V_m40C (code 26)
+     - extracted leaves
    * - SNDR with 100 ps rms jitter (sndr_jitter, stretch)
      - ≥ 66 dB
-     - 75.2 dB (ss_1p08V_125C); 75.4 dB at tt, 76.4 dB at ss_1p08V_m40C,
-       75.9 dB at ff_1p32V_m40C
+     - 75.0 dB (ss_1p08V_125C); 75.9 dB at tt and ss_1p08V_m40C, 76.3 dB at
+       ff_1p32V_m40C
      - model
    * - input noise, 100 Hz to 100 kHz, 125 C (input_noise, stretch)
      - ≤ 40 uV rms
@@ -212,7 +218,6 @@ circuits at that corner.
        derate (flow_setup_slack, flow_hold_slack)
      - ≥ 0 ns
      - setup +18.43 ns (slow), hold +0.126 ns (fast), two-pass engine
-       (`signoff sim` trim_flow into build/trim_flow)
      - OpenROAD flow, routed trim engine
    * - trim engine flow, routing violations (flow_violations)
      - 0
@@ -236,10 +241,12 @@ the corner, which is the code the chip converts with there: 14 at tt, 6 at
 ss_1p08V_m40C, 5 at ss_1p08V_125C and 26 at ff_1p32V_m40C. The runs outside
 CI say their code beside each figure.
 
-The model's agreement with the transistor loop is closest to its bar at ff
-(+0.913% of full scale against ±1%). The extracted loop reads 0.3 to 0.6% of
-full scale below its input at every corner, where the schematic read within
-0.34%, and the model's block runs do not carry that offset.
+The model's agreement with the transistor loop is closest to its bar at
+ss_1p08V_m40C (+0.433% of full scale against ±1%). The extracted loop at the
+converting code reads 0.29 to 0.48% of full scale below its input, and the
+model's block runs do not carry that offset. Before the loop runs of the
+command benches were mended (doc/failures.rst), the agreement at ff read
++0.913%, because that transistor loop ran without its engine.
 
 .. figure:: plots/model_spectrum.png
 
@@ -252,8 +259,11 @@ flow does not use its clock-gate cells. The supply bench runs the stock flow,
 simulates the routed gate netlist in Icarus with the kit's cell models through
 1,024 clocks of a 0.5 FS conversion driven by the model's bitstream, and reads
 OpenROAD's power report at typical with that activity (every pin annotated).
-The engine's 69.6 uA is over twice the plan's 30 uA line. Most of it is the
-38 flip-flops' clock power, for which the report adds the kit's conditional
+The engine's 76.4 uA is over twice the plan's 30 uA line. It was 69.6 uA
+with one search pass. The phase counter now holds through conversion, but
+the second pass brings nine more flip-flops (the first pass's code and the
+pass flag among them), whose clock power outweighs the counter's saved
+toggles. Most of the current is the 47 flip-flops' clock power, for which the report adds the kit's conditional
 and unconditional clock-pin entries of each flop. An idle flop clocked in ngspice
 on the kit's SPICE models draws 0.51 uW, against the 1.36 uW that the report
 charges it, so the figure is likely high, but the row is met either way.
