@@ -253,7 +253,7 @@ none) and the test or run that covers it now.
      - No clock gate. The bench supply adds the routed engine's power from
        OpenROAD at typical and 25.6 MHz, with activity from its gate netlist
        driven through a conversion by the model's bitstream.
-     - supply_current on supply.total_ua: 633.9 uA, of which the engine 69.6 uA (CI run).
+     - supply_current on supply.total_ua: 643.3 uA, of which the engine 76.4 uA (CI run of c8c7e39).
    * - 25
      - Integrator 2 swung 0.71 to 0.92 V differential at 0.5 FS in the loop
        bench against ±0.6 V.
@@ -306,10 +306,10 @@ none) and the test or run that covers it now.
        plain decks' post scripts included, fails when its log shows an
        unloaded or mismatched co-simulation.
      - tests/test_cosim.py feeds a loaded and an unloaded ngspice log to the
-       check. The agreement at ff_1p32V_m40C now reads 0.49712 FS on
-       transistors against 0.49808 FS on the model (+0.096%), and the supply
-       bench 566.1 uA for the transistors (`signoff sim` runs of 79d9c94,
-       extracted leaves).
+       check. In the CI run of c8c7e39 the agreement reads +0.096% at
+       ff_1p32V_m40C (0.49712 FS on transistors against 0.49808 FS on the
+       model) and +0.433% worst (ss_1p08V_m40C), and the supply bench
+       566.9 uA for the transistors (extracted leaves).
    * - 29
      - R1 is drawn 1.0 um wide and the taps 0.5 um, so a width bias of
        ±20 nm, which no kit corner varies, moves Rtap / R1 and the full
@@ -362,14 +362,18 @@ none) and the test or run that covers it now.
        model's search code, every corner. Offset and gain error from -0.5, 0
        and +0.5 FS at tt and ff_1p32V_m40C with 256 weighted clocks, outside
        CI (`make dc-accuracy`).
-     - loop_dc_converting (-0.288% at ff_1p32V_m40C, code 26, in the
-       `signoff sim` run above); the datasheet's DC accuracy table.
+     - loop_dc_converting (-0.481% worst, at ss_1p08V_m40C with code 6, CI
+       run of c8c7e39, extracted leaves); the datasheet's DC accuracy table
+       (offset 0.000% and -0.012% of full scale, gain error -0.45% and
+       -0.42% with the triangle window, tt and ff_1p32V_m40C).
    * - 33
      - CI took 45.9 minutes on 8 cores and 285.6 CPU minutes, 76% of it in
        the 18 loop-length runs at 3.9 s a clock.
      - medium
      - Open. The loop's cost is to come down to 2 s a clock at tt.
-     - ci_wall_time and loop_seconds_per_clock stand in signoff/pending.
+     - ci_wall_time and loop_seconds_per_clock stand in signoff/pending. The
+       two-pass trim (case 31) took CI to 52.7 minutes and about 325
+       run-minutes.
 
 Among the fourth review's low-severity findings, the engine's phase counter
 advanced every clock through conversion. It now holds in the Convert state, and
