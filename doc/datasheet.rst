@@ -619,7 +619,7 @@ its run folder. No figure is typed in.
      - .noise of each integrator with its taps in place, referred to its
        input and fitted from 100 Hz to 100 kHz (within 0.01 dB)
 
-The CI run's model benches measured these figures and gave these results
+The model benches of the CI run of c8c7e39 measured these figures and gave these results
 (block runs on the extracted leaves, SNDR from the model):
 
 .. list-table::
@@ -638,28 +638,28 @@ The CI run's model benches measured these figures and gave these results
      - 1.05 ns
      - 48.0 nV/rtHz
      - 14
-     - 78.9 dB, 75.4 dB
+     - 78.0 dB, 75.9 dB
    * - ss_1p08V_m40C
      - 59.8 dB, 97 MHz
      - 56.0 dB, 84 MHz
      - 3.33 ns
      - 43.9 nV/rtHz
      - 6
-     - 78.6 dB, 76.4 dB
+     - 78.6 dB, 75.9 dB
    * - ss_1p08V_125C
      - 55.2 dB, 61 MHz
      - 51.3 dB, 55 MHz
      - 1.94 ns
      - 59.0 nV/rtHz
      - 5
-     - 77.3 dB, 75.2 dB
+     - 77.1 dB, 75.0 dB
    * - ff_1p32V_m40C
      - 59.0 dB, 131 MHz
      - 55.4 dB, 113 MHz
      - 0.61 ns
      - 39.8 nV/rtHz
      - 26
-     - 79.0 dB, 75.9 dB
+     - 78.5 dB, 76.3 dB
 
 The OTA output ranges (the model's clip levels) were 0.820 and 0.818 V at tt,
 0.824 and 0.821 V at ss_1p08V_m40C, 0.797 and 0.805 V at ss_1p08V_125C, and
