@@ -704,20 +704,20 @@ model_dc_large_mean, model_sine_large_resets, model_sine_large_sndr):
      - 0.85 FS DC: resets, weighted mean error
      - 0.9 FS sine: resets, SNDR
    * - tt_1p20V_27C
-     - 0, -0.019%
-     - 0, 65.5 dB
+     - 0, -0.020%
+     - 0, 65.4 dB
    * - ss_1p08V_m40C
-     - 0, -0.022%
-     - 0, 65.8 dB
+     - 0, -0.023%
+     - 0, 66.1 dB
    * - ss_1p08V_125C
-     - 0, -0.018%
-     - 0, 66.4 dB
-   * - ff_1p32V_m40C
-     - 0, -0.064%
+     - 0, -0.019%
      - 0, 66.3 dB
+   * - ff_1p32V_m40C
+     - 0, -0.066%
+     - 0, 66.6 dB
 
-These come from the model bench of the CI run (model, block runs on the
-extracted leaves).
+These come from the model bench of the CI run of c8c7e39 (model, block runs
+on the extracted leaves).
 
 A bounded sweep on the model (`make largest-input`, outside CI, run
 build/signoff/largest_input on this design) finds the largest input with no
