@@ -232,7 +232,7 @@ none) and the test or run that covers it now.
        range. The loop benches' engine bridge now has one threshold, because
        its unknown band made Icarus count two clock edges a period.
      - Rows model_dc_large_resets, model_dc_large_mean and
-       model_sine_large_resets at every corner (no reset, means within +0.32% of full scale, CI run, model); trim_logic's
+       model_sine_large_resets at every corner (no reset, means within -0.07% of full scale, CI run of c8c7e39, model); trim_logic's
        cases at the limit less one and at the limit; `make recovery` at
        ss_1p08V_m40C (one reset, settled 24 clocks after an 80-clock step);
        `make loop-large-input` at ff_1p32V_m40C (no reset, +0.14% of full
