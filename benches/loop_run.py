@@ -1,5 +1,4 @@
 """Loop decks that a command bench writes into its own run folder and runs with the trim engine."""
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -38,14 +37,13 @@ def local_fixture(text, root_mark="$ROOT"):
     return text.replace(include, f".include {Path(FIXTURE).name}")
 
 
-def run_deck(folder, deck, text, env=None):
+def run_deck(folder, deck, text):
     """Writes a loop deck into its folder, runs it and checks that the engine loaded; returns the log."""
     write_spiceinit(folder)
     write_fixture(folder)
     (folder / deck).write_text(text)
     name = deck.removesuffix(".sp")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                            env=env or dict(os.environ, ROOT=str(ROOT)))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:

@@ -64,13 +64,13 @@ def analog_current(work, vdd, common_mode):
     deck = loop_run.local_fixture(fill("supply_loop.sp", {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "ROOT": "$ROOT",
+        "ROOT": ROOT,
         "VIN_DC": FRACTION * FULL_SCALE,
         "VIN_CM": common_mode,
         "FROM": f"{start:.6e}",
         "TO": f"{stop:.6e}",
         "STOP": f"{stop + 0.6 * PERIOD:.6e}",
-    })).replace("$ROOT", str(ROOT))
+    }), root_mark=ROOT)
     output = loop_run.run_deck(folder, "supply_loop.sp", deck)
     errors = [line for line in output.splitlines()
               if re.match(r"\s*error", line, re.I) or re.search(r"aborted|timestep too small", line, re.I)]
