@@ -41,6 +41,8 @@ extracted: build/extracted/trim_switch.merged.spice build/extracted/dummy_switch
 
 all: extracted
 
+# Resistor bodies are read from Magic's own files in signoff's extraction folder.
 build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice layout/merge_parallel.py
 	signoff extract signoff/drawn.toml $* > /dev/null
-	python3 layout/merge_parallel.py build/extracted/$*.spice $@ --schematic build/xschem/$*.spice
+	python3 layout/merge_parallel.py build/extracted/$*.spice $@ --schematic build/xschem/$*.spice \
+		--magic build/signoff/drawn.extract.$*/cells/$*
