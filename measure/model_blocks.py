@@ -240,17 +240,23 @@ def window_mean(time, values, start, stop):
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start))
 
 
-def half_crossing(time, values, start, before, after):
-    """First time after start where values pass the middle of before and after."""
+def half_crossing(time, values, start, before, after, end=None):
+    """Time after start from which values stay past the middle of before and after, up to end.
+
+    The last crossing is taken, not the first: a switching edge couples a
+    spike into the summing node through the tap bodies, and the spike can
+    pass the middle well before the step does."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
+    end = time[-1] if end is None else end
     middle = (before + after) / 2
     sign = 1.0 if after > before else -1.0
     level = sign * (values - middle)
-    candidates = np.nonzero((time[:-1] >= start) & (level[:-1] < 0) & (level[1:] >= 0))[0]
+    inside = (time[:-1] >= start) & (time[1:] <= end)
+    candidates = np.nonzero(inside & (level[:-1] < 0) & (level[1:] >= 0))[0]
     if candidates.size == 0:
-        raise ValueError(f"no crossing of {middle} after {start}")
-    k = candidates[0]
+        raise ValueError(f"no crossing of {middle} between {start} and {end}")
+    k = candidates[-1]
     return float(time[k] + (time[k + 1] - time[k]) * (-level[k]) / (level[k + 1] - level[k]))
 
 
@@ -267,7 +273,13 @@ def step_delays(time, values, edges, levels):
     delays = {}
     for index, edge in enumerate(edges):
         if index in levels:
-            delays[index] = half_crossing(time, values, edge, *levels[index]) - edge
+            if index + 1 < len(edges):
+                end = edges[index + 1]
+            elif index > 0:
+                end = edge + edge - edges[index - 1]
+            else:
+                end = None
+            delays[index] = half_crossing(time, values, edge, *levels[index], end=end) - edge
     return delays
 
 

@@ -293,3 +293,24 @@ def test_format_params_missing_extra_or_not_finite_fails():
         blocks.format_params(dict(params, TAP8=1.0))
     with pytest.raises(ValueError):
         blocks.format_params(dict(params, NRZ=math.inf))
+
+
+def test_a_spike_ahead_of_the_step_does_not_set_its_delay():
+    period, step = 40e-9, 0.05e-9
+    time, clock = square_clock(period, 5, step)
+    edges = blocks.falling_edges(time, clock, 1.2)[1:4]
+
+    # each edge kicks past the middle for 0.2 ns, then the step reaches its
+    # middle 7 ns after the edge
+    values = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        sign = 1.0 if index % 2 == 0 else -1.0
+        values += sign * np.clip((time - edge - 6.5e-9) / 1e-9, 0, 1)
+        values += sign * 3.0 * ((time > edge + 0.4e-9) & (time < edge + 0.6e-9))
+    levels = blocks.step_levels(time, values, edges, period, 1e-9)
+    assert levels == pytest.approx([0.0, 1.0, 0.0, 1.0], abs=1e-9)
+    delays = blocks.step_delays(time, values, edges, {k: (levels[k], levels[k + 1]) for k in range(3)})
+    assert list(delays.values()) == pytest.approx([7e-9] * 3, abs=0.06e-9)
+
+    first = blocks.half_crossing(time, values, edges[0], 0.0, 1.0, end=edges[0] + 2e-9)
+    assert first == pytest.approx(edges[0] + 0.4e-9, abs=0.06e-9)
