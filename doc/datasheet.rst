@@ -605,7 +605,8 @@ its run folder. No figure is typed in.
    * - TAP0 to TAP7, NRZ, FIR_DELAY, NRZ_DELAY
      - shift register and FIR DAC clocked through eight ones and eight zeros,
        the virtual grounds held at their levels; conductance from each step,
-       delay from the falling clock edge to half the step
+       delay from the falling clock edge to the last crossing of half the
+       step before the next edge
    * - RTH
      - integrator 2 in reset with trim_th switched on while Q0 = 1; with
        Q0 = 0 the pair's current must reverse to within 2%
@@ -677,13 +678,55 @@ ss_1p08V_125C, ff_1p32V_m40C).
 The kit's rppd model lumps a resistor's capacitance at its two ends, so a
 long tap drawn as one device would show none of its distributed lag. Rtap,
 Rth and Rc are therefore drawn and netlisted as straight series segments,
-and the block run's FIR_DELAY now holds the taps' lag with the register,
-driver and reference switch: 6.68 ns at tt, 7.44 and 7.60 ns at the slow
-corners and 5.91 ns at ff (dac block run on the schematic of the segmented
-taps, model/dac_delays.txt). The loop study reads the tt figure (0.671 of a
-period after the sampling edge, against the 0.75 it assumed), and at the
-chosen coefficients its worst SQNR with RC within 5% falls from 79.3 to
-78.1 dB (`make loop-study-report`, model/loop_study_measured.txt).
+and the block run's FIR_DELAY holds the taps' lag with the register, driver
+and reference switch. Magic puts each segment's body on a node of its own,
+and the merged netlist splits that body's couplings to the neighbouring
+bodies (about 22 fF a tap) between the segment's two terminals, so they now
+load the taps. The delays below come from the model bench's block runs on
+the extracted leaves with the folded bodies (single-bench runs of commit
+0735e9b, `signoff sim signoff/ctdsm.toml model`), with the model's SNDR from
+the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - FIR_DELAY
+     - NRZ_DELAY
+     - code found
+     - SNDR, with 100 ps jitter
+   * - tt_1p20V_27C
+     - 6.93 ns
+     - 0.60 ns
+     - 14
+     - 78.0 dB, 75.8 dB
+   * - ss_1p08V_m40C
+     - 7.69 ns
+     - 0.93 ns
+     - 6
+     - 78.6 dB, 75.2 dB
+   * - ss_1p08V_125C
+     - 7.84 ns
+     - 0.91 ns
+     - 5
+     - 77.0 dB, 74.4 dB
+   * - ff_1p32V_m40C
+     - 6.15 ns
+     - 0.42 ns
+     - 26
+     - 79.7 dB, 75.3 dB
+
+Before the folding the tt delay read 6.76 ns on the extracted leaves, and
+6.68 ns on the schematic of the segmented taps. The agreement bench of the
+same commit at tt reads 0.49856 FS on the model and 0.49663 FS on the
+transistors (model_agreement +0.192%, loop_dc_converting -0.337%).
+
+The loop study reads the tt delay from model/dac_delays.txt (0.677 of a
+period after the sampling edge). At the chosen coefficients its worst SQNR
+with RC within 5% is 78.2 dB (`make loop-study-report`,
+model/loop_study_measured.txt), and a seeded search at that delay finds no
+point above 79.5 dB (`make loop-study`, model/loop_study.txt), against the
+plan's 80 dB.
 
 Largest input and overload
 --------------------------
@@ -890,9 +933,9 @@ Loop coefficients
 -----------------
 
 The loop study (model/loop_study.py, `make loop-study`) simulates the sampled
-loop exactly between clock edges, with the NRZ tap switching 0.54 Ts and the
-FIR taps 0.75 Ts after the sampling edge (half a period, the latch, register
-and switch, and the taps' 8 ns RC lag). Each integrator clips at its OTA's
+loop exactly between clock edges, with the NRZ tap switching 0.54 Ts after
+the sampling edge and the FIR taps half a period plus the tt FIR_DELAY of
+model/dac_delays.txt after it (0.677 Ts with the folded tap bodies). Each integrator clips at its OTA's
 saturated output, 0.923 V and 0.914 V differential from benches/ota_range.sp
 at tt on the schematic (both integrators driven into overload by a full-scale
 step). Peaks at the largest inputs must stay within 0.9 of that, about 0.83 V,
@@ -908,8 +951,12 @@ and a 0.9 FS sine and a 0.85 FS DC input run with no overload reset and both
 integrators inside their ranges. k2 is held at 0.88, because with a 1-bit
 quantizer k2 and kc act only through their ratio. Integrator 2 is then scaled
 down by 3.7 (C2 up and Rz down by that factor), which leaves every decision
-unchanged and keeps its swing within 0.6 V at 0.5 FS. The whole table of
-candidates is in model/loop_study.txt, written by the study.
+unchanged and keeps its swing within 0.6 V at 0.5 FS. The coefficients in
+use were found with the FIR taps at an assumed 0.75 Ts. The search was run
+again at the measured 0.677 Ts, and its whole table of candidates is in
+model/loop_study.txt, written by the study. Its best point (k1 = 0.307,
+kc = 1.023, z = 0.261) reads 79.5 dB on the search's 16384-clock measure,
+short of 80 dB, so the design keeps the values below.
 
 .. list-table::
    :header-rows: 1
@@ -942,28 +989,29 @@ candidates is in model/loop_study.txt, written by the study.
      - C x (0.7 + 0.6 code/31)
      - ±30% span, code 16 at reset
 
-Results of `make loop-study` (time-domain loop, 16384 clocks a tone, noise
+Results of the loop study at the FIR delay measured with the folded tap
+bodies, 0.677 of a period (`make loop-study-report`,
+model/loop_study_measured.txt; time-domain loop, 16384 clocks a tone, noise
 averaged over three tones, model):
 
-* SQNR at -6 dBFS with every RC within 5%: 79.3 dB worst, at nominal RC.
-  The plan asks 80 dB, which three attempts did not reach: the hand-set first
+* SQNR at -6 dBFS with every RC within 5%: 78.2 dB worst, at RC x 1.05.
+  The plan asks 80 dB, which four attempts did not reach: the hand-set first
   point gave 74.8 dB, a draw of 24 points 78.1 dB before swings were checked,
-  and the clipped search 79.3 dB. Integrator 1's range at 0.9 FS bounds k1.
-  This stays in signoff/pending. The search assumed an FIR delay of 0.75 of
-  a period. With the delay measured on the segmented taps (0.671) the same
-  point reads 78.1 dB (`make loop-study-report`), and every other constraint
-  below still holds there (pole radius 0.977, longest run 37, recovery 39
-  clocks).
-* With RC 30% low or high: 82.9 dB and 77.2 dB.
+  the clipped search at an assumed delay of 0.75 of a period 79.3 dB, and the
+  same search at the measured delay 79.5 dB at best (k1 = 0.307, kc = 1.023,
+  z = 0.261, model/loop_study.txt). Integrator 1's range at 0.9 FS bounds
+  k1. This stays in signoff/pending, and the design keeps the coefficients
+  above.
+* With RC 30% low or high: 82.0 dB and 77.5 dB.
 * Largest inputs (0.9 FS sine at three tones and phases, 0.85 FS DC of either
-  sign): runs of at most 37 equal bits and no overload reset with RC over the
-  trimmed range and its drift, integrator peaks 0.81 V and 0.82 V.
-* Integrator peaks at 0.5 FS: 0.375 V (integrator 1) and 0.310 V (integrator 2).
-* NTF pole radius: 0.979, 0.967, 0.954 and 0.932 at 0.25, 0.35, 0.5 and 1 of
+  sign): runs of at most 38 equal bits and no overload reset with RC over the
+  trimmed range and its drift, integrator peaks 0.78 V and 0.74 V.
+* Integrator peaks at 0.5 FS: 0.397 V (integrator 1) and 0.312 V (integrator 2).
+* NTF pole radius: 0.978, 0.965, 0.951 and 0.929 at 0.25, 0.35, 0.5 and 1 of
   the effective quantizer gain at -6 dBFS.
-* DC input at 0.5 FS: the weighted mean over clocks 64 to 191 is within 0.05%
+* DC input at 0.5 FS: the weighted mean over clocks 64 to 191 is within 0.1%
   of full scale at RC x 0.7, 1.0 and 1.3.
-* Recovery after a 1.2 FS step with the overload reset at 48 equal bits: 39
+* Recovery after a 1.2 FS step with the overload reset at 48 equal bits: 42
   clocks at worst over 48 step lengths.
 
 .. figure:: plots/loop_study.png
@@ -1021,7 +1069,8 @@ Blocks
      - eight 512 kohm rppd taps a side (tap_resistors, 0.5 um wide, four
        straight segments of 251.8 um each) and the NRZ tap Rc = 59.87 kohm
        (two segments of 58.7 um)
-     - FIR_DELAY 6.68 ns at tt with the taps' lag (dac block run)
+     - FIR_DELAY 6.93 ns at tt with the taps' lag and their bodies'
+       couplings (dac block run, extracted leaves)
    * - shift_register
      - eight sg13g2_dfrbpq_1 on the falling edge, a22oi force select with a
        shared hold inverter, buffer and inverter for true and complement

@@ -10,8 +10,8 @@ the comparator decides every trial against zero with its ordinary input pair.
 Cases 19 to 21 were found while the model and its benches were built. A
 third review read the built macro and found cases 22 to 27, and the drawing
 of the leaves closed case 27. A fourth review read the drawn leaves, the
-searched loop and the engine at its pins, and found cases 28 to 33. Cases 29,
-30 and 33 are still open.
+searched loop and the engine at its pins, and found cases 28 to 33. Cases 29
+and 33 are still open.
 Each row gives the failing case, its severity, the fix taken (or the reason for
 none) and the test or run that covers it now.
 
@@ -30,7 +30,7 @@ none) and the test or run that covers it now.
        went unstable one step beyond.
      - high
      - Series rppd Rz with the C2 bank puts a zero in the loop filter.
-     - The loop study (`make loop-study`): 79.3 dB worst with RC within 5% after a seeded search, against the 80 dB the plan asks (listed as unmet after three recorded attempts), and stable with RC ±30%. The model bench's SNDR after trim: 77.1 dB worst, at ss_1p08V_125C (CI run, model).
+     - The loop study (`make loop-study`, model): at the FIR delay measured on the folded tap bodies (0.677 of a period) the seeded search's best point reads 79.5 dB worst with RC within 5%, and the chosen point 78.2 dB, against the 80 dB the plan asks (listed as unmet after four recorded attempts). The loop is stable with RC ±30%. The model bench's SNDR after trim: 77.1 dB worst, at ss_1p08V_125C (CI run, model).
    * - 2
      - VG2 near 0.45 V from integrator 1's outputs leaves OTA2's PMOS tail
        with no headroom at ss, 1.08 V, -40 C.
@@ -323,10 +323,23 @@ none) and the test or run that covers it now.
        capacitors, so the couplings between neighbouring tap bodies (about
        22 fF a tap) never load a resistor, and FIR_DELAY reads short.
      - medium
-     - Open. The merge is to fold each body's couplings onto its segment's
-       terminals, and the coefficient search is to run again at the measured
-       delay.
-     - Nothing yet; loop_study_sqnr stands in signoff/pending.
+     - The merge finds each rppd body in Magic's .ext device line and splits
+       the body's couplings half to each terminal of its resistor (a quarter
+       to each terminal pair between two bodies). The body keeps its
+       capacitance to vss, which then loads nothing, because the kit's rppd
+       carries it and signoff refuses a given extraction with under half of
+       Magic's capacitance. The folded couplings put a spike into the summing
+       node at each edge that passed half the step first, so the step delay
+       is now read at the last crossing before the next edge.
+     - tests/test_merge_parallel.py (known halves and quarters on named
+       terminals, inconsistent .ext and netlists) and
+       tests/test_model_blocks.py (a spike ahead of the step). The dac block
+       run at tt (make model/dac_delays.txt, extracted leaves) reads
+       FIR_DELAY 6.76 ns on the old merge and 6.93 ns on the folded one
+       (0.677 of a period). The search again at that delay (make loop-study,
+       model/loop_study.txt, model) finds 79.5 dB at best, and the chosen
+       point reads 78.2 dB (model/loop_study_measured.txt), so
+       loop_study_sqnr stays in signoff/pending.
    * - 31
      - With N = 9 and M = 17, integrator 1 stays free for about 19.5 clocks
        while OTA1's offset drives Vos (1/R1 + 8/Rtap) into C1, against a

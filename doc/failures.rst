@@ -360,7 +360,21 @@ Drawn leaves
 * Once the taps were segmented, the block runs showed their lag (FIR_DELAY
   6.68 ns at tt against the 0.75 of a period that the loop study assumed).
   At the chosen coefficients the study's worst SQNR fell from 79.3 to
-  78.1 dB. The search has not been run again on the measured delay.
+  78.1 dB. The search has since been run again on the delay measured with
+  the folded tap bodies (below).
+* With each rppd body's couplings folded onto its resistor's terminals, the
+  dac block run at tt gave FIR_DELAY 1.19 ns instead of about 7 ns. Every
+  tap edge now couples a spike of up to about 17 uA into the summing node within
+  0.5 ns, and the spike passed the middle of the 3 uA step long before the
+  step did, so the first crossing was taken for the delay. The step delay is
+  now read at the last crossing of the middle before the next clock edge
+  (6.93 ns at tt on the folded merge). On the old merge, whose spike stays
+  near 1 uA, both readings give 6.76 ns.
+* Dropping the rppd bodies' capacitance to vss from the merged netlist,
+  which the kit's rppd model already carries, would leave tap_resistors with
+  about 250 fF of the 2021 fF that Magic finds, and signoff refuses a given
+  extraction with under half. The body keeps that capacitance on its own
+  node, where it loads nothing once its couplings are folded.
 * With Magic's extraction of ota1 the tail-margin probe could not find XMT,
   because Magic numbers its devices. The merged netlist names each merged
   device after the one schematic device with the same model, nets and length,

@@ -101,8 +101,11 @@ device of its own, which would triple the transistor count of a loop run. The
 merged netlist joins parallel fingers and units into the schematic's devices
 with Magic's junction areas, drops dummies with every terminal on one net,
 moves a coupling under 1% of the smaller node total to ground at both ends,
-and holds each node that touches only capacitors (a resistor body) to vss
-through 1 Gohm. It keeps every other wiring capacitance that Magic finds, and
+and holds each node that touches only capacitors to vss through 1 Gohm. An
+rppd body is such a node: its resistor is found from Magic's .ext device line,
+and each of its couplings is split between the resistor's two terminals, half
+to each, while its capacitance to vss stays on the body, since the kit's model
+already carries it. It keeps every other wiring capacitance that Magic finds, and
 signoff checks it against the schematic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, which
 CI prints, and that list is the open work.
