@@ -13,15 +13,16 @@ from benches.spiceinit import write_spiceinit  # noqa: E402
 from model.params import spice_number, spice_params  # noqa: E402
 
 # RESISTORS OF THE DRAWN LEAVES
-# group: design parameter, width in um, straight segments in series
+# group: design parameter, width in um, straight segments in series, segments
+# in parallel at each series step
 GROUPS = {
-    "tap": ("fir_rtap", 0.5, 4),
-    "c": ("fir_rc", 0.5, 2),
-    "th": ("int2_rth", 0.5, 4),
-    "1": ("int1_r1", 1.0, 1),
-    "2": ("int2_r2", 1.0, 1),
-    "z": ("int2_rz", 1.0, 1),
-    "pd": ("int2_rpd", 1.0, 1),
+    "tap": ("fir_rtap", 0.5, 4, 1),
+    "c": ("fir_rc", 0.5, 2, 1),
+    "th": ("int2_rth", 0.5, 4, 1),
+    "1": ("int1_r1", 0.5, 1, 3),
+    "2": ("int2_r2", 1.0, 1, 1),
+    "z": ("int2_rz", 1.0, 1, 1),
+    "pd": ("int2_rpd", 1.0, 1, 1),
 }
 # resistors of each group and leaf, every one a chain of its group's segments
 LEAVES = {
@@ -29,6 +30,16 @@ LEAVES = {
     "int1_resistors": {"1": ["p", "n"]},
     "int2_resistors": {"2": ["p", "n"], "z": ["p", "n"], "pd": ["p", "n"], "th": ["p", "n"]},
 }
+# RATIOS
+# Groups whose resistance ratio the converter rests on. A width bias that no
+# kit corner varies cancels only when both groups are drawn at one width.
+# R2 / Rc (k2 against kc, and the scale of the trim threshold) still pairs
+# 1.0 um with 0.5 um.
+RATIOS = {
+    "full_scale": ("tap", "1"),         # Rtap / R1
+    "trim_threshold": ("c", "th"),      # Rc / Rth in R2 (1/Rc - 1/Rth)
+}
+
 GRID_UM = 0.005             # Magic's grid under the kit's magscale
 PROBE_UM = (20.0, 200.0)    # two lengths that fix the straight segment's affine R(l)
 VOLTS = 0.1
@@ -39,14 +50,18 @@ def design_values():
 
 
 def chain_deck(chains):
-    """A deck that prints the resistance of each chain of straight segments, chains as {key: (w_um, [l_um])}."""
+    """A deck that prints the resistance of each chain, chains as {key: (w_um, [l_um], parallel)}.
+
+    Every step of a chain holds `parallel` equal straight segments between the
+    same two nodes."""
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
     lines = ["rppd chains", f".lib {kit}/cornerRES.lib res_typ", ".temp 27"]
-    for index, (key, (width, lengths)) in enumerate(chains.items()):
+    for index, (key, (width, lengths, parallel)) in enumerate(chains.items()):
         nodes = [f"a{index}"] + [f"m{index}_{k}" for k in range(len(lengths) - 1)] + ["0"]
         lines.append(f"v{index} a{index} 0 {VOLTS}")
         for k, length in enumerate(lengths):
-            lines.append(f"xr{index}_{k} {nodes[k]} {nodes[k + 1]} 0 rppd w={width}u l={length}u b=0 m=1")
+            for j in range(parallel):
+                lines.append(f"xr{index}_{k}_{j} {nodes[k]} {nodes[k + 1]} 0 rppd w={width}u l={length}u b=0 m=1")
     lines.append(".control")
     lines.append("op")
     for index, key in enumerate(chains):
@@ -87,27 +102,66 @@ def solve(values=None):
     """Segment length in um for each group, so that its chain equals its design value."""
     values = values or design_values()
     probes = {}
-    for group, (_, width, _) in GROUPS.items():
+    for group, (_, width, _, _) in GROUPS.items():
         for k, length in enumerate(PROBE_UM):
-            probes[f"{group}.{k}"] = (width, [length])
+            probes[f"{group}.{k}"] = (width, [length], 1)
     measured = chain_resistances(probes)
     lengths, slopes = {}, {}
-    for group, (name, width, count) in GROUPS.items():
+    for group, (name, width, series, parallel) in GROUPS.items():
         low, high = measured[f"{group}.0"], measured[f"{group}.1"]
         slope = (high - low) / (PROBE_UM[1] - PROBE_UM[0])
         head = low - slope * PROBE_UM[0]
         slopes[group] = slope
-        lengths[group] = snap((values[name] / count - head) / slope)
+        lengths[group] = snap((values[name] * parallel / series - head) / slope)
 
     # The affine fit is checked on the chains themselves, within half a grid
     # step of each segment.
-    totals = chain_resistances({group: (GROUPS[group][1], [lengths[group]] * GROUPS[group][2])
-                                for group in GROUPS})
-    for group, (name, _, count) in GROUPS.items():
-        allowed = 0.51 * GRID_UM * count * slopes[group] + 1e-5 * values[name]
+    totals = chain_resistances({group: (width, [lengths[group]] * series, parallel)
+                                for group, (_, width, series, parallel) in GROUPS.items()})
+    for group, (name, _, series, parallel) in GROUPS.items():
+        allowed = 0.51 * GRID_UM * slopes[group] * series / parallel + 1e-5 * values[name]
         if abs(totals[group] - values[name]) > allowed:
             raise RuntimeError(f"{group}: chain of {totals[group]:.1f} ohm against {values[name]:.1f} ohm")
     return lengths, totals
+
+
+def ratio_width_errors(ratios=None, groups=None):
+    """One line for each ratio whose groups are missing or differ in width; an empty list passes."""
+    ratios = RATIOS if ratios is None else ratios
+    groups = GROUPS if groups is None else groups
+    errors = []
+    for ratio, members in ratios.items():
+        missing = [group for group in members if group not in groups]
+        if missing or len(members) < 2:
+            errors.append(f"{ratio}: no group {', '.join(missing)}" if missing else f"{ratio}: fewer than two groups")
+            continue
+        widths = {group: groups[group][1] for group in members}
+        if len(set(widths.values())) > 1:
+            errors.append(f"{ratio}: widths differ, " + ", ".join(f"{g} {w} um" for g, w in widths.items()))
+    return errors
+
+
+def ratio_shifts(lengths, bias_um):
+    """Change in % of each declared ratio when every width is off by -bias_um and +bias_um."""
+    chains = {}
+    for sign, label in ((0, "0"), (-1, "low"), (1, "high")):
+        for group in {group for members in RATIOS.values() for group in members}:
+            _, width, series, parallel = GROUPS[group]
+            chains[f"{group}.{label}"] = (width + sign * bias_um, [lengths[group]] * series, parallel)
+    measured = chain_resistances(chains)
+    shifts = {}
+    for ratio, (top, bottom) in RATIOS.items():
+        nominal = measured[f"{top}.0"] / measured[f"{bottom}.0"]
+        shifts[ratio] = tuple(100 * (measured[f"{top}.{label}"] / measured[f"{bottom}.{label}"] / nominal - 1)
+                              for label in ("low", "high"))
+    return shifts
+
+
+def segment_names(group, member, series, parallel):
+    """Instance names of one resistor's segments: R<group>_<member>_s<k>, with _<j> for a parallel segment."""
+    if parallel == 1:
+        return [f"R{group}_{member}_s{k}" for k in range(series)]
+    return [f"R{group}_{member}_s{k}_{j}" for k in range(series) for j in range(parallel)]
 
 
 # SCHEMATIC CHECK
@@ -134,10 +188,10 @@ def check_schematic(cell, text, lengths):
     found = schematic_resistors(text)
     wanted = {}
     for group, members in LEAVES[cell].items():
-        _, width, count = GROUPS[group]
+        _, width, series, parallel = GROUPS[group]
         for member in members:
-            for k in range(count):
-                wanted[f"R{group}_{member}_s{k}"] = (width, lengths[group])
+            for name in segment_names(group, member, series, parallel):
+                wanted[name] = (width, lengths[group])
     wrong = sorted(set(found) ^ set(wanted))
     for name in set(found) & set(wanted):
         width, length = wanted[name]
@@ -150,14 +204,21 @@ def check_schematic(cell, text, lengths):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="compare the leaves' schematics with the solution")
+    parser.add_argument("--bias", type=float, metavar="UM", help="print each ratio's change for this width bias")
     args = parser.parse_args()
     values = design_values()
     lengths, totals = solve(values)
-    for group, (name, width, count) in GROUPS.items():
-        print(f"{group:4s} {name:9s} w {width} um, {count} x {lengths[group]:.3f} um, "
+    for group, (name, width, series, parallel) in GROUPS.items():
+        print(f"{group:4s} {name:9s} w {width} um, {series} x {parallel} of {lengths[group]:.3f} um, "
               f"{totals[group]:.1f} ohm against {values[name]:.1f}")
+    errors = ratio_width_errors()
+    for error in errors:
+        print(error)
+    if args.bias and not errors:
+        for ratio, (low, high) in ratio_shifts(lengths, args.bias).items():
+            print(f"{ratio}: {low:+.3f}% at -{args.bias} um, {high:+.3f}% at +{args.bias} um")
     if args.check:
-        failed = False
+        failed = bool(errors)
         for cell in LEAVES:
             with open(os.path.join(ROOT, "xschem", f"{cell}.sch")) as handle:
                 wrong = check_schematic(cell, handle.read(), lengths)
