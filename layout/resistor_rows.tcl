@@ -15,7 +15,8 @@ proc stub {x y1 y2} { rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.15
 
 # NETLIST
 # Every rppd of the schematic is XR<group>_<member>_s<k>, a straight segment
-# k of the chain that makes one resistor.
+# k of the chain that makes one resistor, or XR<group>_<member>_s<k>_<j>, one
+# of the equal segments in parallel at step k.
 set handle [open [file join .. .. xschem $cell.spice]]
 set text [read $handle]
 close $handle
@@ -25,13 +26,14 @@ proc micron {value} {
     return $number
 }
 foreach line [split $text \n] {
-    if {![regexp -nocase {^XR([^_ ]+)_(\S+)_s([0-9]+) (\S+) (\S+) \S+ rppd (.*)$} $line -> group member k a b rest]} {
+    if {![regexp -nocase {^XR([^_ ]+)_(\S+)_s([0-9]+)(?:_([0-9]+))? (\S+) (\S+) \S+ rppd (.*)$} $line -> group member k j a b rest]} {
         continue
     }
+    if {$j eq ""} { set j 0 }
     regexp {w=(\S+)} $rest -> w
     regexp {l=(\S+)} $rest -> l
     if {![regexp {b=0( |$)} $rest]} { error "$line: segments must be straight" }
-    set segment($group,$member,$k) [list $a $b]
+    set segment($group,$member,$k,$j) [list $a $b]
     set size($group) [list [micron $w] [micron $l]]
     foreach net [list $a $b] { incr uses($net) }
 }
@@ -39,30 +41,42 @@ foreach line [split $text \n] {
 # COLUMNS
 # A group is drawn between two dummies of its own size. A chain's segments
 # alternate in direction so that neighbours join at one end. A resistor of
-# one segment turns its busier net to the bottom.
+# one segment turns its busier net to the bottom. Parallel copies take turns
+# with the other members, so a pair is drawn p n p n.
 set columns {}
 foreach entry $groups {
     lassign $entry group members
     if {![info exists size($group)]} { error "no $group resistors in $cell.spice" }
     lassign $size($group) w l
+    set copies 0
+    while {[info exists segment($group,[lindex $members 0],0,$copies)]} { incr copies }
     lappend columns [list dummy $w $l vss vss]
-    foreach member $members {
-        set nodes {}
-        for {set k 0} {[info exists segment($group,$member,$k)]} {incr k} {
-            lassign $segment($group,$member,$k) a b
-            if {$k == 0} { lappend nodes $a } elseif {[lindex $nodes end] ne $a} { error "$group $member breaks at $k" }
-            lappend nodes $b
-        }
-        set nsegments [expr {[llength $nodes] - 1}]
-        if {$nsegments == 0} { error "no segments for $group $member" }
-        if {$nsegments % 2 && $uses([lindex $nodes end]) > $uses([lindex $nodes 0])} { set nodes [lreverse $nodes] }
-        for {set k 0} {$k < $nsegments} {incr k} {
-            set low [lindex $nodes [expr {$k + $k % 2}]]
-            set high [lindex $nodes [expr {$k + 1 - $k % 2}]]
-            lappend columns [list ${group}_${member}_$k $w $l $low $high]
+    for {set j 0} {$j < $copies} {incr j} {
+        foreach member $members {
+            set nodes {}
+            for {set k 0} {[info exists segment($group,$member,$k,$j)]} {incr k} {
+                lassign $segment($group,$member,$k,$j) a b
+                if {$k == 0} { lappend nodes $a } elseif {[lindex $nodes end] ne $a} { error "$group $member breaks at $k" }
+                lappend nodes $b
+            }
+            set nsegments [expr {[llength $nodes] - 1}]
+            if {$nsegments == 0} { error "no segments for $group $member copy $j" }
+            if {$nsegments % 2 && $uses([lindex $nodes end]) > $uses([lindex $nodes 0])} { set nodes [lreverse $nodes] }
+            for {set k 0} {$k < $nsegments} {incr k} {
+                set low [lindex $nodes [expr {$k + $k % 2}]]
+                set high [lindex $nodes [expr {$k + 1 - $k % 2}]]
+                lappend columns [list ${group}_${member}_${k}_$j $w $l $low $high]
+            }
         }
     }
     lappend columns [list dummy $w $l vss vss]
+}
+
+# Every segment read must have been placed.
+set placed 0
+foreach column $columns { if {[lindex $column 0] ne "dummy"} { incr placed } }
+if {$placed != [llength [array names segment]]} {
+    error "[llength [array names segment]] segments in $cell.spice, $placed placed"
 }
 
 set x 0.0
@@ -120,7 +134,8 @@ proc gap_x {k} {
     if {$k + 1 >= [llength $columns]} { return [expr {[lindex $centres $k] + $w / 2.0 + $gap / 2.0}] }
     return [expr {([lindex $centres $k] + $w / 2.0 + [lindex $centres [expr {$k + 1}]] - [lindex $columns [expr {$k + 1}] 1] / 2.0) / 2.0}]
 }
-set bottom_tracks {}
+set tracks(bottom) {}
+set tracks(top) {}
 foreach item $heads {
     lassign $item k side y net
     if {$net eq "vss"} {
@@ -130,14 +145,17 @@ foreach item $heads {
     } elseif {$count($net) == 2 && [llength $at($side,$net)] == 2
               && abs([lindex $at($side,$net) 0] - [lindex $at($side,$net) 1]) == 1} {
         set kind($k,$side) strap
-    } elseif {$side eq "bottom" && ![info exists at(top,$net)]} {
+    } elseif {![info exists at([expr {$side eq "bottom" ? "top" : "bottom"}],$net)]} {
         set kind($k,$side) track
-        if {[lsearch $bottom_tracks $net] < 0} { lappend bottom_tracks $net }
+        if {[lsearch $tracks($side) $net] < 0} { lappend tracks($side) $net }
     } else {
-        error "$net has heads at the top and elsewhere, which this body does not wire"
+        error "$net has heads at the top and the bottom, which this body does not wire"
     }
 }
-set ytie [expr {-$pad_row - 0.8 - [llength $bottom_tracks] * $track - 0.4}]
+set ytie [expr {-$pad_row - 0.8 - [llength $tracks(bottom)] * $track - 0.4}]
+set ytops {}
+foreach name [array names ytop] { lappend ytops $ytop($name) }
+set yroof [tcl::mathfunc::max {*}$ytops]
 
 proc pad {net x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
@@ -183,7 +201,12 @@ foreach item $heads {
             stub $xdrop $y $ytie
         }
         track {
-            set yt [expr {-$pad_row - 0.8 - [lsearch $bottom_tracks $net] * $track}]
+            set index [lsearch $tracks($side) $net]
+            if {$side eq "bottom"} {
+                set yt [expr {-$pad_row - 0.8 - $index * $track}]
+            } else {
+                set yt [expr {$yroof + $pad_row + 0.8 + $index * $track}]
+            }
             stub $xc $y $yt
             cut via1 $xc $yt
             lappend span($net) $xc
@@ -199,7 +222,7 @@ foreach item $heads {
 foreach g $drops {
     if {[lsearch $strapped $g] >= 0} { error "gap $g holds both a strap and a vss drop" }
 }
-foreach net $bottom_tracks {
+foreach net [concat $tracks(bottom) $tracks(top)] {
     set xs [lsort -real $span($net)]
     set yt $trackat($net)
     rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.15}]
