@@ -201,7 +201,8 @@ circuits at that corner.
      - model
    * - input noise, 100 Hz to 100 kHz, 125 C (input_noise, stretch)
      - ≤ 40 uV rms
-     - 21.8 uV (ss corners at 125 C)
+     - 21.8 uV (ss corners at 125 C); 21.807 uV with R1 at 0.5 um
+       (`signoff sim` of the noise bench at 18a27f3)
      - extracted leaves, estimate from .noise of integrator 1 with its DAC
        resistors, since ngspice has no periodic noise analysis
    * - trim engine bench around the model, RC -30% to +30%, OTA1 and OTA2
@@ -1088,6 +1089,36 @@ dummies at both ends. `signoff run signoff/drawn.toml` checks DRC (the kit's
 KLayout deck, antenna and density rules not run), LVS and extraction of each
 leaf, and runs a bench on each leaf alone at the four corners. The macro's
 benches use the merged extraction of each leaf (README, Sign-off).
+
+The full scale rests on Rtap / R1, so R1 is drawn at the taps' width of
+0.5 um. A drawn-width bias moves resistors of one width alike, and no kit
+corner varies it, so a ratio holds against it only when both of its resistors
+share a width. We could not build R1 from the taps' own 251.785 um segment,
+because 512 / 40 = 64 / 5 would take 16 segments in parallel and 5 in series
+on each side. Each R1 is instead three parallel straight segments of
+236.03 um, whose length model/rppd_segments.py solves on the kit's model. A
+segment of about 120 kohm carries nearly the same share of head resistance as
+a 128 kohm tap segment (0.12% against 0.11%), so a change of the heads alone
+hardly moves the ratio either. Three segments in parallel are needed for the
+pair's matching, because at a fixed width and value the kit's mismatch falls
+only with the number of parallel segments. Series steps do not help. The six
+segments stand p n p n p n between two dummies, with each net's three heads
+joined by a metal2 track above or below the row.
+
+model/rppd_segments.py declares the ratios that must share a width (Rtap / R1
+for the full scale, Rc / Rth for the trim threshold), and
+tests/test_rppd_segments.py fails when the groups of one ratio differ in
+width or a group is missing. With every drawn width 20 nm narrow or wide,
+Rtap / R1 now moves by under 0.001% (`python3 model/rppd_segments.py --bias
+0.02`, kit model at tt), against +2.01% and -1.86% with R1 at 1.0 um. R2 /
+Rc still pairs 1.0 um with 0.5 um and moves by -1.97% and +1.89%. The trim
+sets the code so that Rtap C1 R2 / Rc is constant. That bias therefore moves
+k1, Rdac's coefficient and kc by the share of R2 / Rc, while k2 and the zero
+Rz C2 / Ts hold. Both integrators' outputs scale by one factor, which leaves
+the 1-bit decisions and the full scale unchanged, and moves the integrators'
+swings by about 2%. The trimmed R1 C1 that the trim bench reports would read
+about 2% off its target, a share of the 5% trim row. With R2, Rz and Rpd
+drawn at 0.5 um the trimmed R1 C1 would hold as well.
 
 .. list-table::
    :header-rows: 1

@@ -10,8 +10,8 @@ the comparator decides every trial against zero with its ordinary input pair.
 Cases 19 to 21 were found while the model and its benches were built. A
 third review read the built macro and found cases 22 to 27, and the drawing
 of the leaves closed case 27. A fourth review read the drawn leaves, the
-searched loop and the engine at its pins, and found cases 28 to 33. Cases 29,
-30 and 33 are still open.
+searched loop and the engine at its pins, and found cases 28 to 33. Cases 30
+and 33 are still open.
 Each row gives the failing case, its severity, the fix taken (or the reason for
 none) and the test or run that covers it now.
 
@@ -315,9 +315,27 @@ none) and the test or run that covers it now.
        ±20 nm, which no kit corner varies, moves Rtap / R1 and the full
        scale by about 2%.
      - medium
-     - Open. R1 is to be drawn at the taps' width from enough segments to
-       keep its pair's matching.
-     - Nothing yet.
+     - R1 is drawn 0.5 um wide like the taps, as three parallel straight
+       segments of 236.03 um a side, solved on the kit's model by
+       model/rppd_segments.py and interleaved p n p n p n between dummies.
+       The taps' own segment would take 16 in parallel and 5 in series a
+       side (512 / 40 = 64 / 5), so R1 has a length of its own with nearly
+       the taps' share of head resistance. model/rppd_segments.py declares
+       Rtap / R1 and Rc / Rth as ratios that must share a width. With every
+       width 20 nm off, Rtap / R1 moves by under 0.001% (`python3
+       model/rppd_segments.py --bias 0.02`) against +2.01% and -1.86% before.
+       R2 / Rc still mixes 1.0 and 0.5 um (-1.97% and +1.89%). Through the
+       trim it scales both integrators alike, which leaves the bits and the
+       full scale alone and moves the trimmed R1 C1 by about 2% (datasheet,
+       Drawn leaves).
+     - tests/test_rppd_segments.py fails on a ratio whose groups differ in
+       width (a known mixed-width case) or lack a group. Runs of 18a27f3 on
+       the extracted leaf: int1_resistors_pair 0% and int1_resistors_value
+       -0.0008% at tt (four corners); int1_resistors_pair_mismatch, 30
+       samples at tt, mean ± 3 sigma -0.489% to +0.592% against -0.648% to
+       +0.748% for the 1.0 um drawing on the same seeds; input_noise
+       21.807 uV against 21.808 uV (ss corners at 125 C); loop_dc_typical
+       -0.385% of full scale at tt, as before.
    * - 30
      - The extraction leaves each rppd body as a node that touches only
        capacitors, so the couplings between neighbouring tap bodies (about
