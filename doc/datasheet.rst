@@ -1145,8 +1145,8 @@ drawn at 0.5 um the trimmed R1 C1 would hold as well.
      - 28,308 um²
      - 2,021 fF (most of it resistor body, which the kit model already holds)
    * - int1_resistors
-     - 1,658 um²
-     - 111 fF
+     - 3,491 um²
+     - 238 fF (most of it resistor body)
    * - int2_resistors
      - 13,742 um²
      - 486 fF
@@ -1199,7 +1199,10 @@ of the final tree):
      - under 1e-9%; 0.246%
    * - R1 pair; R1 against its design value
      - within ±0.1%; within ±1%
-     - 0%; +0.0002% (tt)
+     - 0%; -0.0008% (tt)
+   * - R1 pair in 30 mismatch samples at tt, mean ± 3 sigma
+     - reported
+     - -0.489% to +0.592%
    * - threshold ratio R2 (1/Rc - 1/Rth) against design
      - within ±0.4%
      - -0.082% (ff_1p32V_m40C)
@@ -1209,6 +1212,12 @@ of the final tree):
    * - dummy switch Ron against R1
      - ≤ 0.5%
      - 0.40% (ss_1p08V_m40C)
+
+The int1_resistors rows and sizes come from `signoff run signoff/drawn.toml`
+at 18a27f3, after R1 was redrawn at 0.5 um. On the same seeds the 1.0 um
+drawing gave -0.648% to +0.748% for the R1 pair, and integrator 1's rows did
+not move (OTA1's phase margin 71.38 deg at ff_1p32V_m40C, `signoff sim` of
+integrator1_stability at 18a27f3).
 
 The nominal tap and R1 match rows read zero because the segments are drawn
 alike and wire resistance is not extracted. They catch a drawing or netlist

@@ -335,7 +335,10 @@ none) and the test or run that covers it now.
        samples at tt, mean ± 3 sigma -0.489% to +0.592% against -0.648% to
        +0.748% for the 1.0 um drawing on the same seeds; input_noise
        21.807 uV against 21.808 uV (ss corners at 125 C); loop_dc_typical
-       -0.385% of full scale at tt, as before.
+       -0.385% of full scale at tt, as in the CI run, and -0.385%, -0.240%
+       and -0.288% in the three tt mismatch samples of loop_dc_corners
+       (`signoff sim signoff/ctdsm.toml loop --corner tt_1p20V_27C`).
+       DRC and LVS pass in `signoff run signoff/drawn.toml`.
    * - 30
      - The extraction leaves each rppd body as a node that touches only
        capacitors, so the couplings between neighbouring tap bodies (about
