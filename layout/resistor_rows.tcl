@@ -153,9 +153,6 @@ foreach item $heads {
     }
 }
 set ytie [expr {-$pad_row - 0.8 - [llength $tracks(bottom)] * $track - 0.4}]
-set ytops {}
-foreach name [array names ytop] { lappend ytops $ytop($name) }
-set yroof [tcl::mathfunc::max {*}$ytops]
 
 proc pad {net x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
@@ -205,7 +202,12 @@ foreach item $heads {
             if {$side eq "bottom"} {
                 set yt [expr {-$pad_row - 0.8 - $index * $track}]
             } else {
-                set yt [expr {$yroof + $pad_row + 0.8 + $index * $track}]
+                # A top track runs just above its own columns, so that a short
+                # resistor (Rz) does not reach the roof through a long stub,
+                # whose metal1 would add tens of ohms that extraction drops.
+                set ytops {}
+                foreach c $at(top,$net) { lappend ytops $ytop($c) }
+                set yt [expr {[tcl::mathfunc::max {*}$ytops] + $pad_row + 0.8 + $index * $track}]
             }
             stub $xc $y $yt
             cut via1 $xc $yt

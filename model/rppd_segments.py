@@ -20,9 +20,9 @@ GROUPS = {
     "c": ("fir_rc", 0.5, 2, 1),
     "th": ("int2_rth", 0.5, 4, 1),
     "1": ("int1_r1", 0.5, 1, 3),
-    "2": ("int2_r2", 1.0, 1, 1),
-    "z": ("int2_rz", 1.0, 1, 1),
-    "pd": ("int2_rpd", 1.0, 1, 1),
+    "2": ("int2_r2", 0.5, 1, 3),
+    "z": ("int2_rz", 0.5, 1, 3),
+    "pd": ("int2_rpd", 0.5, 2, 3),
 }
 # resistors of each group and leaf, every one a chain of its group's segments
 LEAVES = {
@@ -33,11 +33,13 @@ LEAVES = {
 # RATIOS
 # Groups whose resistance ratio the converter rests on. A width bias that no
 # kit corner varies cancels only when both groups are drawn at one width.
-# R2 / Rc (k2 against kc, and the scale of the trim threshold) still pairs
-# 1.0 um with 0.5 um.
 RATIOS = {
     "full_scale": ("tap", "1"),         # Rtap / R1
     "trim_threshold": ("c", "th"),      # Rc / Rth in R2 (1/Rc - 1/Rth)
+    "threshold_scale": ("2", "c"),      # R2 / Rc, also kc against k2
+    "threshold_pair": ("2", "th"),      # R2 / Rth
+    "zero": ("z", "2"),                 # Rz / R2, the loop filter's zero
+    "vg2_level": ("pd", "2"),           # Rpd / R2, VG2's common mode
 }
 
 GRID_UM = 0.005             # Magic's grid under the kit's magscale
@@ -141,20 +143,23 @@ def ratio_width_errors(ratios=None, groups=None):
     return errors
 
 
-def ratio_shifts(lengths, bias_um):
-    """Change in % of each declared ratio when every width is off by -bias_um and +bias_um."""
+def width_shifts(lengths, bias_um):
+    """Change in % of each group's resistance when every width is off by -bias_um and +bias_um."""
     chains = {}
     for sign, label in ((0, "0"), (-1, "low"), (1, "high")):
-        for group in {group for members in RATIOS.values() for group in members}:
-            _, width, series, parallel = GROUPS[group]
+        for group, (_, width, series, parallel) in GROUPS.items():
             chains[f"{group}.{label}"] = (width + sign * bias_um, [lengths[group]] * series, parallel)
     measured = chain_resistances(chains)
-    shifts = {}
-    for ratio, (top, bottom) in RATIOS.items():
-        nominal = measured[f"{top}.0"] / measured[f"{bottom}.0"]
-        shifts[ratio] = tuple(100 * (measured[f"{top}.{label}"] / measured[f"{bottom}.{label}"] / nominal - 1)
-                              for label in ("low", "high"))
-    return shifts
+    return {group: tuple(100 * (measured[f"{group}.{label}"] / measured[f"{group}.0"] - 1) for label in ("low", "high"))
+            for group in GROUPS}
+
+
+def ratio_shifts(lengths, bias_um, groups=None):
+    """Change in % of each declared ratio for the same bias, from width_shifts."""
+    groups = groups or width_shifts(lengths, bias_um)
+    return {ratio: tuple(100 * ((1 + groups[top][side] / 100) / (1 + groups[bottom][side] / 100) - 1)
+                         for side in (0, 1))
+            for ratio, (top, bottom) in RATIOS.items()}
 
 
 def segment_names(group, member, series, parallel):
@@ -215,7 +220,10 @@ def main():
     for error in errors:
         print(error)
     if args.bias and not errors:
-        for ratio, (low, high) in ratio_shifts(lengths, args.bias).items():
+        groups = width_shifts(lengths, args.bias)
+        for group, (low, high) in groups.items():
+            print(f"{group}: {low:+.3f}% at -{args.bias} um, {high:+.3f}% at +{args.bias} um")
+        for ratio, (low, high) in ratio_shifts(lengths, args.bias, groups).items():
             print(f"{ratio}: {low:+.3f}% at -{args.bias} um, {high:+.3f}% at +{args.bias} um")
     if args.check:
         failed = bool(errors)

@@ -20,7 +20,7 @@ def int1_text(lengths, **changes):
     return text
 
 
-LENGTHS = {"tap": 251.785, "c": 58.675, "th": 68.845, "1": 236.03, "2": 172.505, "z": 9.92, "pd": 327.54}
+LENGTHS = {"tap": 251.785, "c": 58.675, "th": 68.845, "1": 236.03, "2": 261.965, "z": 15.19, "pd": 248.495}
 
 
 def test_schematic_sizes_known_answer():
@@ -78,6 +78,19 @@ def test_ratio_of_two_widths_is_reported():
     groups = {"tap": ("fir_rtap", 0.5, 4, 1), "1": ("int1_r1", 1.0, 1, 1), "c": ("fir_rc", 0.5, 2, 1)}
     errors = segments.ratio_width_errors({"full_scale": ("tap", "1"), "nrz": ("tap", "c")}, groups)
     assert len(errors) == 1 and errors[0].startswith("full_scale: widths differ")
+
+
+def test_threshold_and_zero_ratios_are_declared():
+    declared = {tuple(sorted(members)) for members in segments.RATIOS.values()}
+    for members in (("2", "c"), ("2", "th"), ("c", "th"), ("2", "z"), ("1", "tap")):
+        assert tuple(sorted(members)) in declared, members
+
+
+def test_r2_at_another_width_breaks_every_ratio_it_is_in():
+    groups = dict(segments.GROUPS, **{"2": ("int2_r2", 1.0, 1, 1)})
+    failed = {error.split(":")[0] for error in segments.ratio_width_errors(groups=groups)}
+    assert failed == {ratio for ratio, members in segments.RATIOS.items() if "2" in members}
+    assert {"threshold_scale", "threshold_pair", "zero"} <= failed
 
 
 def test_ratio_with_a_missing_group_fails():
