@@ -61,9 +61,14 @@ XSWn7 vdd 0 0 vrefp vrefn tapn7 ref_switch
 XRTn7 tapn7 vgn 0 rppd w=1u l=1980.8u m=1 b=0
 
 * NEXT STAGE
+* R2 as int2_resistors draws it, three 0.5 um segments in parallel a side
 Vvg2 vg2 0 0.35
-XR2P outp vg2 0 rppd w=1u l=171.5u m=1 b=0
-XR2N outn vg2 0 rppd w=1u l=171.5u m=1 b=0
+XR2P0 outp vg2 0 rppd w=0.5u l=261.965u m=1 b=0
+XR2P1 outp vg2 0 rppd w=0.5u l=261.965u m=1 b=0
+XR2P2 outp vg2 0 rppd w=0.5u l=261.965u m=1 b=0
+XR2N0 outn vg2 0 rppd w=0.5u l=261.965u m=1 b=0
+XR2N1 outn vg2 0 rppd w=0.5u l=261.965u m=1 b=0
+XR2N2 outn vg2 0 rppd w=0.5u l=261.965u m=1 b=0
 XCTP outp 0 cap_cmim w=3.6u l=3.6u m=1
 XCTN outn 0 cap_cmim w=3.6u l=3.6u m=1
 
