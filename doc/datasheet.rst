@@ -1105,20 +1105,93 @@ only with the number of parallel segments. Series steps do not help. The six
 segments stand p n p n p n between two dummies, with each net's three heads
 joined by a metal2 track above or below the row.
 
-model/rppd_segments.py declares the ratios that must share a width (Rtap / R1
-for the full scale, Rc / Rth for the trim threshold), and
+Integrator 2's resistors are drawn at the same 0.5 um width. The trim's
+threshold Vth = 0.8 V R2 (1/Rc - 1/Rth) rests on R2 / Rc and R2 / Rth, kc
+against k2 on R2 / Rc, and the zero's weight on Rz / R2. The trim sets the
+code so that Rtap C1 R2 / Rc is constant, so with R2 at 1.0 um a width bias
+of ±20 nm moved k1, Rdac's coefficient and kc by about 2%, and the trimmed
+R1 C1 landed about 2% off its target. Every resistor of int2_resistors now
+shares the taps' width:
+
+* each R2 is three parallel straight segments of 261.965 um,
+* each Rz is three parallel segments of 15.19 um,
+* each Rpd is two series steps of three parallel segments of 248.495 um,
+* each Rth keeps its four series segments of 68.845 um.
+
+At half the width a segment of the same value has a quarter of the area, so
+three segments in parallel are needed to keep each pair's matching at least
+as good as the 1.0 um drawing (the mismatch rows below). Rpd takes two series
+steps so that its segments are no taller than R2's.
+
+Rz is short, so the heads carry a large share of it: 140 ohm of each
+7.85 kohm segment (1.8%), against 0.11% in an R2 segment. The solver fits
+each width's resistance against length from two probe lengths and then
+checks every solved chain on the kit's model, which gives 2617.9 ohm for Rz
+against 2618 ohm. The kit scales the head resistance with 1/w like the body,
+so a width bias moves Rz as much as any other 0.5 um resistor and Rz / R2 by
+only 0.002%.
+
+model/rppd_segments.py declares every ratio that must share a width, and
 tests/test_rppd_segments.py fails when the groups of one ratio differ in
-width or a group is missing. With every drawn width 20 nm narrow or wide,
-Rtap / R1 now moves by under 0.001% (`python3 model/rppd_segments.py --bias
-0.02`, kit model at tt), against +2.01% and -1.86% with R1 at 1.0 um. R2 /
-Rc still pairs 1.0 um with 0.5 um and moves by -1.97% and +1.89%. The trim
-sets the code so that Rtap C1 R2 / Rc is constant. That bias therefore moves
-k1, Rdac's coefficient and kc by the share of R2 / Rc, while k2 and the zero
-Rz C2 / Ts hold. Both integrators' outputs scale by one factor, which leaves
-the 1-bit decisions and the full scale unchanged, and moves the integrators'
-swings by about 2%. The trimmed R1 C1 that the trim bench reports would read
-about 2% off its target, a share of the 5% trim row. With R2, Rz and Rpd
-drawn at 0.5 um the trimmed R1 C1 would hold as well.
+width or a group is missing. The shifts for every drawn width 20 nm narrow
+or wide come from `python3 model/rppd_segments.py --bias 0.02` at d9ee8a9
+(kit model at tt, the solved segments, no layout). The earlier column is the
+same computation on the groups of 0bd1aa0, with R2, Rz and Rpd at 1.0 um,
+and for Rtap / R1 the figure of R1 at 1.0 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - sets
+     - -20 nm
+     - +20 nm
+     - with 1.0 um resistors
+   * - Rtap / R1
+     - full scale
+     - +0.000%
+     - +0.000%
+     - +2.01%, -1.86%
+   * - Rc / Rth
+     - trim threshold
+     - +0.000%
+     - -0.001%
+     - +0.000%, -0.001%
+   * - R2 / Rc
+     - trim threshold, kc against k2
+     - -0.000%
+     - +0.000%
+     - -1.97%, +1.89%
+   * - R2 / Rth
+     - trim threshold
+     - -0.000%
+     - -0.000%
+     - -1.97%, +1.89%
+   * - Rz / R2
+     - the loop filter's zero
+     - +0.002%
+     - -0.002%
+     - +0.001%, -0.001%
+   * - Rpd / R2
+     - VG2's common mode
+     - -0.000%
+     - -0.000%
+     - +0.000%, +0.000%
+
+Each resistor alone moves by +4.07% and -3.76% at 0.5 um (+2.02% and -1.94%
+at 1.0 um), which the trim takes up as part of RC.
+
+The six R2 segments and the six Rz segments each stand p n p n p n between
+two dummies of their own size, and the twelve Rpd segments likewise, with
+their middle nodes on metal2 tracks above the row. A top track runs just
+above its own columns. Rz's three heads are therefore joined about 3 um
+above Rz, where a track at the cell's roof would have needed 250 um stubs
+of metal1, about 35 ohm (1.3% of Rz) at the kit's typical sheet resistance.
+The extraction carries no wire resistance, so the leaf's rows would not show
+it. Note that Rz's current still runs along the vgp and vgn tracks from the
+row's right end, about 17 ohm of metal2 (0.6% of Rz) if integrator 2 joins
+those tracks at their pins on the left. The 1.0 um drawing had the same
+path.
 
 .. list-table::
    :header-rows: 1
@@ -1148,8 +1221,8 @@ drawn at 0.5 um the trimmed R1 C1 would hold as well.
      - 3,491 um²
      - 238 fF (most of it resistor body)
    * - int2_resistors
-     - 13,742 um²
-     - 486 fF
+     - 16,778 um²
+     - 806 fF (most of it resistor body)
    * - trim_switch
      - 421 um²
      - 94 fF
@@ -1203,9 +1276,20 @@ of the final tree):
    * - R1 pair in 30 mismatch samples at tt, mean ± 3 sigma
      - reported
      - -0.489% to +0.592%
+   * - R2, Rz, Rpd and Rth pairs; each pair's mean against its design value
+     - within ±0.1%; within ±1%
+     - under 1e-9%; +0.008% (tt)
+   * - R2, Rz and Rpd pairs in 30 mismatch samples at tt, mean ± 3 sigma
+     - reported
+     - R2 -0.426% to +0.391%, Rz -1.335% to +0.850%, Rpd -0.348% to
+       +0.337%
    * - threshold ratio R2 (1/Rc - 1/Rth) against design
      - within ±0.4%
-     - -0.082% (ff_1p32V_m40C)
+     - -0.093% (ff_1p32V_m40C)
+   * - threshold ratio in 30 mismatch samples at tt, worse side, mean ±
+       3 sigma
+     - reported
+     - -1.854% to +1.751%
    * - trim switch Ron into Rth; leakage with en low
      - ≤ 1.404 kohm (1% of Rth); ≤ 10 nA
      - 1.02 kohm (ss_1p08V_125C); 0.75 nA
@@ -1218,6 +1302,14 @@ at 18a27f3, after R1 was redrawn at 0.5 um. On the same seeds the 1.0 um
 drawing gave -0.648% to +0.748% for the R1 pair, and integrator 1's rows did
 not move (OTA1's phase margin 71.38 deg at ff_1p32V_m40C, `signoff sim` of
 integrator1_stability at 18a27f3).
+
+The int2_resistors and threshold ratio rows and the leaf's size come from
+`signoff run signoff/drawn.toml` at d9ee8a9, after R2, Rz and Rpd were
+redrawn at 0.5 um. On the same seeds the 1.0 um drawing gave -0.596% to
++0.583% for the R2 pair, -1.731% to +2.206% for Rz, -0.409% to +0.384% for
+Rpd and -2.272% to +1.912% for the threshold ratio (`signoff sim` of the
+int2_resistors and threshold_ratio benches at bd44623, extracted leaf). Its
+nominal threshold ratio read -0.082% at ff_1p32V_m40C.
 
 The nominal tap and R1 match rows read zero because the segments are drawn
 alike and wire resistance is not extracted. They catch a drawing or netlist
