@@ -129,17 +129,21 @@ circuits at that corner.
      - extracted leaves
    * - OTA2 phase margin in integrator 2, code 31 (ota2_phase_margin)
      - ≥ 55 deg
-     - 75.9 deg (ss_1p08V_m40C)
+     - 79.8 deg (ss_1p08V_m40C) with int2_resistors at 0.5 um, 75.9 deg
+       before (`signoff sim` of integrator2_stability at 0de4ab7)
      - extracted leaves
    * - OTA2 CMFB phase margin (ota2_cmfb_phase_margin)
      - ≥ 45 deg
-     - 66.9 deg (ff_1p32V_m40C)
+     - 66.6 deg (ff_1p32V_m40C) with int2_resistors at 0.5 um, 66.9 deg
+       before (same runs)
      - extracted leaves
    * - RC after the 27 C search (trim_rc_error)
      - within ±5%
      - +0.81% (ff_1p32V_m40C, code 26); +0.23% at tt (code 14), -0.54% at
        ss_1p08V_m40C (code 5); both passes found the same code at each
-       corner
+       corner. With int2_resistors at 0.5 um the tt search again finds
+       code 14 in both passes, +0.227% (`signoff sim` of the trim bench at
+       0de4ab7, no samples)
      - extracted leaves
    * - RC after the search, 3 mismatch samples at tt (trim_rc_error_mismatch)
      - within ±5%
@@ -202,7 +206,8 @@ circuits at that corner.
    * - input noise, 100 Hz to 100 kHz, 125 C (input_noise, stretch)
      - ≤ 40 uV rms
      - 21.8 uV (ss corners at 125 C); 21.807 uV with R1 at 0.5 um
-       (`signoff sim` of the noise bench at 18a27f3)
+       (`signoff sim` of the noise bench at 18a27f3), and 21.807 uV at
+       ss_1p08V_125C with the next stage's R2 at 0.5 um as well (0de4ab7)
      - extracted leaves, estimate from .noise of integrator 1 with its DAC
        resistors, since ngspice has no periodic noise analysis
    * - trim engine bench around the model, RC -30% to +30%, OTA1 and OTA2

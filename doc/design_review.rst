@@ -324,10 +324,13 @@ none) and the test or run that covers it now.
        Rtap / R1 and Rc / Rth as ratios that must share a width. With every
        width 20 nm off, Rtap / R1 moves by under 0.001% (`python3
        model/rppd_segments.py --bias 0.02`) against +2.01% and -1.86% before.
-       R2 / Rc still mixes 1.0 and 0.5 um (-1.97% and +1.89%). Through the
-       trim it scales both integrators alike, which leaves the bits and the
-       full scale alone and moves the trimmed R1 C1 by about 2% (datasheet,
-       Drawn leaves).
+       R2, Rz and Rpd are drawn 0.5 um wide as well, three parallel
+       segments a side (261.965 um for R2, 15.19 um for Rz, two series steps
+       of 248.495 um for Rpd), so every resistor of int2_resistors shares
+       the taps' width. R2 / Rc, R2 / Rth, Rz / R2 and Rpd / R2 are declared
+       beside Rtap / R1 and Rc / Rth. Before, R2 / Rc and R2 / Rth moved by
+       -1.97% and +1.89%, which the trim turned into an error of about 2% in
+       the trimmed R1 C1 (datasheet, Drawn leaves).
      - tests/test_rppd_segments.py fails on a ratio whose groups differ in
        width (a known mixed-width case) or lack a group. Runs of 18a27f3 on
        the extracted leaf: int1_resistors_pair 0% and int1_resistors_value
@@ -338,6 +341,24 @@ none) and the test or run that covers it now.
        -0.385% of full scale at tt, as in the CI run, and -0.385%, -0.240%
        and -0.288% in the three tt mismatch samples of loop_dc_corners
        (`signoff sim signoff/ctdsm.toml loop --corner tt_1p20V_27C`).
+       With R2, Rz and Rpd at 0.5 um (d9ee8a9), `python3
+       model/rppd_segments.py --bias 0.02` moves every declared ratio by at
+       most 0.002% (Rz / R2, whose heads are 1.8% of each segment), and Rz
+       alone by +4.07% and -3.76%. On the extracted leaf at the four corners
+       int2_resistors_pair reads under 1e-9%, int2_resistors_value +0.008%
+       at tt and threshold_ratio -0.093% worst (ff_1p32V_m40C). In 30
+       samples at tt, mean ± 3 sigma, the R2 pair reads -0.426% to +0.391%
+       against -0.596% to +0.583% for the 1.0 um drawing on the same seeds,
+       Rz -1.335% to +0.850% against -1.731% to +2.206%, Rpd -0.348% to
+       +0.337% against -0.409% to +0.384% and the threshold ratio -1.854% to
+       +1.751% against -2.272% to +1.912%. integrator2_stability passes at
+       its four corners (worst phase margin 79.8 deg at ss_1p08V_m40C, CMFB
+       66.6 deg at ff_1p32V_m40C, against 75.9 deg and 66.9 deg with the
+       int2_resistors drawing of 0bd1aa0 in the same bench), input_noise reads 21.807 uV at
+       ss_1p08V_125C with the noise bench's R2 drawn as the leaf's, and the
+       trim bench at tt (`signoff sim signoff/ctdsm.toml trim --corner
+       tt_1p20V_27C --samples 0`, merged extraction) finds code 14 in both
+       passes with trim_rc_error +0.227% and offset terms under 0.001%.
        DRC and LVS pass in `signoff run signoff/drawn.toml`.
    * - 30
      - The extraction leaves each rppd body as a node that touches only
