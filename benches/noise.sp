@@ -26,39 +26,88 @@ X1 vdd 0 inp inn vgp vgn outp outn 0 0 0 0 vdd 0 ibias vcm integrator1
 
 * FIR DAC IN A FIXED STATE
 * Eight 512 kohm taps per side through their reference switches, four to
-* each reference, so that no net current flows.
+* each reference, so that no net current flows. Each tap is four 0.5 um
+* segments in series, as tap_resistors draws it.
 XSWp0 vdd 0 vdd vrefp vrefn tapp0 ref_switch
-XRTp0 tapp0 vgp 0 rppd w=1u l=1980.8u m=1 b=0
+XRTp0_0 tapp0 tapp0_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp0_1 tapp0_m1 tapp0_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp0_2 tapp0_m2 tapp0_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp0_3 tapp0_m3 vgp 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWp1 vdd 0 vdd vrefp vrefn tapp1 ref_switch
-XRTp1 tapp1 vgp 0 rppd w=1u l=1980.8u m=1 b=0
+XRTp1_0 tapp1 tapp1_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp1_1 tapp1_m1 tapp1_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp1_2 tapp1_m2 tapp1_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp1_3 tapp1_m3 vgp 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWp2 vdd 0 vdd vrefp vrefn tapp2 ref_switch
-XRTp2 tapp2 vgp 0 rppd w=1u l=1980.8u m=1 b=0
+XRTp2_0 tapp2 tapp2_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp2_1 tapp2_m1 tapp2_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp2_2 tapp2_m2 tapp2_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp2_3 tapp2_m3 vgp 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWp3 vdd 0 vdd vrefp vrefn tapp3 ref_switch
-XRTp3 tapp3 vgp 0 rppd w=1u l=1980.8u m=1 b=0
+XRTp3_0 tapp3 tapp3_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp3_1 tapp3_m1 tapp3_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp3_2 tapp3_m2 tapp3_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp3_3 tapp3_m3 vgp 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWp4 vdd 0 0 vrefp vrefn tapp4 ref_switch
-XRTp4 tapp4 vgp 0 rppd w=1u l=1980.8u m=1 b=0
+XRTp4_0 tapp4 tapp4_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp4_1 tapp4_m1 tapp4_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp4_2 tapp4_m2 tapp4_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp4_3 tapp4_m3 vgp 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWp5 vdd 0 0 vrefp vrefn tapp5 ref_switch
-XRTp5 tapp5 vgp 0 rppd w=1u l=1980.8u m=1 b=0
+XRTp5_0 tapp5 tapp5_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp5_1 tapp5_m1 tapp5_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp5_2 tapp5_m2 tapp5_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp5_3 tapp5_m3 vgp 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWp6 vdd 0 0 vrefp vrefn tapp6 ref_switch
-XRTp6 tapp6 vgp 0 rppd w=1u l=1980.8u m=1 b=0
+XRTp6_0 tapp6 tapp6_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp6_1 tapp6_m1 tapp6_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp6_2 tapp6_m2 tapp6_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp6_3 tapp6_m3 vgp 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWp7 vdd 0 0 vrefp vrefn tapp7 ref_switch
-XRTp7 tapp7 vgp 0 rppd w=1u l=1980.8u m=1 b=0
+XRTp7_0 tapp7 tapp7_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp7_1 tapp7_m1 tapp7_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp7_2 tapp7_m2 tapp7_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTp7_3 tapp7_m3 vgp 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWn0 vdd 0 vdd vrefp vrefn tapn0 ref_switch
-XRTn0 tapn0 vgn 0 rppd w=1u l=1980.8u m=1 b=0
+XRTn0_0 tapn0 tapn0_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn0_1 tapn0_m1 tapn0_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn0_2 tapn0_m2 tapn0_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn0_3 tapn0_m3 vgn 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWn1 vdd 0 vdd vrefp vrefn tapn1 ref_switch
-XRTn1 tapn1 vgn 0 rppd w=1u l=1980.8u m=1 b=0
+XRTn1_0 tapn1 tapn1_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn1_1 tapn1_m1 tapn1_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn1_2 tapn1_m2 tapn1_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn1_3 tapn1_m3 vgn 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWn2 vdd 0 vdd vrefp vrefn tapn2 ref_switch
-XRTn2 tapn2 vgn 0 rppd w=1u l=1980.8u m=1 b=0
+XRTn2_0 tapn2 tapn2_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn2_1 tapn2_m1 tapn2_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn2_2 tapn2_m2 tapn2_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn2_3 tapn2_m3 vgn 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWn3 vdd 0 vdd vrefp vrefn tapn3 ref_switch
-XRTn3 tapn3 vgn 0 rppd w=1u l=1980.8u m=1 b=0
+XRTn3_0 tapn3 tapn3_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn3_1 tapn3_m1 tapn3_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn3_2 tapn3_m2 tapn3_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn3_3 tapn3_m3 vgn 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWn4 vdd 0 0 vrefp vrefn tapn4 ref_switch
-XRTn4 tapn4 vgn 0 rppd w=1u l=1980.8u m=1 b=0
+XRTn4_0 tapn4 tapn4_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn4_1 tapn4_m1 tapn4_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn4_2 tapn4_m2 tapn4_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn4_3 tapn4_m3 vgn 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWn5 vdd 0 0 vrefp vrefn tapn5 ref_switch
-XRTn5 tapn5 vgn 0 rppd w=1u l=1980.8u m=1 b=0
+XRTn5_0 tapn5 tapn5_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn5_1 tapn5_m1 tapn5_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn5_2 tapn5_m2 tapn5_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn5_3 tapn5_m3 vgn 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWn6 vdd 0 0 vrefp vrefn tapn6 ref_switch
-XRTn6 tapn6 vgn 0 rppd w=1u l=1980.8u m=1 b=0
+XRTn6_0 tapn6 tapn6_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn6_1 tapn6_m1 tapn6_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn6_2 tapn6_m2 tapn6_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn6_3 tapn6_m3 vgn 0 rppd w=0.5u l=251.785u m=1 b=0
 XSWn7 vdd 0 0 vrefp vrefn tapn7 ref_switch
-XRTn7 tapn7 vgn 0 rppd w=1u l=1980.8u m=1 b=0
+XRTn7_0 tapn7 tapn7_m1 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn7_1 tapn7_m1 tapn7_m2 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn7_2 tapn7_m2 tapn7_m3 0 rppd w=0.5u l=251.785u m=1 b=0
+XRTn7_3 tapn7_m3 vgn 0 rppd w=0.5u l=251.785u m=1 b=0
 
 * NEXT STAGE
 * R2 as int2_resistors draws it, three 0.5 um segments in parallel a side
