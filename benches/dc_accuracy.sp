@@ -15,8 +15,9 @@ let settle = 48
 let weighted = 256
 let t_end = (first + settle + weighted + 0.6) * 39.0625e-9
 * the loop bench's settings
+set xtrtol=7
 option reltol=1e-3 method=trap
-tran 0.5n $&t_end 0 0.5n
+tran 0.5n $&t_end 0 2n
 wrdata loop_bits.txt v(dout) v(clk)
 wrdata overload.txt v(ovf)
 .endc

@@ -14,8 +14,9 @@ let first = 4
 let settle = 64
 let weighted = 256
 let t_end = (first + settle + weighted + 0.6) * 39.0625e-9
+set xtrtol=7
 option reltol=1e-3 method=trap
-tran 0.5n $&t_end 0 0.5n
+tran 0.5n $&t_end 0 2n
 wrdata large_input_bits.txt v(dout) v(ovf) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .endc
 .end

@@ -19,13 +19,18 @@ let t_start = (first + settle) * 39.0625e-9
 let t_stop = (first + settle + weighted) * 39.0625e-9
 let t_end = t_stop + 0.6 * 39.0625e-9
 * reltol 1e-3 halves the run time; over the first 55 clocks at tt the
-* bitstream was the same bit for bit as with 1e-4. The trapezoidal rule needs
-* about a fifth fewer time points than gear here and gave the same bitstream.
-* Longer step limits (2 ns with gear, 1 ns with trap) let some mismatch
-* samples stop with 'timestep too small' on a clock edge, so the step is held
-* to 0.5 ns.
+* bitstream was the same bit for bit as with 1e-4.
+* ngspice lowers trtol from 7 to 1 in a circuit with any XSPICE device. The
+* bridges and the engine hold no analog state, so xtrtol puts back the
+* default. With the step limit at 2 ns and the decision breakpoints of
+* benches/loop_fixture.sp, the 13 loop decks of the c8c7e39 sign-off took
+* 67,800 to 76,600 Newton iterations, against about 115,000 at trtol 1 (685
+* a clock in a 28-clock run at tt). Seven of the 13 weighted means stayed
+* exactly, and six moved by one step of the triangle window (0.048% of full
+* scale) after their bits parted at clock 21 or later.
+set xtrtol=7
 option reltol=1e-3 method=trap
-tran 0.5n $&t_end 0 0.5n
+tran 0.5n $&t_end 0 2n
 meas tran supply_a avg i(vsupply) from=$&t_start to=$&t_stop
 let supply_ua = -supply_a * 1e6
 meas tran ovf_peak max v(ovf) from=$&t_start to=$&t_stop

@@ -7,6 +7,18 @@
 .include $ROOT/benches/fixture_sources.sp
 .param clock_on=1 clock_delay={period/2} enable_from=0 enable_at={1.25*period}
 
+* DECISION BREAKPOINTS
+* The loop decks run at trtol 7 (benches/loop.sp). A long step into the
+* comparator's regeneration then stopped some mismatch samples with
+* 'timestep too small', so these sources put a breakpoint every 0.25 ns from
+* 0.1 to 2.85 ns after each rising clock edge. They drive only their resistors.
+vbk1 bk1 0 pulse(0 1 {clock_delay+0.1n} 0.25n 0.25n 0.25n {period})
+vbk2 bk2 0 pulse(0 1 {clock_delay+1.1n} 0.25n 0.25n 0.25n {period})
+vbk3 bk3 0 pulse(0 1 {clock_delay+2.1n} 0.25n 0.25n 0.25n {period})
+rbk1 bk1 0 1k
+rbk2 bk2 0 1k
+rbk3 bk3 0 1k
+
 * TRIM ENGINE
 * It loads the code given by code_b4..code_b0 through code_in and load at
 * power-up and watches the bitstream for overload while the loop runs.

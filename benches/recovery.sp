@@ -16,8 +16,9 @@ vinn2 inn_s 0 pwl(0 0.125 {t_up} 0.125 {t_up+1n} -0.05 {t_down} -0.05 {t_down+1n
 .control
 save v(clk) v(dout) v(ovf) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 let t_end = (step_start + step_clocks + after_clocks + 0.8) * 39.0625e-9
+set xtrtol=7
 option reltol=1e-3 method=trap
-tran 0.5n $&t_end 0 0.5n
+tran 0.5n $&t_end 0 2n
 wrdata recovery_bits.txt v(dout) v(ovf) v(xdut.o1p) v(xdut.o1n)
 .endc
 .end

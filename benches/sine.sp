@@ -16,8 +16,9 @@ let settle = 64
 let record = 2048
 let t_end = (first + settle + record + 1) * 39.0625e-9
 * the loop bench's settings, whose bitstream matched reltol 1e-4
+set xtrtol=7
 option reltol=1e-3 method=trap
-tran 0.5n $&t_end 0 0.5n
+tran 0.5n $&t_end 0 2n
 wrdata sine_bits.txt v(dout) v(ovf) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .endc
 .end

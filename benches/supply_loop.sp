@@ -13,8 +13,9 @@ vinn inn_s 0 {vin_cm - vin_dc/2}
 .control
 save i(vsupply) v(ovf)
 * as in the loop bench
+set xtrtol=7
 option reltol=1e-3 method=trap
-tran 0.5n @STOP@ 0 0.5n
+tran 0.5n @STOP@ 0 2n
 meas tran supply_a avg i(vsupply) from=@FROM@ to=@TO@
 meas tran ovf_peak max v(ovf) from=@FROM@ to=@TO@
 let analog_ua = -supply_a * 1e6

@@ -383,3 +383,9 @@ Drawn leaves
   so the planted fault that shrinks them to 10 um drew the resistors over the
   zero and degeneration resistors and LVS failed. The sense resistors now run
   below the deepest part of the band above them.
+* The loop decks at trtol 7 (xtrtol) and a 2 ns step stopped 3 of the 13
+  sign-off decks with 'timestep too small', each 0.2 to 2.4 ns after a rising
+  clock edge, while the comparator regenerated. Gear and a damped trapezoidal
+  rule (xmu 0.4) did not cure it. Breakpoints every 0.25 ns for 2.85 ns after
+  each rising edge (benches/loop_fixture.sp) let all 13 run. The trim search
+  at trtol 7 still stopped at ff with them, so it keeps trtol 1.

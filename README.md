@@ -149,7 +149,8 @@ Other targets:
 
 The loop bench runs 168 clocks (4 in reset, 32 to settle, 128 weighted) with
 the trim engine in Icarus through d_cosim, with the trapezoidal rule at reltol
-1e-3 and a 0.5 ns step limit. The macro has about 580 transistors, 372 of
+1e-3, trtol 7 and a 2 ns step limit, and breakpoints every 0.25 ns through
+the comparator's decision. The macro has about 580 transistors, 372 of
 them in the shift register, and the bench adds about 100 in kit buffers. Most
 of the run goes into the device evaluations, at about 170 accepted time
 points a clock. The agreement bench runs the same deck once at each corner,
