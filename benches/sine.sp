@@ -15,7 +15,7 @@ let first = 4
 let settle = 64
 let record = 2048
 let t_end = (first + settle + record + 1) * 39.0625e-9
-* the loop bench's settings, whose bitstream matched reltol 1e-4
+* the loop bench's settings
 set xtrtol=7
 option reltol=1e-3 method=trap
 tran 0.5n $&t_end 0 2n
