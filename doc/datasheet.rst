@@ -387,11 +387,17 @@ the reset-residual deck, the recovery run and the model read them from there.
 
 During conversion a run of 48 equal bits asserts ovf, resets both integrators
 for two clocks with the taps balanced, and releases them on one edge. The
-limit comes from the loop study with both integrators clipped: a 0.9 FS sine
-and a 0.85 FS DC input make runs of at most 37 equal bits with RC over the
-trimmed range and its drift (RC x 0.94 to 1.076), so 48 leaves 11 bits of
-margin. The run counter takes its width from the limit (6 bits). The
-engine's phase counter holds during conversion.
+limit comes from the loop study with both integrators clipped, which starts
+from balanced taps: a 0.9 FS sine and a 0.85 FS DC input make runs of at most
+38 equal bits with RC over the trimmed range and its drift (RC x 0.94 to
+1.076), so 48 leaves 10 bits of margin (`make loop-study-report`,
+model/loop_study_measured.txt, model). The macro does not start from balanced
+taps: en low holds the shift register in reset, so after enable its eight
+stages hold zeros, and when the engine's Wake releases the taps after two
+clocks they still feed back close to negative full scale. A large positive
+input then makes a longer first run on the transistors than in the loop study
+and leaves less margin. The run counter takes its width from the limit (6
+bits). The engine's phase counter holds during conversion.
 
 The trim bench (benches/trim.py) runs the search on the whole macro, with
 every analog leaf as its merged extraction and the engine in Icarus through
@@ -771,9 +777,19 @@ on the extracted leaves).
 A bounded sweep on the model (`make largest-input`, outside CI, run
 build/signoff/largest_input on this design) finds the largest input with no
 overload reset from enable at every corner: 0.89 FS DC (0.91 FS once the loop
-has settled) and 0.91 FS for a sine. The datasheet's largest input is
-therefore 0.89 FS DC and 0.91 FS sine, and the CI rows hold at 0.85 FS DC
-and 0.9 FS sine at every corner.
+has settled) and 0.91 FS for a sine. These three figures are the model's, and
+the transistors miss the first of them. On transistors at tt_1p20V_27C (the
+whole macro with every analog leaf extracted and the engine in Icarus, at the
+search's code 14, a run that no make target repeats), a 0.89 FS DC input from
+enable trips the overload watch again and again and reads low. Its first run
+passes the run limit, as the trim procedure's overload paragraph explains, and
+after each reset both integrators restart from zero against the same input and
+again take longer than the run limit to settle.
+
+The macro's largest DC input is therefore 0.85 FS: the CI rows hold it on the
+model at every corner, and the transistor run `make loop-large-input` below
+holds it at ff_1p32V_m40C. For a sine the CI rows hold 0.9 FS on the model,
+and a sine of that size was not run on transistors.
 
 Three transistor runs outside CI. The recovery and large-input runs were
 made on the schematic with the extracted core, on commit 2fdaebf, whose
@@ -799,7 +815,8 @@ commit 42dfc3e, after the sine bench's engine was mended (doc/failures.rst).
      - ff_1p32V_m40C, code 16 (RC about 18% below nominal, where the loop
        study's DC runs are longest)
      - no overload reset; weighted mean 0.8514 FS (+0.14% of full scale);
-       longest run 35 equal bits; integrator peaks 0.895 V and 0.927 V
+       longest run 35 equal bits and integrator peaks 0.895 V and 0.927 V,
+       both read after the 64 settling clocks
    * - `make sine`: -6 dBFS sine, 3 cycles in 2,048 clocks (37.5 kHz, its
        second harmonic at 75 kHz inside the band), 68 clocks to settle, the
        model's code

@@ -429,6 +429,12 @@ none) and the test or run that covers it now.
      - ci_wall_time and loop_seconds_per_clock stand in signoff/pending. The
        two-pass trim (case 31) took CI to 52.7 minutes and about 325
        run-minutes.
+   * - 34
+     - The datasheet's largest DC input, 0.89 FS, was the model's; on
+       transistors at tt it trips the overload watch repeatedly from enable.
+     - medium
+     - The datasheet gives 0.85 FS DC.
+     - `make loop-large-input` (ff_1p32V_m40C, schematic with extracted core).
 
 Among the fourth review's low-severity findings, the engine's phase counter
 advanced every clock through conversion. It now holds in the Convert state, and
